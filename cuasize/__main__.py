@@ -1,0 +1,5 @@
+import sys
+
+from cuasize.cli import main
+
+sys.exit(main())

@@ -1,0 +1,69 @@
+"""cuasize size | netlist | layout."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from cuasize.design import DesignError, load_design, load_limits
+from cuasize.render import render_netlist
+from cuasize.sizing import read_sizing, size, write_sizing
+
+OUT = "build/scrfi_rx"
+
+
+def cmd_size(args):
+    # everything is read and checked before the out folder is created
+    design = load_design(args.design)
+    limits = load_limits(args.limits)
+    sizing = size(design, limits, sources=(args.design, args.limits))
+    for name, d in sizing["devices"].items():
+        seg = f" segments={d['segments']}" if "segments" in d else ""
+        print(f"{name:8} {d['kind']:4} w={d['w']} l={d['l']} m={d['m']}{seg}")
+    print(f"wrote {write_sizing(sizing, args.out)}")
+
+
+def cmd_netlist(args):
+    print(f"wrote {render_netlist(args.out)}")
+
+
+def cmd_layout(args):
+    sizing = read_sizing(args.out)
+    # imported here so that size and netlist work without the layout package
+    try:
+        layout = importlib.import_module("cuasize.layout")
+    except ModuleNotFoundError as e:
+        if e.name not in ("cuasize.layout",):
+            raise
+        raise SystemExit("cuasize: error: the layout package cuasize.layout is not installed") from None
+    write_tcl = getattr(layout, "write_tcl", None)
+    if write_tcl is None:
+        raise SystemExit("cuasize: error: cuasize.layout has no write_tcl yet")
+    print(f"wrote {write_tcl(sizing, Path(args.out))}")
+
+
+def parser():
+    p = argparse.ArgumentParser(prog="cuasize", description=__doc__)
+    sub = p.add_subparsers(dest="command", required=True)
+    s = sub.add_parser("size", help="check the design inputs and write sizing.json")
+    s.add_argument("--design", default="designs/scrfi_rx.toml")
+    s.add_argument("--limits", default="signoff/scrfi_rx.limits.toml")
+    s.add_argument("--out", default=OUT)
+    s.set_defaults(func=cmd_size)
+    n = sub.add_parser("netlist", help="render the netlist from sizing.json")
+    n.add_argument("--out", default=OUT)
+    n.set_defaults(func=cmd_netlist)
+    lay = sub.add_parser("layout", help="write layout.tcl from sizing.json")
+    lay.add_argument("--out", default=OUT)
+    lay.set_defaults(func=cmd_layout)
+    return p
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.func(args)
+    except DesignError as e:
+        print(f"cuasize: error: {e}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,92 @@
+"""Design inputs (designs/*.toml) and the specification's limits (signoff/*.limits.toml).
+
+Every check runs before anything is written, so a bad input leaves no half-built folder.
+Messages name the file and the key, e.g. `designs/scrfi_rx.toml: device.XMDN.w must be
+positive, got -1`.
+"""
+
+import tomllib
+from pathlib import Path
+
+KINDS = ("nfet", "pfet", "res", "cap")
+# inputs.KEY -> type; every number among them must be positive
+INPUTS = {"c_c_fF": float, "c_p_fF": float, "pattern": str, "bits": int, "i_ref_uA": float}
+
+
+class DesignError(Exception):
+    """A design or limits file that cannot be used; the message names the file and the key."""
+
+
+def _read_toml(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as f:
+            return tomllib.load(f)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as e:
+        raise DesignError(f"{path}: not valid TOML: {e}") from None
+    except OSError as e:
+        raise DesignError(f"{path}: cannot read: {e.strerror}") from None
+
+
+def _get(path, table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise DesignError(f"{path}: missing key {where}")
+    return table[key]
+
+
+def _number(path, value, where, want):
+    # bool is an int in Python; a size of `true` is a mistake, not 1
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{path}: {where} must be a number, got {value!r}")
+    if want is int and not isinstance(value, int):
+        raise DesignError(f"{path}: {where} must be a whole number, got {value!r}")
+    if not value > 0:
+        raise DesignError(f"{path}: {where} must be positive, got {value!r}")
+    return value
+
+
+def load_design(path):
+    """Read and check a design file; returns the TOML as a dict."""
+    data = _read_toml(path)
+    inputs = _get(path, data, "inputs", "inputs")
+    for key, want in INPUTS.items():
+        value = _get(path, inputs, key, f"inputs.{key}")
+        if want is str:
+            if not isinstance(value, str) or not value:
+                raise DesignError(f"{path}: inputs.{key} must be a non-empty string, got {value!r}")
+        else:
+            _number(path, value, f"inputs.{key}", want)
+    devices = _get(path, data, "device", "device")
+    if not isinstance(devices, dict) or not devices:
+        raise DesignError(f"{path}: device must hold at least one [device.NAME] table")
+    for name, d in devices.items():
+        where = f"device.{name}"
+        if not isinstance(d, dict):
+            raise DesignError(f"{path}: {where} must be a table")
+        kind = _get(path, d, "kind", f"{where}.kind")
+        if kind not in KINDS:
+            raise DesignError(f"{path}: {where}.kind must be one of {', '.join(KINDS)}, got {kind!r}")
+        _number(path, _get(path, d, "w", f"{where}.w"), f"{where}.w", float)
+        _number(path, _get(path, d, "l", f"{where}.l"), f"{where}.l", float)
+        _number(path, _get(path, d, "m", f"{where}.m"), f"{where}.m", int)
+        if "segments" in d:
+            if kind != "res":
+                raise DesignError(f"{path}: {where}.segments is for kind res only, got kind {kind!r}")
+            _number(path, d["segments"], f"{where}.segments", int)
+    return data
+
+
+def load_limits(path):
+    """Read the specification; every [[spec]] row needs a name and a figure (max may be absent)."""
+    data = _read_toml(path)
+    rows = _get(path, data, "spec", "spec")
+    if not isinstance(rows, list) or not rows:
+        raise DesignError(f"{path}: spec must hold at least one [[spec]] row")
+    for i, row in enumerate(rows):
+        name = _get(path, row, "name", f"spec[{i}].name")
+        _get(path, row, "figure", f"spec[{i}].figure")
+        if "max" in row and (isinstance(row["max"], bool) or not isinstance(row["max"], (int, float))):
+            raise DesignError(f"{path}: spec {name}: max must be a number, got {row['max']!r}")
+    return data
