@@ -42,6 +42,17 @@ def cmd_layout(args):
     print(f"wrote {write_tcl(sizing, Path(args.out))}")
 
 
+def cmd_characterise(args):
+    # imported here: only this rarely run command needs ngspice and the kit
+    from cuasize.devices import CharacteriseError, characterise
+
+    try:
+        print(f"wrote {characterise(args.limits, args.out, args.corner, args.jobs)}")
+    except CharacteriseError as e:
+        print(f"cuasize: error: {e}", file=sys.stderr)
+        raise SystemExit(2) from None
+
+
 def parser():
     p = argparse.ArgumentParser(prog="cuasize", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -56,6 +67,12 @@ def parser():
     lay = sub.add_parser("layout", help="write layout.tcl from sizing.json")
     lay.add_argument("--out", default=OUT)
     lay.set_defaults(func=cmd_layout)
+    ch = sub.add_parser("characterise", help="write cuasize/data/devices.json from ngspice DC sweeps (rarely run)")
+    ch.add_argument("--limits", default="signoff/scrfi_rx.limits.toml")
+    ch.add_argument("--out", default="cuasize/data/devices.json")
+    ch.add_argument("--corner", action="extend", nargs="+", default=[], metavar="NAME", help="only these corners")
+    ch.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time")
+    ch.set_defaults(func=cmd_characterise)
     return p
 
 

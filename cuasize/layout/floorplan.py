@@ -1,8 +1,9 @@
 """Placement and routing of scrfi_rx: one row of device groups under a routing channel.
 
-The row holds, left to right, the resistors, the bias nMOS, the detector and replica inside
-a p+ guard ring (their pMOS half in an n-well island), the comparator and buffer nMOS, and
-the pMOS group inside an n-tap ring. Every device turns its terminals up to the channel:
+The row holds, left to right, the bias resistor beside the RX pin, the detector and replica
+inside a p+ guard ring (their pMOS half in an n-well island), the bias nMOS, the other
+resistors, the comparator and buffer nMOS, and the pMOS group inside an n-tap ring, so that
+RX stays short. Every device turns its terminals up to the channel:
 source and drain strips (m1) are joined per net by m2 bars, gates by an m1 bar; each net
 rises in its own m3 column to its m2 track. A device terminal on its row's supply (VSS for
 nMOS, VDD for pMOS) drops on m1 to the group's tap rail instead. RX runs on its m2 track
@@ -50,22 +51,24 @@ NETS: dict[str, tuple[str, ...]] = {
 # groups left to right: (name, well, devices); a name with '~' is drawn mirrored, as the
 # replica beside its detector twin
 GROUPS: list[tuple[str, str, list[str]]] = [
-    ("resistors", "res", ["XRB", "XRVB", "XRREF"]),
-    ("bias", "p", ["XMIEN", "XMPDNB", "XMNB", "XMNPB", "XMPDVB", "XMVB1"]),
+    ("bias_resistor", "res", ["XRB"]),
     ("detector_n", "p", ["XMPDDP", "XMBN", "XMDN", "~XMRN", "XMRBN", "XMPDRP", "XMSW"]),
     ("detector_p", "n", ["XMPDRN", "XMRBP", "XMRP", "~XMDP", "XMBP", "XMPDDN"]),
-    ("comparator_n", "p", ["XMCTB", "XMCB1", "XMCB2", "XMCN1", "XMCN2", "XMPDZ", "XMO1N",
-                           "XMO2N", "XMPDDL", "XMD1N", "XMD2N"]),
-    ("pmos", "n", ["XMCP1", "XMCP2", "XMCA1", "XMCA2", "XMCTA", "XMO1P", "XMO2P", "XMDL",
+    ("bias", "p", ["XMIEN", "XMPDNB", "XMNB", "XMNPB", "XMPDVB", "XMVB1"]),
+    ("resistors", "res", ["XRVB", "XRREF"]),
+    ("comparator_n", "p", ["XMCTB", "XMCB1", "XMCB2", "XMCN1", "XMPDDL", "XMD1N", "XMD2N",
+                           "XMPDZ", "XMO2N", "XMO1N", "XMCN2"]),
+    ("pmos", "n", ["XMCP2", "XMO1P", "XMO2P", "XMCP1", "XMCA1", "XMCA2", "XMCTA", "XMDL",
                    "XMD1P", "XMD2P", "XMIEP", "XMEN", "XMPB", "XMPDPB", "XMPVB"]),
 ]
 GUARDED = ("detector_n", "detector_p")  # inside the p+ guard ring on VSS
 CAPS = ["XCVB", "XCHP", "XCHN", "XCDL"]
 
-# channel: tracks bottom to top; RX between two VSS tracks over the shield
+# channel: tracks bottom to top; RX between two VSS tracks over the shield; the comparator's
+# output Z lies between quiet nets, away from its inverse ZB
 TRACKS = ["VSS", "RX", "VSS_S", "VB", "VM", "RT", "NB", "EN", "ENB", "DETP", "REFP", "DETN",
-          "REFN", "DSW", "PB", "TA", "TB", "CA", "CB", "Z", "ZB", "EN2", "EN2B", "DLY",
-          "WAKE", "VDD"]
+          "REFN", "DSW", "PB", "TA", "TB", "Z", "DLY", "CA", "EN2", "CB", "EN2B", "ZB", "WAKE",
+          "VDD"]
 PORTS = ["RX", "EN", "WAKE", "VDD", "VSS"]
 
 TRACK_PITCH = 0.8
@@ -109,6 +112,7 @@ class Plan:
     bottom: float = 0.0
     cells: int = 0
     defs: set = field(default_factory=set)
+    res_bottom: float = 0.0  # the lowest resistor end of the group being placed
 
     # -- helpers -------------------------------------------------------------------------
     def size(self, name: str) -> dict:
@@ -205,7 +209,7 @@ class Plan:
             t.paint("m1", x - 0.18, yv - 0.18, x + 0.18, yv + 0.18)
             self.stack(x, yv)
             self.column(net, x, yv)
-        self.bottom = min(self.bottom, oy - seg.halfheight)
+        self.res_bottom = min(self.res_bottom, snap(oy - seg.halfheight))
         self.x = snap(xs[-1] + 0.8 + 0.6)
 
     # -- wells, taps, rings --------------------------------------------------------------
@@ -239,6 +243,8 @@ def build(sizing: dict) -> tuple[str, dict]:
     """The Magic Tcl of the whole cell and a summary (bounding box, device count)."""
     p = Plan(sizing)
     t = p.tcl
+    # a saved view from an earlier run would be loaded and drawn over: start from nothing
+    t.emit("file delete -force scrfi_rx.mag")
     t.emit("load scrfi_rx -silent")
     # Each device is drawn by the kit's own generator procedure into a cell named by its
     # parameters. magic::gencell names its cells by a short hash of the parameter values,
@@ -258,6 +264,7 @@ def build(sizing: dict) -> tuple[str, dict]:
         if gname == "detector_n":
             p.x += GROUP_GAP  # room for the ring's left edge
         x0 = p.x
+        p.res_bottom = 0.0
         p.x += 1.2  # the rail's column, and an n-tap ring's left edge
         for dev in devices:
             mirror = dev.startswith("~")
@@ -272,9 +279,9 @@ def build(sizing: dict) -> tuple[str, dict]:
         x1 = p.x
         group_x[gname] = (x0, x1)
         if well == "res":
-            rb = snap(p.bottom - 0.9)
+            rb = snap(p.res_bottom - 0.9)
             p.tap_rail(x0, x1, rb, "res", "VSS")
-            p.bottom = rb - TAP_H
+            p.bottom = min(p.bottom, rb - TAP_H)
         elif well == "p" and not guarded:
             p.tap_rail(x0, x1, rail_y, "p", "VSS")
         elif well == "n":
