@@ -61,7 +61,13 @@ def exponential_current(vgs, vth, n, i_spec_sq, w_l, ut):
     return i_spec_sq * w_l * math.exp((vgs - vth) / (n * ut))
 
 
-@pytest.mark.parametrize("law", [ekv_current, exponential_current], ids=["ekv", "exponential"])
+# The plain law misses by -34 % (2.56 uA against 3.88 uA): the kit's thick nfet does not follow
+# one n from weak into moderate inversion. A listed miss (signoff/pending, tests: row).
+PLAIN_LAW_MISS = pytest.mark.xfail(strict=True, reason="plain weak-inversion law reads 34 % low")
+
+
+@pytest.mark.parametrize("law", [ekv_current, pytest.param(exponential_current, marks=PLAIN_LAW_MISS)],
+                         ids=["ekv", "exponential"])
 def test_hand_calculation_100mv_below_vth(tt_27, law):
     corner, text, _ = tt_27
     d = devices.load_devices(DATA, "tt_27")["nfet"]

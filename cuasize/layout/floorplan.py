@@ -388,7 +388,8 @@ def free_x(columns: list[Column], lo: float, hi: float, avoid: tuple[float, ...]
     taken = [c.x for c in columns] + list(avoid)
     x = snap(lo)
     while x <= hi:
-        if all(abs(x - u) >= 0.8 for u in taken):
+        # compared on the grid: 3.4 - 2.6 is 0.7999999 in floating point
+        if all(snap(abs(x - u)) >= 0.8 for u in taken):
             return x
         x = snap(x + 0.1)
     raise ValueError(f"no free column between {lo} and {hi} um")

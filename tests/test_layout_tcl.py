@@ -1,0 +1,60 @@
+"""The layout writer: the same sizing gives the same Magic Tcl; a changed size changes it."""
+
+import copy
+import json
+
+import pytest
+
+from cuasize.layout import tcl_text
+from cuasize.layout.floorplan import NETS, cell_name, free_x, Column
+
+
+@pytest.fixture(scope="module")
+def sizing(built):
+    return json.loads((built / "sizing.json").read_text())
+
+
+def test_same_sizing_same_tcl(sizing):
+    assert tcl_text(sizing) == tcl_text(copy.deepcopy(sizing))
+
+
+def test_changed_size_changes_tcl(sizing):
+    wider = copy.deepcopy(sizing)
+    wider["devices"]["XMDN"]["w"] = sizing["devices"]["XMDN"]["w"] + 1.0
+    a, b = tcl_text(sizing), tcl_text(wider)
+    assert a != b
+    assert "w 6.0 l 0.5 nf 4" in b and "w 6.0 l 0.5 nf 4" not in a
+
+
+def test_every_device_is_drawn(sizing):
+    text = tcl_text(sizing)
+    for name, dev in sizing["devices"].items():
+        if dev["kind"] == "res":
+            for k in range(int(dev["segments"])):
+                assert f"identify {name}_{k}\n" in text
+        else:
+            assert f"identify {name}\n" in text
+    assert set(NETS) == set(sizing["devices"])
+
+
+def test_odd_segment_count_is_refused(sizing):
+    odd = copy.deepcopy(sizing)
+    odd["devices"]["XRB"]["segments"] = 5
+    with pytest.raises(ValueError, match="XRB"):
+        tcl_text(odd)
+
+
+def test_cell_names_say_their_parameters():
+    a = cell_name("sky130::sky130_fd_pr__nfet_g5v0d10v5", ["w", "5.0", "l", "1.0", "nf", "2"])
+    b = cell_name("sky130::sky130_fd_pr__nfet_g5v0d10v5", ["w", "1.0", "l", "1.0", "nf", "2"])
+    assert a == "nfet_g5v0d10v5_w5p0_l1p0_nf2" and a != b
+
+
+def test_free_x_keeps_the_pitch_and_fails_when_full():
+    cols = [Column("A", 1.0, 0.0), Column("B", 3.0, 0.0)]
+    assert free_x(cols, 0.5, 5.0) == 1.8
+    # a column left of the range and one right of it: unequal gaps in both orders
+    assert free_x([Column("A", 2.6, 0.0)], 2.0, 5.0) == 3.4
+    assert free_x([Column("A", 1.2, 0.0)], 2.0, 5.0) == 2.0
+    with pytest.raises(ValueError, match="no free column"):
+        free_x(cols, 0.5, 1.5)
