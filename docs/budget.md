@@ -1,0 +1,40 @@
+# Budget (design review R13)
+
+Figures from runs on this machine (x86_64, 8 cores, 24 GiB); two-core figures were taken under
+`taskset -c 0,1`, one-core figures under `taskset -c 0`.
+
+## One extracted decode transient at ss_m40
+
+`make budget` extracts the layout (`signoff extract`) and runs `docs/budget/decode_ss_m40.sp`:
+6.6 us of a 200 MHz carrier, on-off keyed with the first 62 bits of PRBS7 at 10 Mb/s after a
+400 ns start, on the extracted netlist (Magic, parasitic capacitance only) at ss devices with the
+high resistor and capacitor corners and -40 C, batch ngspice, one thread. The drive is the tt_27
+schematic's 0.2 V-at-the-plate value, not calibrated at this corner; the run serves timing only.
+
+| commit | maximum step | wall time | memory |
+|---|---|---|---|
+| 3c6ab33 | 0.5 ns | 34.9 s (`taskset -c 0`) | 125 MB |
+| f6fba5d | 0.25 ns | 57.1 s (two runs side by side) | 165 MB |
+| f6fba5d | 0.5 ns | 30.5 s (two runs side by side) | 124 MB |
+
+The 0.25 ns and 0.5 ns runs of f6fba5d gave the same rise and fall delays of WAKE to 0.1 ns
+(19.8 ns and 28.4 ns), read by a scratch script from their waveforms; the test that fixes the
+benches' step against 0.05 ns is not written yet (`unbuilt:proof:attack_decay`). At 0.5 ns one
+run takes 35 s on one core, over the 30 s that architecture section 13 allows; the benches will
+need that step or a shorter run.
+
+Counted for one `signoff run` when the benches exist (architecture section 13): about 137 spec
+runs and 44 fault runs; at 35 s each on one of two cores that is about 53 minutes, over the
+40-minute budget. This is the figure the bench lengths and step must be chosen against.
+
+## `.ci/run` by stage, two cores
+
+A clean clone beside a copy of shared/, empty HOME, `CI=true taskset -c 0,1 bash .ci/run`, on
+commit 3c6ab33 (no benches yet):
+
+| stage | seconds |
+|---|---|
+| setup (`make`: venv, size, netlist, layout) | 16 |
+| test (`make test`: 42 passed, 1 expected miss) | 16 |
+| signoff (`signoff run`, SIGNOFF OPEN) | 6 |
+| total | 38 |

@@ -1,0 +1,22 @@
+# Design review table
+
+The findings R1 to R13 of the design review of the plan (held on revision 1 of the
+architecture), each with what in the project now answers it and the test or run that shows it,
+or the row of `signoff/pending` that says it is not built yet. A row here says only what was
+run; "pending" means the part that would show it does not exist yet.
+
+| finding | what the project does | shown by |
+|---|---|---|
+| R1 balanced detector and replica | `XMDN` onto DETP and `XMDP` onto DETN as followers (gates on RX, no plate current); a replica pair `XMRN`/`XMRP` on VB gives REFP/REFN; the comparator adds (DETP − REFP) and (REFN − DETN) as currents at Z. The threshold is the replica's bleed at a fifth of the detector's. | LVS of the drawn block (signoff `lvs`, 52 devices); the step and its sign: pending `unbuilt:proof:attack_decay`, `unbuilt:proof:polarity`; decode at sf and fs: pending `scrfi_rx:spec:decode_200mv` |
+| R2 start-up credited for zeros | not built: the start-up bench and its measure | pending `scrfi_rx:spec:startup`, `unbuilt:edges` |
+| R3 plate amplitude | VB, DETP, DETN, REFP, REFN are labelled on metal in the top cell; the decode bench with its lead-in drive is not built | pending `scrfi_rx:spec:plate_200mv`, `scrfi_rx:spec:decode_200mv` |
+| R4 start-up after the clamps | each clamp holds its node on the side its follower recovers fast: DETP and REFP to VSS, DETN and REFN to VDD; the pMOS half's drain switch and clamps are released by EN2, a delay (1 uA into 98 fF) after VB and RX have settled; VB comes from a 4 uA mirror, twice the reference | pending `unbuilt:proof:startup`, `scrfi_rx:spec:startup` |
+| R5 currents from a transient | not built: the supply bench | pending `scrfi_rx:spec:i_active`, `scrfi_rx:spec:i_pd`, `unbuilt:faults:pd_switch_bypassed` |
+| R6 sizing without a simulator | `cuasize size` runs no simulator (it copies the hand sizing until the equation layer exists); `cuasize characterise` writes `cuasize/data/devices.json`, committed with its generator | `tests/test_devices.py` (committed data against a fresh extraction at tt_27, within 0.5 %); the trnoise case: pending `unbuilt:proof:trnoise` |
+| R7 Monte Carlo at one corner | not built: `make mc` and the threshold bench | pending `unbuilt:mc300`, `scrfi_rx:spec:threshold_mc` |
+| R8 a met row put back | `cuasize/pending.py` reads the history of `signoff/pending`; a removed row, or an item of it, that comes back fails; a shallow clone fails | `tests/test_pending.py` (re-added row, re-added in the work tree, an item of a removed row, narrowing, a placeholder replaced by a case, a shallow clone, the project's own history) |
+| R9 faults and dead outputs | not built: the faults and the measure script | pending `unbuilt:faults:*`, `unbuilt:edges` |
+| R10 the shield at via landings | RX runs on its m2 track between two VSS m2 tracks over a VSS m1 shield; it leaves the shield only at its columns down to XRB, XMDN and XMDP | the rule check: pending `unbuilt:layout_rules`, `unbuilt:faults:shield_missing` |
+| R11 the LEF's generated-file line | `make layout` prepends to the built LEF the line the committed `views/scrfi_rx.lef` carries | signoff `rebuilt` (passes in CI's run) |
+| R12 negative noise of fully-on switches | not built: the noise step | pending `unbuilt:proof:trnoise` |
+| R13 CI time on 2 cores | one extracted decode transient timed at ss_m40 and `.ci/run` timed by stage on two cores | `docs/budget.md` |
