@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cuasize.design import DesignError, load_design, load_limits
 from cuasize.render import render_netlist
-from cuasize.sizing import read_sizing, size, write_sizing
+from cuasize.sizing import SizingError, prediction_table, read_sizing, size, write_sizing
 
 OUT = "build/scrfi_rx"
 
@@ -16,10 +16,14 @@ def cmd_size(args):
     # everything is read and checked before the out folder is created
     design = load_design(args.design)
     limits = load_limits(args.limits)
-    sizing = size(design, limits, sources=(args.design, args.limits))
+    try:
+        sizing = size(design, limits, sources=(args.design, args.limits))
+    except SizingError as e:
+        raise DesignError(str(e)) from None
     for name, d in sizing["devices"].items():
         seg = f" segments={d['segments']}" if "segments" in d else ""
         print(f"{name:8} {d['kind']:4} w={d['w']} l={d['l']} m={d['m']}{seg}")
+    print("\n".join(prediction_table(sizing)))
     print(f"wrote {write_sizing(sizing, args.out)}")
 
 

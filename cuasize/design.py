@@ -8,9 +8,14 @@ positive, got -1`.
 import tomllib
 from pathlib import Path
 
-KINDS = ("nfet", "pfet", "res", "cap")
 # inputs.KEY -> type; every number among them must be positive
 INPUTS = {"c_c_fF": float, "c_p_fF": float, "pattern": str, "bits": int, "i_ref_uA": float}
+# targets.KEY -> type; all positive (what each means: designs/scrfi_rx.toml)
+TARGETS = {"thr_share": float, "dcd_share": float, "c_h_fF": float, "f_hp_margin": float,
+           "t_comp_ns": float, "c_z_fF": float, "c_load_fF": float, "mirror_ic": float,
+           "l_mirror_um": float, "follower_ic": float, "l_follower_um": float, "sigma_vt_mv": float,
+           "pair_ic": float, "vb_ratio": float, "delay_margin": float, "i_delay_uA": float}
+SHARES = ("thr_share", "dcd_share")
 
 
 class DesignError(Exception):
@@ -50,31 +55,22 @@ def _number(path, value, where, want):
 def load_design(path):
     """Read and check a design file; returns the TOML as a dict."""
     data = _read_toml(path)
-    inputs = _get(path, data, "inputs", "inputs")
-    for key, want in INPUTS.items():
-        value = _get(path, inputs, key, f"inputs.{key}")
-        if want is str:
-            if not isinstance(value, str) or not value:
-                raise DesignError(f"{path}: inputs.{key} must be a non-empty string, got {value!r}")
-        else:
-            _number(path, value, f"inputs.{key}", want)
-    devices = _get(path, data, "device", "device")
-    if not isinstance(devices, dict) or not devices:
-        raise DesignError(f"{path}: device must hold at least one [device.NAME] table")
-    for name, d in devices.items():
-        where = f"device.{name}"
-        if not isinstance(d, dict):
-            raise DesignError(f"{path}: {where} must be a table")
-        kind = _get(path, d, "kind", f"{where}.kind")
-        if kind not in KINDS:
-            raise DesignError(f"{path}: {where}.kind must be one of {', '.join(KINDS)}, got {kind!r}")
-        _number(path, _get(path, d, "w", f"{where}.w"), f"{where}.w", float)
-        _number(path, _get(path, d, "l", f"{where}.l"), f"{where}.l", float)
-        _number(path, _get(path, d, "m", f"{where}.m"), f"{where}.m", int)
-        if "segments" in d:
-            if kind != "res":
-                raise DesignError(f"{path}: {where}.segments is for kind res only, got kind {kind!r}")
-            _number(path, d["segments"], f"{where}.segments", int)
+    for table, keys in (("inputs", INPUTS), ("targets", TARGETS)):
+        values = _get(path, data, table, table)
+        # a misspelt key is named as such, not as the key it lacks
+        unknown = sorted(set(values) - set(keys))
+        if unknown:
+            raise DesignError(f"{path}: unknown key {table}.{unknown[0]}")
+        for key, want in keys.items():
+            value = _get(path, values, key, f"{table}.{key}")
+            if want is str:
+                if not isinstance(value, str) or not value:
+                    raise DesignError(f"{path}: {table}.{key} must be a non-empty string, got {value!r}")
+            else:
+                _number(path, value, f"{table}.{key}", want)
+    for key in SHARES:
+        if not data["targets"][key] < 1:
+            raise DesignError(f"{path}: targets.{key} is a share and must lie below 1, got {data['targets'][key]!r}")
     return data
 
 

@@ -10,14 +10,13 @@ from conftest import ROOT, cuasize
 CASES = [
     ("tests/cases/nosuch.toml", "tests/cases/nosuch.toml: no such file"),
     ("tests/cases/design_garbled.toml", "tests/cases/design_garbled.toml: not valid TOML"),
-    ("tests/cases/design_missing_key.toml", "tests/cases/design_missing_key.toml: missing key device.XMDN.l"),
-    ("tests/cases/design_negative_w.toml",
-     "tests/cases/design_negative_w.toml: device.XMDN.w must be positive, got -1"),
+    ("tests/cases/design_missing_key.toml", "tests/cases/design_missing_key.toml: missing key targets.c_h_fF"),
+    ("tests/cases/design_negative_c_h.toml",
+     "tests/cases/design_negative_c_h.toml: targets.c_h_fF must be positive, got -1.0"),
     ("tests/cases/design_zero_cc.toml", "tests/cases/design_zero_cc.toml: inputs.c_c_fF must be positive, got 0"),
-    ("tests/cases/design_unknown_kind.toml", "device.XMDN.kind must be one of nfet, pfet, res, cap, got 'diode'"),
-    ("tests/cases/design_zero_segments.toml", "device.XRREF.segments must be positive, got 0"),
+    ("tests/cases/design_unknown_key.toml", "tests/cases/design_unknown_key.toml: unknown key targets.c_hold_fF"),
+    ("tests/cases/design_share_over_one.toml", "targets.dcd_share is a share and must lie below 1, got 1.5"),
 ]
-
 
 @pytest.mark.parametrize("design,message", CASES, ids=[c[0].split("/")[-1] for c in CASES])
 def test_bad_design_fails_cleanly(tmp_path, design, message):
@@ -37,6 +36,14 @@ def test_missing_limits_fails_cleanly(tmp_path):
     assert not out.exists()
 
 
+def test_carrier_below_rate_is_an_impossible_target(tmp_path):
+    out = tmp_path / "out"
+    r = cuasize("size", "--limits", "tests/cases/limits_carrier_below_rate.toml", "--out", out)
+    assert r.returncode == 2
+    assert "impossible target: the carrier fcar = 5e+06 Hz must lie well above the bit rate" in r.stderr
+    assert not out.exists()
+
+
 def test_good_design_writes_sizing(tmp_path):
     out = tmp_path / "out"
     r = cuasize("size", "--out", out)
@@ -45,13 +52,9 @@ def test_good_design_writes_sizing(tmp_path):
     limits = tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())
     sizing = json.loads((out / "sizing.json").read_text())
     assert sizing["cell"] == "scrfi_rx"
-    assert sizing["inputs"] == design["inputs"]
-    assert sorted(sizing["devices"]) == sorted(design["device"])
-    for name, d in design["device"].items():
-        got = sizing["devices"][name]
-        assert (got["kind"], got["w"], got["l"], got["m"]) == (d["kind"], d["w"], d["l"], d["m"])
-        if d["kind"] == "res":
-            assert got["segments"] == d.get("segments", 1)
+    assert sizing["inputs"] == design["inputs"] and sizing["targets"] == design["targets"]
+    for d in sizing["devices"].values():
+        assert d["w"] > 0 and d["l"] > 0 and d["m"] >= 1
     assert [row["name"] for row in sizing["limits"]] == [row["name"] for row in limits["spec"]]
-    # one line a device, then the file written
-    assert len(r.stdout.splitlines()) == len(design["device"]) + 1
+    # a line a device, the prediction table, then the file written
+    assert "start-up t_su" in r.stdout and r.stdout.rstrip().endswith("sizing.json")

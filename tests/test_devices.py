@@ -1,5 +1,8 @@
 """cuasize characterise and cuasize/data/devices.json: the committed data against a fresh ngspice run
-at tt_27, the parser on bad output, a missing corner, and a hand calculation at one bias point.
+at tt_27, the parser on bad output, a missing corner, an unknown resistor corner, the model load per
+res and cap corner, and hand calculations at one bias point, of the followers' source factor n_s
+against a second run at another current, and of the resistor and MIM capacitor against a run at
+other sizes.
 
 The fresh run needs ngspice and the kit; without them these tests fail, they do not skip.
 """
@@ -40,10 +43,50 @@ def test_committed_file_is_generated_and_whole():
 def test_committed_matches_fresh_extraction_at_tt_27(tt_27):
     _, _, fresh = tt_27
     committed = devices.load_devices(DATA, "tt_27")
-    for kind in devices.KINDS:
-        for key in devices.KEYS:
+    for part in ("process", "temp", "res", "cap"):
+        assert fresh[part] == committed[part], part
+    checked = 0
+    for kind, keys in devices.all_keys():
+        assert set(committed[kind]) == set(keys), kind
+        for key in keys:
             new, old = fresh[kind][key], committed[kind][key]
-            assert new == pytest.approx(old, rel=5e-3), f"{kind}.{key}: fresh {new:.6g}, committed {old:.6g}"
+            assert new == pytest.approx(old, rel=5e-3, abs=0), f"{kind}.{key}: fresh {new:.6g}, committed {old:.6g}"
+            checked += 1
+    assert checked == 2 * len(devices.KEYS) + 4  # the FETs' keys and the four passive ones
+
+
+def test_corner_loads_its_res_and_cap_files_once():
+    corners = {c["name"]: c for c in devices.load_corners(LIMITS)}
+    folder = "/sky130A/libs.tech/combined/"
+    for name, res, cap, legacy in (("tt_27", "nom", "nom", "typical__cap_typical"),
+                                   ("ss_m40", "high", "high", "high__cap_high"),
+                                   ("ff_85", "low", "low", "low__cap_low")):
+        text = devices.deck(corners[name])
+        includes = [line.split()[1] for line in text.split("\n") if line.startswith(".include ")]
+        # one model load: the section written out, no .lib line, each kind of file once
+        assert not any(line.startswith(".lib") for line in text.split("\n")), name
+        assert len(includes) == len(set(includes)) == 13, (name, includes)
+        assert all(folder in path and path.startswith("/") for path in includes), name
+        process = corners[name]["process"]
+        for want in (f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+                     f"continuous/parameters_cap_{cap}.spice", f"rescap/res_{legacy}.spice",
+                     f"rescap/res_{legacy}__lin.spice", f"corners/{process}.spice"):
+            assert sum(path.endswith(want) for path in includes) == 1, (name, want)
+        assert sum("parameters_fet_" in path for path in includes) == 1, name
+        assert text.count(".temp ") == 1, name
+
+
+def test_res_and_cap_corner_leave_fets_unchanged(tmp_path):
+    """ss_85 with its high res and cap and with both nominal: the same FET numbers, passives +15 % and
+    +11.5 % as the kit's parameter files give (sheet 2300 against 2000 ohm, ca 2.23 against 2 fF/um2)."""
+    corner = devices.select(devices.load_corners(LIMITS), ["ss_85"])[0]
+    assert (corner["res"], corner["cap"]) == ("high", "high")
+    high = devices.characterise_corner(corner, tmp_path / "high")
+    nominal = devices.characterise_corner(dict(corner, res="typ", cap="typ"), tmp_path / "typ")
+    for kind in devices.KINDS:
+        assert high[kind] == nominal[kind], kind
+    assert high["xhigh_po"]["ohm_per_um"] / nominal["xhigh_po"]["ohm_per_um"] == pytest.approx(2300 / 2000, rel=1e-4)
+    assert high["mim"]["f_per_um2"] / nominal["mim"]["f_per_um2"] == pytest.approx(2.23 / 2, rel=1e-4, abs=0)
 
 
 def ekv_current(vgs, vth, n, i_spec_sq, w_l, ut):
@@ -90,6 +133,125 @@ def test_hand_calculation_100mv_below_vth(tt_27, law):
         assert wrong != pytest.approx(simulated, rel=0.30)
 
 
+@pytest.mark.parametrize("kind", devices.KINDS)
+def test_hand_calculation_follower_offset_at_half_current(tt_27, tmp_path, kind):
+    """V_S(I1) - V_S(I1 / 2) by hand from the committed n_s (measured at I1 against I1 / 5) against a
+    second ngspice run whose followers carry I1 and I1 / 2."""
+    corner, text, _ = tt_27
+    ut = devices.u_t(corner["temp"])
+    i1 = devices.FOLLOWER_I[0]
+    run = devices.run_corner(corner, tmp_path / "tt_27_half", follower_i=(i1, i1 / 2))["op"]
+    # the same I1 instance as in the committed deck: the second run differs only in the other current
+    assert run[f"vs_{kind}_1"] == pytest.approx(devices.parse_output(text)["op"][f"vs_{kind}_1"], abs=1e-6)
+    simulated = run[f"vs_{kind}_2"] - run[f"vs_{kind}_1"]  # magnitudes from the bulk: positive
+    n_s = devices.load_devices(DATA, "tt_27")[kind]["n_s"]
+    hand = n_s * ut * math.log(2)
+    assert hand == pytest.approx(simulated, rel=0.10), f"hand {hand * 1e3:.3f} mV, ngspice {simulated * 1e3:.3f} mV"
+    # the check has the power it claims: a factor of 2 in n_s or a swapped sign falls outside 10 %
+    for wrong in (2 * hand, hand / 2, -hand):
+        assert wrong != pytest.approx(simulated, rel=0.10)
+
+
+@pytest.fixture(scope="module")
+def other_sizes(tt_27, tmp_path_factory):
+    """A second run at tt_27 whose second resistor is L = 5.5 um and second MIM 10 x 10 um: its op values."""
+    corner, text, _ = tt_27
+    run = devices.run_corner(corner, tmp_path_factory.mktemp("characterise") / "tt_27_sizes",
+                             res_l=(devices.RES_L[0], 5.5), mim_w=(devices.MIM_W[0], 10.0))["op"]
+    # the first instances are those of the committed deck: the run differs only in the second sizes
+    first = devices.parse_output(text)["op"]
+    for name in ("i_xhigh_1", "c_mim_1"):
+        assert run[name] == pytest.approx(first[name], rel=1e-6, abs=0), name
+    return run
+
+
+def test_hand_calculation_resistor_at_5p5_um(other_sizes):
+    d = devices.load_devices(DATA, "tt_27")["xhigh_po"]
+    simulated = devices.V_RES / other_sizes["i_xhigh_2"]
+    hand = d["head_ohm"] + d["ohm_per_um"] * 5.5
+    assert hand == pytest.approx(simulated, rel=0.02), f"hand {hand:.6g} ohm, ngspice {simulated:.6g} ohm"
+    # the check has the power it claims: a factor of 2 in ohm_per_um falls outside 2 %
+    for wrong in (d["head_ohm"] + 2 * d["ohm_per_um"] * 5.5, d["head_ohm"] + d["ohm_per_um"] / 2 * 5.5):
+        assert wrong != pytest.approx(simulated, rel=0.02)
+
+
+def test_hand_calculation_mim_at_10_um(other_sizes):
+    d = devices.load_devices(DATA, "tt_27")["mim"]
+    simulated = other_sizes["c_mim_2"]
+    hand = d["f_per_um2"] * (10 + d["dw_um"]) ** 2
+    assert hand == pytest.approx(simulated, rel=0.02, abs=0), f"hand {hand:.6g} F, ngspice {simulated:.6g} F"
+    # the check has the power it claims: a factor of 2 in f_per_um2 falls outside 2 %
+    for wrong in (2 * hand, hand / 2):
+        assert wrong != pytest.approx(simulated, rel=0.02, abs=0)
+
+
+def test_corner_ratios_of_committed_passives():
+    """High and low res and cap against nominal at the same temperature, from the kit's parameter files:
+    sheet 2000 +- 300 ohm (the body scales with it), ca 2 fF/um2 + 0.23 or - 0.22, dw 0.15 +- 0.095 um."""
+    data = json.loads(DATA.read_text())["corners"]
+    for moved, nominal, res_ratio, ca, dw in (("ss_m40", "tt_m40", 1.15, 2.23e-15, 0.245),
+                                              ("ss_85", "tt_85", 1.15, 2.23e-15, 0.245),
+                                              ("ff_m40", "tt_m40", 0.85, 1.78e-15, 0.055),
+                                              ("ff_85", "tt_85", 0.85, 1.78e-15, 0.055)):
+        ratio = data[moved]["xhigh_po"]["ohm_per_um"] / data[nominal]["xhigh_po"]["ohm_per_um"]
+        assert ratio == pytest.approx(res_ratio, rel=1e-3), (moved, ratio)
+        assert data[moved]["mim"]["f_per_um2"] == pytest.approx(ca, rel=1e-3, abs=0), moved
+        assert data[moved]["mim"]["dw_um"] == pytest.approx(dw, rel=1e-3), moved
+    # nominal: about 2000 ohm per square over an effective width near 0.27 um, and 2 fF/um2
+    assert data["tt_27"]["xhigh_po"]["ohm_per_um"] == pytest.approx(2000 / 0.27, rel=0.02)
+    assert data["tt_27"]["mim"]["f_per_um2"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+
+
+# ngspice applies no tc1, tc2 to a resistor whose r is an expression of node voltages, as the kit's
+# xhigh body is: R(85 C) / R(-40 C) is 1.0000 where the model card gives 0.734. A listed miss.
+NO_BODY_TC = pytest.mark.xfail(strict=True, reason="ngspice applies no tc to the xhigh_po body: flat over temperature")
+
+
+@NO_BODY_TC
+def test_hand_calculation_resistor_temperature_coefficient():
+    """The body's ohm_per_um at -40 and 85 C against 27 C from the kit's resbody model card:
+    tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3 /K at rs = 2000 ohm/sq, tc2 = 2.7e-6 /K2, tnom = 25 C."""
+    data = json.loads(DATA.read_text())["corners"]
+    tc1, tc2 = -1.47e-3 - 5e-7 * 2000, 2.7e-6
+
+    def factor(t):
+        return 1 + tc1 * (t - 25) + tc2 * (t - 25) ** 2
+
+    at_27 = data["tt_27"]["xhigh_po"]["ohm_per_um"]
+    for name, t in (("tt_m40", -40), ("tt_85", 85)):
+        hand = at_27 * factor(t) / factor(27)
+        simulated = data[name]["xhigh_po"]["ohm_per_um"]
+        assert hand == pytest.approx(simulated, rel=0.02), f"{name}: hand {hand:.6g}, ngspice {simulated:.6g} ohm/um"
+
+
+def test_passive_with_swapped_sizes_is_an_error(tt_27):
+    _, text, _ = tt_27
+    op = devices.parse_output(text)["op"]
+    devices.resistor(op, "tt_27")  # the undamaged values extract
+    devices.mim(op, "tt_27")
+    with pytest.raises(CharacteriseError, match="xhigh_po: R = .* is not above"):
+        devices.resistor(dict(op, i_xhigh_1=op["i_xhigh_2"], i_xhigh_2=op["i_xhigh_1"]), "tt_27")
+    with pytest.raises(CharacteriseError, match="xhigh_po at L = 10 um: current .* is not positive"):
+        devices.resistor(dict(op, i_xhigh_1=-op["i_xhigh_1"]), "tt_27")
+    with pytest.raises(CharacteriseError, match="mim: C = .* is not above"):
+        devices.mim(dict(op, c_mim_1=op["c_mim_2"], c_mim_2=op["c_mim_1"]), "tt_27")
+    with pytest.raises(CharacteriseError, match="mim at W = L = 14 um: capacitance 0 F is not positive"):
+        devices.mim(dict(op, c_mim_2=0.0), "tt_27")
+
+
+def test_follower_with_wrong_sign_or_cut_off_is_an_error(tt_27):
+    _, text, _ = tt_27
+    op = devices.parse_output(text)["op"]
+    ut = devices.u_t(27)
+    devices.follower(op, "nfet", ut, "tt_27")  # the undamaged values extract
+    swapped = dict(op, vs_nfet_1=op["vs_nfet_2"], vs_nfet_2=op["vs_nfet_1"])
+    with pytest.raises(CharacteriseError, match="nfet follower: .* is not below"):
+        devices.follower(swapped, "nfet", ut, "tt_27")
+    # a source above its gate: the follower did not settle as one
+    with pytest.raises(CharacteriseError, match="pfet follower at 0.1 uA: .* outside"):
+        devices.follower(dict(op, vs_pfet_2=devices.FOLLOWER_VG["pfet"] + 0.1), "pfet", ut, "tt_27")
+
+
 @pytest.mark.parametrize("case,message", [
     ("characterise_truncated.txt", "truncated"),
     ("characterise_garbled.txt", "not a number: '1.0e-1O'"),
@@ -115,6 +277,12 @@ def test_parser_fails_on_damaged_fresh_output(tt_27):
         "missing value": _replace_line(text, 500, "  ".join(row[:-1])),
         "dropped row": "\n".join(lines[:500] + lines[501:]),
         "op value": _replace_line(text, 0, "cgg_nfet = "),
+        "follower nan": _replace_line(text, 2, "vs_nfet_1 = nan"),
+        "follower missing": "\n".join(lines[:5] + lines[6:]),
+        "resistor nan": _replace_line(text, 6, "i_xhigh_1 = nan"),
+        "resistor garbled": _replace_line(text, 7, "i_xhigh_2 = 6.79e-O6"),
+        "mim missing": "\n".join(lines[:8] + lines[9:]),
+        "mim complex": _replace_line(text, 9, "c_mim_2 = 4.004450e-13,0.000000e+00"),
         "no end": "\n".join(lines[:-2]) + "\n",
         "extra line": text + "warning: something\n",
     }
@@ -124,10 +292,27 @@ def test_parser_fails_on_damaged_fresh_output(tt_27):
             pytest.fail(f"{what}: parsed")
 
 
-def test_failed_ngspice_run_is_an_error(tmp_path):
-    # a process the kit's library does not have: ngspice stops on the .lib line
-    with pytest.raises(CharacteriseError, match="nokit"):
+def test_failed_ngspice_run_is_an_error(tmp_path, monkeypatch):
+    # a process the kit's library does not have: no section to write out, and no run
+    with pytest.raises(CharacteriseError, match="no section .lib nokit"):
         devices.run_corner({"name": "nokit_27", "process": "nokit", "temp": 27}, tmp_path / "nokit_27")
+    assert not (tmp_path / "nokit_27").exists()
+    # a model file that is not there: ngspice itself stops
+    monkeypatch.setattr(devices, "model_lines", lambda corner: [f".include {tmp_path / 'nokit.spice'}"])
+    with pytest.raises(CharacteriseError, match="ngspice exit .*nokit.spice"):
+        devices.run_corner({"name": "tt_27", "process": "tt", "temp": 27}, tmp_path / "tt_27")
+
+
+def test_section_without_a_nominal_file_to_swap_is_an_error(tmp_path):
+    lib = tmp_path / "sky130.lib.spice"
+    kit = devices.KIT_LIB.read_text()
+    lib.write_text(kit.replace(".include continuous/parameters_cap_nom.spice\n", "", 1))
+    for name in ("continuous", "rescap", "corners"):
+        (tmp_path / name).symlink_to(devices.KIT_LIB.parent / name)
+    corner = {"name": "tt_27", "process": "tt", "temp": 27, "res": "typ", "cap": "typ"}
+    assert len(devices.model_lines(corner, devices.KIT_LIB)) == 18  # the kit's own section writes out
+    with pytest.raises(CharacteriseError, match="parameters_cap_nom.spice 0 times"):
+        devices.model_lines(corner, lib)
 
 
 def test_missing_corner_is_an_error(tmp_path):
@@ -156,9 +341,46 @@ def test_unknown_process_stops_before_any_run(tmp_path):
     assert not out.exists()
 
 
+def test_unknown_res_corner_stops_before_any_run(tmp_path):
+    out = tmp_path / "devices.json"
+    build = tmp_path / "build"
+    r = cuasize("characterise", "--limits", CASES / "characterise_nokit_res.limits.toml", "--out", out)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert "corner nokit_res_27: res must be one of typ, low, high or absent (typ), got 'nokit'" in r.stderr
+    assert not out.exists()
+    with pytest.raises(CharacteriseError, match="res must be one of"):
+        devices.characterise(CASES / "characterise_nokit_res.limits.toml", out, build=build)
+    assert not out.exists() and not build.exists()
+
+
+def test_res_without_cap_is_an_error(tmp_path):
+    # the kit has no rescap file for a moved resistor with a typical capacitor
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_27"\nprocess = "tt"\ntemp = 27\nres = "high"\n')
+    with pytest.raises(CharacteriseError, match="corner tt_27: the kit moves res and cap together"):
+        devices.load_corners(limits)
+
+
 def test_non_finite_value_is_not_written(tmp_path):
     corners = devices.load_corners(LIMITS)
     results = json.loads(DATA.read_text())["corners"]
     results["tt_27"]["pfet"]["n"] = float("nan")
     with pytest.raises(CharacteriseError, match="tt_27: pfet.n is nan"):
+        devices.document(results, corners, "45")
+    results = json.loads(DATA.read_text())["corners"]
+    del results["ss_85"]["nfet"]["n_s"]
+    with pytest.raises(CharacteriseError, match="ss_85: nfet.n_s is None"):
+        devices.document(results, corners, "45")
+    results = json.loads(DATA.read_text())["corners"]
+    results["ff_85"]["xhigh_po"]["head_ohm"] = float("inf")
+    with pytest.raises(CharacteriseError, match="ff_85: xhigh_po.head_ohm is inf"):
+        devices.document(results, corners, "45")
+    results = json.loads(DATA.read_text())["corners"]
+    del results["tt_m40"]["mim"]
+    with pytest.raises(CharacteriseError, match="tt_m40: mim.f_per_um2 is None"):
+        devices.document(results, corners, "45")
+    # a result made for another res corner is not this corner's
+    results = json.loads(DATA.read_text())["corners"]
+    results["ss_m40"]["res"] = "typ"
+    with pytest.raises(CharacteriseError, match="corner ss_m40: res is 'typ' in the result, 'high'"):
         devices.document(results, corners, "45")

@@ -20,10 +20,12 @@ def test_same_sizing_same_tcl(sizing):
 
 def test_changed_size_changes_tcl(sizing):
     wider = copy.deepcopy(sizing)
-    wider["devices"]["XMDN"]["w"] = sizing["devices"]["XMDN"]["w"] + 1.0
+    d = sizing["devices"]["XMDN"]
+    wider["devices"]["XMDN"]["w"] = round(d["w"] + 1.0, 2)
     a, b = tcl_text(sizing), tcl_text(wider)
     assert a != b
-    assert "w 6.0 l 0.5 nf 4" in b and "w 6.0 l 0.5 nf 4" not in a
+    drawn = f"w {round(d['w'] + 1.0, 2)} l {d['l']} nf {d['m']}"
+    assert drawn in b and drawn not in a
 
 
 def test_every_device_is_drawn(sizing):

@@ -40,12 +40,14 @@ NETS: dict[str, tuple[str, ...]] = {
     "XMCTA": ("TA", "PB", "VDD"), "XMCA1": ("CA", "DETP", "TA"), "XMCA2": ("VSS", "REFP", "TA"),
     "XMCN1": ("CA", "CA", "VSS"), "XMCN2": ("Z", "CA", "VSS"),
     "XMCTB": ("TB", "NB", "VSS"), "XMCB1": ("VDD", "DETN", "TB"), "XMCB2": ("CB", "REFN", "TB"),
-    "XMCP1": ("CB", "CB", "VDD"), "XMCP2": ("Z", "CB", "VDD"), "XMPDZ": ("Z", "EN2B", "VSS"),
+    "XMCP1": ("CB", "CB", "VDD"), "XMCP2": ("Z", "CB", "VDD"), "XMPDZ": ("Z", "EN3B", "VSS"),
     "XMO1N": ("ZB", "Z", "VSS"), "XMO1P": ("ZB", "Z", "VDD"),
     "XMO2N": ("WAKE", "ZB", "VSS"), "XMO2P": ("WAKE", "ZB", "VDD"),
     "XMDL": ("DLY", "PB", "VDD"), "XCDL": ("DLY", "VSS"), "XMPDDL": ("DLY", "ENB", "VSS"),
     "XMD1N": ("EN2B", "DLY", "VSS"), "XMD1P": ("EN2B", "DLY", "VDD"),
     "XMD2N": ("EN2", "EN2B", "VSS"), "XMD2P": ("EN2", "EN2B", "VDD"),
+    "XMDL2": ("DLY2", "PB", "VDD"), "XCDL2": ("DLY2", "VSS"), "XMPDDL2": ("DLY2", "EN2B", "VSS"),
+    "XMD3N": ("EN3B", "DLY2", "VSS"), "XMD3P": ("EN3B", "DLY2", "VDD"),
 }
 
 # groups left to right: (name, well, devices); a name with '~' is drawn mirrored, as the
@@ -57,18 +59,18 @@ GROUPS: list[tuple[str, str, list[str]]] = [
     ("bias", "p", ["XMIEN", "XMPDNB", "XMNB", "XMNPB", "XMPDVB", "XMVB1"]),
     ("resistors", "res", ["XRVB", "XRREF"]),
     ("comparator_n", "p", ["XMCTB", "XMCB1", "XMCB2", "XMCN1", "XMPDDL", "XMD1N", "XMD2N",
-                           "XMPDZ", "XMO2N", "XMO1N", "XMCN2"]),
+                           "XMPDDL2", "XMD3N", "XMPDZ", "XMO2N", "XMO1N", "XMCN2"]),
     ("pmos", "n", ["XMCP2", "XMO1P", "XMO2P", "XMCP1", "XMCA1", "XMCA2", "XMCTA", "XMDL",
-                   "XMD1P", "XMD2P", "XMIEP", "XMEN", "XMPB", "XMPDPB", "XMPVB"]),
+                   "XMD1P", "XMD2P", "XMDL2", "XMD3P", "XMIEP", "XMEN", "XMPB", "XMPDPB", "XMPVB"]),
 ]
 GUARDED = ("detector_n", "detector_p")  # inside the p+ guard ring on VSS
-CAPS = ["XCVB", "XCHP", "XCHN", "XCDL"]
+CAPS = ["XCVB", "XCHP", "XCHN", "XCDL", "XCDL2"]
 
 # channel: tracks bottom to top; RX between two VSS tracks over the shield; the comparator's
 # output Z lies between quiet nets, away from its inverse ZB
 TRACKS = ["VSS", "RX", "VSS_S", "VB", "VM", "RT", "NB", "EN", "ENB", "DETP", "REFP", "DETN",
-          "REFN", "DSW", "PB", "TA", "TB", "Z", "DLY", "CA", "EN2", "CB", "EN2B", "ZB", "WAKE",
-          "VDD"]
+          "REFN", "DSW", "PB", "TA", "TB", "Z", "DLY", "CA", "EN2", "CB", "EN2B", "DLY2", "EN3B",
+          "ZB", "WAKE", "VDD"]
 PORTS = ["RX", "EN", "WAKE", "VDD", "VSS"]
 
 TRACK_PITCH = 0.8

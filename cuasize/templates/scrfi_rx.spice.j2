@@ -64,7 +64,7 @@
 {{ fet("XMCB2", "CB", "REFN", "TB", "VSS") }}
 {{ fet("XMCP1", "CB", "CB", "VDD", "VDD") }}
 {{ fet("XMCP2", "Z", "CB", "VDD", "VDD") }}
-{{ fet("XMPDZ", "Z", "EN2B", "VSS", "VSS") }}
+{{ fet("XMPDZ", "Z", "EN3B", "VSS", "VSS") }}
 * output buffer
 {{ fet("XMO1N", "ZB", "Z", "VSS", "VSS") }}
 {{ fet("XMO1P", "ZB", "Z", "VDD", "VDD") }}
@@ -78,4 +78,11 @@
 {{ fet("XMD1P", "EN2B", "DLY", "VDD", "VDD") }}
 {{ fet("XMD2N", "EN2", "EN2B", "VSS", "VSS") }}
 {{ fet("XMD2P", "EN2", "EN2B", "VDD", "VDD") }}
+* EN3B releases Z a second delay after EN2, once RX has settled from the kick that the pMOS
+* followers' drain switch gives it
+{{ fet("XMDL2", "DLY2", "PB", "VDD", "VDD") }}
+{{ cap("XCDL2", "DLY2", "VSS") }}
+{{ fet("XMPDDL2", "DLY2", "EN2B", "VSS", "VSS") }}
+{{ fet("XMD3N", "EN3B", "DLY2", "VSS", "VSS") }}
+{{ fet("XMD3P", "EN3B", "DLY2", "VDD", "VDD") }}
 .ends scrfi_rx

@@ -1,0 +1,116 @@
+"""Proof of the static predictions at tt_27 on the sized schematic netlist (architecture section 8):
+the coupler corner (.ac), the supply current (.op and a transient from the enable edge) and the
+comparator pairs' g_m (.op), each within 30 %, which a factor of 2 breaks."""
+
+import json
+
+import pytest
+
+from cuasize import spice
+
+TOL = 0.30
+CORNER = "tt_27"
+
+
+@pytest.fixture(scope="module")
+def sized(built):
+    sizing = json.loads((built / "sizing.json").read_text())
+    return sizing, (built / "scrfi_rx.spice").read_text(), sizing["predictions"][CORNER]
+
+
+def bench(netlist, body, sizing):
+    """A deck at tt, 27 C: the sized receiver behind the coupler, VDD at 3.3 V."""
+    inp = sizing["inputs"]
+    return f"""* proof bench
+{spice.models("tt")}
+.temp 27
+{netlist}
+VDD vdd 0 3.3
+XCC tx rx sky130_fd_pr__cap_mim_m3_1 W={_side(inp['c_c_fF'])} L={_side(inp['c_c_fF'])} mult=1 m=1
+XCP rx 0 sky130_fd_pr__cap_mim_m3_1 W={_side(inp['c_p_fF'])} L={_side(inp['c_p_fF'])} mult=1 m=1
+X1 rx en wake vdd 0 scrfi_rx
+{body}
+.end
+"""
+
+
+def _side(c_ff):
+    # a square MIM of c_ff at the kit's 2 fF/um2
+    return round((c_ff / 2.0) ** 0.5, 3)
+
+
+def within(sim, pred):
+    return abs(sim - pred) <= TOL * abs(pred)
+
+
+def report(name, pred, sim, unit):
+    print(f"{name}: predicted {pred:.4g} {unit}, simulated {sim:.4g} {unit}, {100 * (sim / pred - 1):+.1f} %")
+
+
+def test_coupler_corner(sized, tmp_path):
+    sizing, netlist, pred = sized
+    body = """VEN en 0 3.3
+VTX tx 0 dc 0 ac 1
+.control
+set num_threads=1
+ac dec 40 100k 10g
+let g = abs(v(rx))/abs(v(tx))
+meas ac ghi max g
+let gn = g/ghi
+meas ac fhp when gn=0.7071 rise=1
+.endc
+"""
+    got = spice.run(bench(netlist, body, sizing), tmp_path / "ac", ["fhp", "ghi"])
+    report("f_hp", pred["f_hp_hz"], got["fhp"], "Hz")
+    assert within(got["fhp"], pred["f_hp_hz"])
+
+
+def test_supply_current_op_and_transient(sized, tmp_path):
+    sizing, netlist, pred = sized
+    c = sizing["conditions"]
+    # the static current: the prediction less the output's switching term
+    static = pred["i_vdd_a"] - (sizing["targets"]["c_z_fF"] + sizing["targets"]["c_load_fF"]) * 1e-15 \
+        * c["vdd"] * c["rate"] / 2
+    op_body = """VEN en 0 3.3
+VTX tx 0 0
+.control
+set num_threads=1
+op
+let iop = -i(vdd)
+print iop
+.endc
+"""
+    # the transient starts from the power-down state: a DC point at EN high could find a reference
+    # at rest (design review R5), the transient cannot
+    tran_body = """VEN en 0 PWL(0 0 10n 0 10.5n 3.3)
+VTX tx 0 0
+.control
+set num_threads=1
+tran 1n 3u 0 1n
+meas tran itran avg i(vdd) from=2u to=3u
+.endc
+"""
+    got = spice.run(bench(netlist, op_body, sizing), tmp_path / "supply_op", ["iop"])
+    itran = -spice.run(bench(netlist, tran_body, sizing), tmp_path / "supply_tran", ["itran"])["itran"]
+    report("I_VDD (.op)", static, got["iop"], "A")
+    report("I_VDD (transient from EN)", static, itran, "A")
+    assert within(got["iop"], static)
+    assert within(itran, static)
+
+
+def test_comparator_gm(sized, tmp_path):
+    sizing, netlist, pred = sized
+    # in weak inversion the pair's g_m add to I_tail / (n U_T) however the tail splits
+    body = """VEN en 0 3.3
+VTX tx 0 0
+.control
+set num_threads=1
+op
+let gma = @m.x1.xmca1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.x1.xmca2.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gmb = @m.x1.xmcb1.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.x1.xmcb2.msky130_fd_pr__nfet_g5v0d10v5[gm]
+print gma gmb
+.endc
+"""
+    got = spice.run(bench(netlist, body, sizing), tmp_path / "gm", ["gma", "gmb"])
+    report("g_m of the pMOS pair, summed", 2 * pred["gm_pair_a_v"], got["gma"], "S")
+    assert within(got["gma"], 2 * pred["gm_pair_a_v"])
