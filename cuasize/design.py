@@ -16,6 +16,8 @@ TARGETS = {"thr_share": float, "dcd_share": float, "c_h_fF": float, "f_hp_margin
            "l_mirror_um": float, "follower_ic": float, "l_follower_um": float, "sigma_vt_mv": float,
            "pair_ic": float, "vb_ratio": float, "delay_margin": float, "i_delay_uA": float}
 SHARES = ("thr_share", "dcd_share")
+# benches.KEY -> type: settings of the benches that follow the design (positive)
+BENCHES = {"tmax_ns": float}
 
 
 class DesignError(Exception):
@@ -55,7 +57,7 @@ def _number(path, value, where, want):
 def load_design(path):
     """Read and check a design file; returns the TOML as a dict."""
     data = _read_toml(path)
-    for table, keys in (("inputs", INPUTS), ("targets", TARGETS)):
+    for table, keys in (("inputs", INPUTS), ("targets", TARGETS), ("benches", BENCHES)):
         values = _get(path, data, table, table)
         # a misspelt key is named as such, not as the key it lacks
         unknown = sorted(set(values) - set(keys))

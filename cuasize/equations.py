@@ -94,10 +94,11 @@ def bleed_ratio(a_thr: float, n: float, u_t: float) -> float:
     return math.exp(ln_i0(a_thr / (n * u_t)))
 
 
-def attack_tau(c_h: float, i_b: float, n_s: float, u_t: float) -> float:
-    """tau_a = C_H / g_m with the follower's mean g_m = I_b / (n_s U_T): how fast the hold
+def attack_tau(c_h: float, i_b: float, n_s: float, u_t: float, ic: float = 0.0) -> float:
+    """tau_a = C_H / g_m with the follower's mean source conductance g_m = I_b / (n_s U_T), lowered
+    by the EKV factor 0.5 + sqrt(0.25 + IC) as it leaves weak inversion: how fast the hold
     capacitor settles towards its carrier-on level once close to it."""
-    return c_h * n_s * u_t / i_b
+    return c_h * n_s * u_t * (0.5 + math.sqrt(0.25 + ic)) / i_b
 
 
 def decay_slew(i_b: float, c_h: float) -> float:
@@ -105,9 +106,17 @@ def decay_slew(i_b: float, c_h: float) -> float:
     return i_b / c_h
 
 
-def ripple(i_b: float, c_h: float, fcar: float) -> float:
-    """I_b T_c / C_H: the droop between the carrier's peaks."""
-    return i_b / (c_h * fcar)
+def ripple(i_b: float, c_h: float, fcar: float, a: float | None = None, n: float = 1.0,
+           u_t: float = 0.0) -> float:
+    """I_b T_c / C_H: the droop between the carrier's peaks. Given the carrier's peak a (and the
+    follower's n and U_T), the droop lasts only while the follower is off: it conducts over the
+    part of each period where the carrier lies within n U_T of its peak, the phase
+    arccos(1 - n U_T / a) either side of it, which the droop loses."""
+    droop = i_b / (c_h * fcar)
+    if a is None:
+        return droop
+    theta = math.acos(max(-1.0, 1.0 - n * u_t / a))
+    return droop * (1.0 - theta / math.pi)
 
 
 def rise_delay(step: float, offset: float, tau_a: float) -> float:
@@ -119,8 +128,23 @@ def rise_delay(step: float, offset: float, tau_a: float) -> float:
 
 
 def fall_delay(step: float, offset: float, slew: float) -> float:
-    """Time for a half's output to fall from step to its offset after the carrier stops."""
+    """Time for a half's output to fall from step to its offset after the carrier stops, at the
+    bleed's slew alone (the follower off): the large-signal limit of decay_time."""
     return max(step - offset, 0.0) / slew
+
+
+def decay_time(v1: float, v2: float, i_b: float, c: float, n_s: float, u_t: float) -> float:
+    """Time for a follower's output to fall from v1 to v2 above its rest once the carrier stops.
+    The bleed pulls C down at I_b while the follower, as the output nears rest, gives back
+    I_b exp(-v / (n_s U_T)): C dv/dt = I_b (exp(-v / a) - 1), a = n_s U_T, whose solution gives
+    t = (C a / I_b) ln((exp(v1 / a) - 1) / (exp(v2 / a) - 1)); far above rest it is the slew C (v1 - v2) / I_b."""
+    if not v1 >= v2 > 0:
+        raise ValueError("decay_time needs v1 >= v2 > 0")
+    a = n_s * u_t
+    # ln(exp(x) - 1) without overflow: x + ln(1 - exp(-x))
+    def lnexpm1(x):
+        return x + math.log(-math.expm1(-x))
+    return c * a / i_b * (lnexpm1(v1 / a) - lnexpm1(v2 / a))
 
 
 def dcd(t_rise: float, t_fall: float, ui: float) -> float:

@@ -209,9 +209,25 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
     dev["XMCP1"] = fet("pfet", 2.0, 0.5, "mirror diode of the nMOS pair's current")
     dev["XMCP2"] = {**fet("pfet", 2.0, 0.5, "mirror output 1:2 into Z"), "m": 2}
 
+    # -- followers: their size from the mismatch budget; weak inversion is checked once I_b is known
+    l_f = tgt["l_follower_um"]
+    for name, twin, kind in (("XMDN", "XMRN", "nfet"), ("XMDP", "XMRP", "pfet")):
+        w = (A_VT[kind] / (tgt["sigma_vt_mv"] * 1e-3)) ** 2 / l_f
+        dev[name] = fet(kind, w, l_f, f"sigma(V_T) <= {tgt['sigma_vt_mv']:g} mV; weak inversion at I_b")
+        dev[twin] = fet(kind, w, l_f, f"equal to {name}, its replica on VB")
+
     # -- detector slew from the duty-cycle budget at every corner, with the hold capacitor given
     c_h = tgt["c_h_fF"] * 1e-15
-    c_eff = {side: c_h + c for side, c in c_in.items()}  # what the bleed discharges
+    # what the bleed discharges: C_H, the pair's gate, and the follower's own gate capacitance,
+    # which its source sees while the plate holds the gate
+    def follower_c(name):
+        d = dev[name]
+        return data[nominal][d["kind"]]["cin_follower_f_um2"] * d["w"] * d["l"] * d["m"]
+    c_eff = {"n": c_h + c_in["n"] + follower_c("XMDN"), "p": c_h + c_in["p"] + follower_c("XMDP")}
+
+    def follower_ic(side, corner, i):
+        d = dev["XMDN" if side == "n" else "XMDP"]
+        return eq.inversion_coefficient(i, data[corner][d["kind"]]["i_spec_sq_sb"], d["w"] * d["m"] / d["l"])
     budget = tgt["dcd_share"] * dcd_max * ui
     need_ib = {}
     for n in data:
@@ -223,12 +239,19 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
             ce = c_eff[side]
             ib = ce * (step - off) / budget
             for _ in range(20):
-                t_rise = eq.rise_delay(step, off, eq.attack_tau(ce, ib, gns, ut[n]))
-                ib = ce * (step - off) / (budget + t_rise)
+                t_rise = eq.rise_delay(step, off, eq.attack_tau(ce, ib, gns, ut[n], follower_ic(side, n, ib)))
+                # the fall from step to the offset at the bleed's I_b, follower included
+                t_fall_1a = eq.decay_time(step, off, 1.0, ce, gns, ut[n])  # at 1 A: scales as 1 / I_b
+                ib = t_fall_1a / (budget + t_rise)
             worst_side = max(worst_side, ib)
         need_ib[n] = worst_side / scale[n]  # the nominal bleed that gives this at corner n
     ib_corner, i_b = eq.worst(need_ib)
     i_b = _r(i_b * 1e6, 0.01) * 1e-6
+    for name, side in (("XMDN", "n"), ("XMDP", "p")):
+        ic = follower_ic(side, nominal, i_b)
+        if ic > tgt["follower_ic"]:
+            raise SizingError(f"impossible target: {name} works at IC = {ic:.3f} at I_b = {i_b * 1e6:.2f} uA, above "
+                              f"targets.follower_ic = {tgt['follower_ic']:g}: lower sigma_vt_mv or follower_ic")
 
     dev["XRREF"] = {"kind": "res", "w": 0.35, "l": ref_len, "m": 1, "segments": ref_seg,
                     "why": f"I_ref = (VDD - V_GS) / R = ({vdd:g} - {vgs_nb:.2f} V) / {r_ref / 1e6:.2f} MOhm"}
@@ -260,19 +283,6 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
     # VB's capacitor: its impedance at fcar a thirtieth of R_B keeps the carrier off the replica
     c_vb = 30 / (2 * math.pi * fcar * r_b[nominal])
     dev["XCVB"] = mim_cap(c_vb, mim, "1 / (2 pi fcar C_VB) = R_B / 30: the carrier stays off VB")
-
-    # -- followers: weak inversion and the mismatch budget
-    l_f = tgt["l_follower_um"]
-    for name, twin, kind in (("XMDN", "XMRN", "nfet"), ("XMDP", "XMRP", "pfet")):
-        d = data[nominal][kind]
-        a_vt = A_VT[kind]
-        w_mm = (a_vt / (tgt["sigma_vt_mv"] * 1e-3)) ** 2 / l_f
-        w_ic = i_b / (tgt["follower_ic"] * d["i_spec_sq_sb"]) * l_f
-        w = max(w_mm, w_ic)
-        why = (f"weak inversion (IC <= {tgt['follower_ic']:g} at I_b) and sigma(V_T) <= "
-               f"{tgt['sigma_vt_mv']:g} mV")
-        dev[name] = fet(kind, w, l_f, why)
-        dev[twin] = fet(kind, w, l_f, f"equal to {name}, its replica on VB")
 
     # -- VB: the followers' outputs centred in the supply
     vs_n, vs_p = data[nominal]["nfet"]["vs_follower"], data[nominal]["pfet"]["vs_follower"]
@@ -331,10 +341,10 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
         for side, (gn, gns) in zip(("n", "p"), sides[n]):
             step = eq.detector_step(vpk, gn, gns, ut[n])
             off = eq.replica_offset(k, gns, ut[n])
-            tau = eq.attack_tau(c_eff[side], ib_n, gns, ut[n])
+            tau = eq.attack_tau(c_eff[side], ib_n, gns, ut[n], follower_ic(side, n, ib_n))
             rows[side] = {"step": step, "offset": off, "tau_a": tau,
                           "t_rise": eq.rise_delay(step, off, tau),
-                          "t_fall": eq.fall_delay(step, off, eq.decay_slew(ib_n, c_eff[side]))}
+                          "t_fall": eq.decay_time(step, off, ib_n, c_eff[side], gns, ut[n])}
         t_rise = max(r["t_rise"] for r in rows.values())
         t_fall = max(r["t_fall"] for r in rows.values())
         # the delay's source stops once DLY reaches VDD, so it draws nothing in the steady state
@@ -352,13 +362,14 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
         clamped = [(c_vb, vb, i_vb * s), (c_dl + c_dl2, vdd / 2, i_dl * s)]
         t_su = eq.startup_time(t_ref, clamped, r_b[n], c_c, c_p, t_comp / s, ui)
         pred[n] = {
-            "t_ref_s": t_ref, "t_su_s": t_su,
+            "t_ref_s": t_ref, "t_su_s": t_su, "t_ready_s": t_su - t_comp / s - ui,
             "f_hp_hz": f_hp[n], "i_ref_a": i_ref_c[n], "i_b_a": ib_n,
             "thr_v": thr[n], "step_n_v": rows["n"]["step"], "step_p_v": rows["p"]["step"],
             "offset_n_v": rows["n"]["offset"], "offset_p_v": rows["p"]["offset"],
             "tau_a_s": max(r["tau_a"] for r in rows.values()),
+            "tau_a_n_s": rows["n"]["tau_a"], "tau_a_p_s": rows["p"]["tau_a"],
             "slew_v_per_s": eq.decay_slew(ib_n, max(c_eff.values())),
-            "ripple_v": eq.ripple(ib_n, min(c_eff.values()), fcar),
+            "ripple_v": eq.ripple(ib_n, min(c_eff.values()), fcar, vpk, sides[n][0][0], ut[n]),
             "dcd_det": eq.dcd(t_rise, t_fall, ui),
             "i_vdd_a": eq.supply_current(i_ref_c[n], branches, c_z + tgt["c_load_fF"] * 1e-15, vdd, rate),
             "t_delay_s": c_dl * (vdd / 2) / (i_dl * s),
@@ -373,6 +384,7 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
                      f"cuasize/data/devices.json; do not edit.",
         "inputs": dict(inp),
         "targets": dict(tgt),
+        "benches": dict(design["benches"]),
         "conditions": {"fcar": fcar, "rate": rate, "vdd": vdd, "vpk": vpk, "k": k, "i_b": i_b,
                        "i_tail": i_t, "vb": vb, "c_h": c_h, "c_eff_n": c_eff["n"],
                        "c_eff_p": c_eff["p"], "c_in": c_in[nominal], "a_tx": a_tx},

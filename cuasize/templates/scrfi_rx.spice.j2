@@ -46,7 +46,7 @@
 {{ cap("XCHN", "DETN", "VSS") }}
 {{ fet("XMPDDN", "DETN", "EN2", "VDD", "VDD") }}
 {{ fet("XMSW", "DSW", "EN2", "VSS", "VSS") }}
-* replica: inputs on VB, a fifth of the bleed sets the threshold
+* replica: inputs on VB; its bleed, a k-th of the detector's, sets the threshold
 {{ fet("XMRN", "VDD", "VB", "REFP", "VSS") }}
 {{ fet("XMRBN", "REFP", "NB", "VSS", "VSS") }}
 {{ fet("XMPDRP", "REFP", "ENB", "VSS", "VSS") }}

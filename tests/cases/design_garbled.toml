@@ -1,4 +1,4 @@
-# Test case: designs/scrfi_rx.toml whose [targets] header lost its closing bracket.
+# Test case: designs/scrfi_rx.toml with its [targets] header without the closing bracket.
 # Design inputs of the SCRFI wake receiver scrfi_rx, with their reasons.
 # The limits are the specification's (signoff/scrfi_rx.limits.toml); nothing here restates one.
 # `cuasize size` computes every device from these, the limits and cuasize/data/devices.json
@@ -48,3 +48,9 @@ vb_ratio = 2.0
 # EN2 comes this many times later than VB and RX settle at the slowest corner
 delay_margin = 2.0
 i_delay_uA = 1.0
+
+[benches]
+# the largest time step of the transient benches: the coarsest of 0.1, 0.2, 0.25, 0.4 and 0.5 ns
+# whose detector steps, decay time, ripple and plate amplitude at tt_27 lie within 2 % of a
+# 0.05 ns run (tests/test_proof.py holds it there, and 0.5 ns outside)
+tmax_ns = 0.25

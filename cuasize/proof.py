@@ -1,0 +1,231 @@
+"""Proof benches of the transient predictions (architecture section 8, tests/test_proof.py): own
+batch ngspice runs on the sized netlist at one corner, and the figures read off their waveforms.
+
+small: an .ac run at the operating point with EN high: the plate's transfer from the transmit
+source at fcar (which sets the drive of the burst), and the followers' transfer from RX to DETP
+and DETN, a low-pass whose corner is the attack time constant tau_a = C n_s U_T / I_b (the
+attack is faster than a carrier period, so no transient resolves it).
+burst: EN high from 10 ns; a carrier of 0.2 V at the plate from T_BURST1 for 600 ns, then none,
+then 0.1 V from T_BURST2 for 600 ns. Read off it: the plate amplitude and the settled DETP - DETN
+and REFP - REFN of each burst against rest, the decay slew of DETP once the carrier stops, and
+its ripple at fcar.
+startup: EN low for 200 ns after a power-down operating point, then high, no carrier: when VB,
+DETP, DETN, REFP and REFN have settled and Z is released.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from cuasize import equations as eq
+from cuasize import spice
+
+T_EN = 10e-9
+T_BURST1, T_BURST2, T_ON = 1.0e-6, 2.2e-6, 0.6e-6
+T_STOP = 2.9e-6
+WINDOW = 100e-9   # the settled part of a state that is averaged
+T_EN_STARTUP, T_STOP_STARTUP = 200e-9, 2.0e-6
+COLUMNS = ("rx", "detp", "detn", "refp", "refn", "vb", "en3b")
+
+
+class ProofError(Exception):
+    """A waveform that does not give the figure (a missing file, too few points, no crossing)."""
+
+
+def mim_side(c: float, mim: dict) -> float:
+    """The side of a square cap_mim_m3_1 of capacitance c."""
+    return round(math.sqrt(c / mim["f_per_um2"]) - mim["dw_um"], 3)
+
+
+def header(sizing: dict, netlist: str, corner: dict, devices: dict) -> str:
+    """Models, temperature, the netlist, the supply and the coupler (C_C in series, C_P to ground)."""
+    inp, mim = sizing["inputs"], devices["mim"]
+    cc, cp = mim_side(inp["c_c_fF"] * 1e-15, mim), mim_side(inp["c_p_fF"] * 1e-15, mim)
+    return f"""* cuasize proof bench at {corner['name']}
+{spice.models(corner['process'], corner.get('res'), corner.get('cap'))}
+.temp {corner['temp']}
+{netlist}
+VDD vdd 0 {sizing['conditions']['vdd']}
+XCC tx rx sky130_fd_pr__cap_mim_m3_1 W={cc} L={cc} mult=1 m=1
+XCP rx 0 sky130_fd_pr__cap_mim_m3_1 W={cp} L={cp} mult=1 m=1
+X1 rx en wake vdd 0 scrfi_rx
+"""
+
+
+def _wrdata(columns):
+    probes = {"rx": "v(rx)", "detp": "v(x1.detp)", "detn": "v(x1.detn)", "refp": "v(x1.refp)",
+              "refn": "v(x1.refn)", "vb": "v(x1.vb)", "en3b": "v(x1.en3b)"}
+    return " ".join(probes[c] for c in columns)
+
+
+def small_deck(sizing: dict, netlist: str, corner: dict, devices: dict, what: str) -> str:
+    """An .ac run at the operating point with EN high: what = "plate" measures the plate's gain at
+    fcar, what = "attack" the corners of the followers' transfer from RX to DETP and DETN."""
+    c = sizing["conditions"]
+    if what == "plate":
+        meas = f"""let gain = abs(v(rx) / v(tx))
+meas ac plate_gain find gain at={c['fcar']:g}"""
+    else:
+        meas = """let hp = abs(v(x1.detp) / v(rx))
+let hn = abs(v(x1.detn) / v(rx))
+meas ac hp0 find hp at=2meg
+meas ac hn0 find hn at=2meg
+let hpn = hp / hp0
+let hnn = hn / hn0
+meas ac fap when hpn=0.70711 fall=1
+meas ac fan when hnn=0.70711 fall=1"""
+    return header(sizing, netlist, corner, devices) + f"""VEN en 0 {c['vdd']}
+VTX tx 0 dc 0 ac 1
+.control
+set num_threads=1
+ac dec 50 1meg 10g
+{meas}
+.endc
+.end
+"""
+
+
+def plate_gain(sizing, netlist, corner, devices, folder: Path) -> float:
+    """The plate's gain from the transmit source at fcar, which sets the bursts' drive."""
+    return spice.run(small_deck(sizing, netlist, corner, devices, "plate"), folder, ["plate_gain"])["plate_gain"]
+
+
+def attack_figures(sizing, netlist, corner, devices, folder: Path) -> dict:
+    """tau_a of each half from the corner of its transfer from RX."""
+    got = spice.run(small_deck(sizing, netlist, corner, devices, "attack"), folder, ["fap", "fan"])
+    return {"tau_a_n": 1 / (2 * math.pi * got["fap"]), "tau_a_p": 1 / (2 * math.pi * got["fan"])}
+
+
+def burst_deck(sizing: dict, netlist: str, corner: dict, devices: dict, tmax: float,
+               plate_gain: float) -> str:
+    c = sizing["conditions"]
+    # 0.2 V and 0.1 V at the plate through the gain the small-signal run measured
+    a1, a2 = c["vpk"] / plate_gain, c["vpk"] / 2 / plate_gain
+    env = (f"PWL(0 0 {T_BURST1} 0 {T_BURST1 + 0.5e-9} {a1} {T_BURST1 + T_ON} {a1} "
+           f"{T_BURST1 + T_ON + 0.5e-9} 0 {T_BURST2} 0 {T_BURST2 + 0.5e-9} {a2} {T_BURST2 + T_ON} {a2} "
+           f"{T_BURST2 + T_ON + 0.5e-9} 0)")
+    return header(sizing, netlist, corner, devices) + f"""VEN en 0 PWL(0 0 {T_EN} 0 {T_EN + 0.5e-9} {c['vdd']})
+VENV env 0 {env}
+BTX tx 0 V = v(env) * sin(2 * 3.14159265358979 * {c['fcar']:g} * time)
+.control
+set num_threads=1
+tran {min(tmax, 0.1e-9):g} {T_STOP:g} 0 {tmax:g}
+set wr_singlescale
+wrdata burst.txt {_wrdata(COLUMNS)}
+.endc
+.end
+"""
+
+
+def startup_deck(sizing: dict, netlist: str, corner: dict, devices: dict, tmax: float) -> str:
+    c = sizing["conditions"]
+    return header(sizing, netlist, corner, devices) + f"""VEN en 0 PWL(0 0 {T_EN_STARTUP} 0 {T_EN_STARTUP + 0.5e-9} {c['vdd']})
+VTX tx 0 0
+.control
+set num_threads=1
+tran {min(tmax, 0.5e-9):g} {T_STOP_STARTUP:g} 0 {tmax:g}
+set wr_singlescale
+wrdata startup.txt {_wrdata(COLUMNS)}
+.endc
+.end
+"""
+
+
+def read(path: Path, columns=COLUMNS) -> dict[str, np.ndarray]:
+    """A wrdata file (single scale): time, then one column a probe."""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as e:
+        raise ProofError(f"{path}: cannot read the waveform: {e}") from None
+    if data.ndim != 2 or data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
+        raise ProofError(f"{path}: expected {len(columns) + 1} columns and at least 100 rows, got {data.shape}")
+    out = {"t": data[:, 0]}
+    out.update({c: data[:, i + 1] for i, c in enumerate(columns)})
+    return out
+
+
+def mean(w, key, t0, t1):
+    m = (w["t"] >= t0) & (w["t"] <= t1)
+    if m.sum() < 10:
+        raise ProofError(f"too few points of {key} between {t0} and {t1}")
+    # a time-weighted mean: the steps are not equal
+    t, v = w["t"][m], w[key][m]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def crossing(t, v, level, after, falling):
+    """The first time after `after` that v crosses level in the given direction."""
+    idx = np.nonzero(t > after)[0]
+    for i in idx[:-1]:
+        a, b = v[i], v[i + 1]
+        if (a > level >= b) if falling else (a < level <= b):
+            return float(t[i] + (level - a) * (t[i + 1] - t[i]) / (b - a))
+    raise ProofError(f"no {'falling' if falling else 'rising'} crossing of {level:.4g} after {after:.4g} s")
+
+
+def burst_figures(w, fcar: float) -> dict:
+    """The figures of a burst run (see the module's docstring)."""
+    rest0 = T_BURST1 - WINDOW
+    on1 = (T_BURST1 + T_ON - WINDOW, T_BURST1 + T_ON)
+    on2 = (T_BURST2 + T_ON - WINDOW, T_BURST2 + T_ON)
+    rest = {k: mean(w, k, rest0, T_BURST1) for k in ("detp", "detn", "refp", "refn")}
+    f = {}
+    for name, (a, b) in (("1", on1), ("2", on2)):
+        m = (w["t"] >= a) & (w["t"] <= b)
+        f[f"plate{name}"] = float((w["rx"][m].max() - w["rx"][m].min()) / 2)
+        on = {k: mean(w, k, a, b) for k in ("detp", "detn", "refp", "refn")}
+        f[f"step{name}"] = (on["detp"] - on["detn"]) - (rest["detp"] - rest["detn"])
+        f[f"ref{name}"] = (on["refp"] - on["refn"]) - (rest["refp"] - rest["refn"])
+        f[f"step{name}_n"] = on["detp"] - rest["detp"]
+    final = mean(w, "detp", *on1)
+    span = final - rest["detp"]
+    # decay after burst 1: the time DETP takes from half its step to a quarter of it above rest
+    # (at the carrier's end it may sit anywhere in its ripple, so nothing above half is used)
+    t_off = T_BURST1 + T_ON
+    t50 = crossing(w["t"], w["detp"], rest["detp"] + 0.5 * span, t_off, falling=True)
+    t25 = crossing(w["t"], w["detp"], rest["detp"] + 0.25 * span, t_off, falling=True)
+    f["t_decay"] = t25 - t50
+    f["span_n"] = span
+    # ripple: DETP's peak-to-peak in each of the last ten carrier periods of burst 1, averaged
+    tp = 1.0 / fcar
+    pp = []
+    for k in range(10):
+        m = (w["t"] >= on1[1] - (k + 1) * tp) & (w["t"] < on1[1] - k * tp)
+        pp.append(w["detp"][m].max() - w["detp"][m].min())
+    f["ripple"] = float(np.mean(pp))
+    return f
+
+
+def predicted_step(a: float, corner_data: dict, temp: float) -> tuple[float, float]:
+    """The summed step of the two halves, and the nMOS half's, at plate amplitude a."""
+    ut = eq.thermal_voltage(temp)
+    sn = eq.detector_step(a, corner_data["nfet"]["n_sb"], corner_data["nfet"]["n_s"], ut)
+    sp = eq.detector_step(a, corner_data["pfet"]["n_sb"], corner_data["pfet"]["n_s"], ut)
+    return sn + sp, sn
+
+
+def startup_figures(w, tol: float = 0.01) -> dict:
+    """When EN3B has fallen (Z released) and every clamped node lies within tol V of its final
+    value for good, counted from EN's edge."""
+    t = w["t"]
+    t_en = T_EN_STARTUP
+    vdd = float(np.max(w["en3b"]))
+    t_release = crossing(t, w["en3b"], vdd / 2, t_en, falling=True) - t_en
+    settled = 0.0
+    for k in ("vb", "detp", "detn", "refp", "refn"):
+        final = mean(w, k, t[-1] - WINDOW, t[-1])
+        off = np.nonzero(np.abs(w[k] - final) > tol)[0]
+        last = t[off[-1]] if len(off) else t[0]
+        settled = max(settled, last - t_en)
+    return {"t_release": t_release, "t_settle": settled, "t_ready": max(t_release, settled)}
+
+
+def run_burst(sizing, netlist, corner, devices, folder: Path, tmax: float, plate_gain: float) -> dict:
+    spice.run(burst_deck(sizing, netlist, corner, devices, tmax, plate_gain), folder, [])
+    return burst_figures(read(Path(folder) / "burst.txt"), sizing["conditions"]["fcar"])
+
+
+def run_startup(sizing, netlist, corner, devices, folder: Path, tmax: float) -> dict:
+    spice.run(startup_deck(sizing, netlist, corner, devices, tmax), folder, [])
+    return startup_figures(read(Path(folder) / "startup.txt"))
