@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 # inputs.KEY -> type; every number among them must be positive
-INPUTS = {"c_c_fF": float, "c_p_fF": float, "pattern": str, "bits": int, "i_ref_uA": float}
+INPUTS = {"c_c_fF": float, "c_p_fF": float, "pattern": str, "bits": int, "i_ref_uA": float, "vpk_max_v": float}
 # targets.KEY -> type; all positive (what each means: designs/scrfi_rx.toml)
 TARGETS = {"thr_share": float, "dcd_share": float, "c_h_fF": float, "f_hp_margin": float,
            "t_comp_ns": float, "c_z_fF": float, "c_load_fF": float, "mirror_ic": float,

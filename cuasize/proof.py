@@ -11,6 +11,8 @@ and REFP - REFN of each burst against rest, the decay slew of DETP once the carr
 its ripple at fcar.
 startup: EN low for 200 ns after a power-down operating point, then high, no carrier: when VB,
 DETP, DETN, REFP and REFN have settled and Z is released.
+pattern: EN high, then a few bits on-off keyed at the rate, and the bits WAKE gives back (a single
+zero between ones at the largest plate amplitude, from the second review of the plan).
 """
 
 import math
@@ -229,3 +231,52 @@ def run_burst(sizing, netlist, corner, devices, folder: Path, tmax: float, plate
 def run_startup(sizing, netlist, corner, devices, folder: Path, tmax: float) -> dict:
     spice.run(startup_deck(sizing, netlist, corner, devices, tmax), folder, [])
     return startup_figures(read(Path(folder) / "startup.txt"))
+
+
+T_PATTERN = 1.0e-6  # bits start here, after start-up
+
+
+def pattern_deck(sizing: dict, netlist: str, corner: dict, devices: dict, tmax: float, bits: str,
+                 drive: float) -> str:
+    """EN high from 10 ns, then from T_PATTERN the bits on-off keyed at the rate on a carrier of
+    peak `drive` at the transmit source."""
+    c = sizing["conditions"]
+    ui = 1.0 / c["rate"]
+    pts, level = ["0 0"], 0
+    for k, b in enumerate(bits):
+        t = T_PATTERN + k * ui
+        new = drive if b == "1" else 0
+        if new != level:
+            pts += [f"{t:.6g} {level:.6g}", f"{t + 0.5e-9:.6g} {new:.6g}"]
+            level = new
+    t_end = T_PATTERN + len(bits) * ui
+    pts += [f"{t_end:.6g} {level:.6g}", f"{t_end + 0.5e-9:.6g} 0"]
+    return header(sizing, netlist, corner, devices) + f"""VEN en 0 PWL(0 0 {T_EN} 0 {T_EN + 0.5e-9} {c['vdd']})
+VENV env 0 PWL({' '.join(pts)})
+BTX tx 0 V = v(env) * sin(2 * 3.14159265358979 * {c['fcar']:g} * time)
+.control
+set num_threads=1
+tran {min(tmax, 0.1e-9):g} {t_end + 2 * ui:g} 0 {tmax:g}
+set wr_singlescale
+wrdata pattern.txt v(rx) v(wake)
+.endc
+.end
+"""
+
+
+def received_bits(w, nbits: int, rate: float, vdd: float) -> str:
+    """WAKE read in the second half of each bit: 1 where its mean there lies above VDD / 2."""
+    ui = 1.0 / rate
+    out = []
+    for k in range(nbits):
+        a = T_PATTERN + (k + 0.5) * ui
+        out.append("1" if mean(w, "wake", a, a + 0.5 * ui) > vdd / 2 else "0")
+    return "".join(out)
+
+
+def run_pattern(sizing, netlist, corner, devices, folder: Path, tmax: float, bits: str, drive: float) -> dict:
+    spice.run(pattern_deck(sizing, netlist, corner, devices, tmax, bits, drive), folder, [])
+    w = read(Path(folder) / "pattern.txt", ("rx", "wake"))
+    m = (w["t"] > T_PATTERN + 0.5 / sizing["conditions"]["rate"]) & (w["t"] < T_PATTERN + 1.0 / sizing["conditions"]["rate"])
+    return {"bits": received_bits(w, len(bits), sizing["conditions"]["rate"], sizing["conditions"]["vdd"]),
+            "plate": float((w["rx"][m].max() - w["rx"][m].min()) / 2)}

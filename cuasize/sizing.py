@@ -125,6 +125,10 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
     c_c, c_p = inp["c_c_fF"] * 1e-15, inp["c_p_fF"] * 1e-15
     i_ref = inp["i_ref_uA"] * 1e-6
     vpk = float(spec_row(limits, "decode_200mv")["at"]["vpk"])
+    vpk_max = inp["vpk_max_v"]
+    if vpk_max < vpk:
+        raise SizingError(f"impossible target: inputs.vpk_max_v = {vpk_max:g} V lies below the decode's "
+                          f"vpk = {vpk:g} V")
     thr_max = float(spec_row(limits, "threshold_mc")["max"]) * 1e-3
     dcd_max = float(spec_row(limits, "dcd")["max"]) / 100
     f_hp_max = fcar / 10
@@ -244,9 +248,14 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
                 t_fall_1a = eq.decay_time(step, off, 1.0, ce, gns, ut[n])  # at 1 A: scales as 1 / I_b
                 ib = t_fall_1a / (budget + t_rise)
             worst_side = max(worst_side, ib)
+            # a single zero at the largest plate amplitude: the fall from its step to the offset,
+            # with the comparator's answer, within half a bit (second review of the plan, case 1)
+            step_max = eq.detector_step(vpk_max, gn, gns, ut[n])
+            room = ui / 2 - t_comp / scale[n]
+            worst_side = max(worst_side, eq.decay_time(step_max, off, 1.0, ce, gns, ut[n]) / room)
         need_ib[n] = worst_side / scale[n]  # the nominal bleed that gives this at corner n
     ib_corner, i_b = eq.worst(need_ib)
-    i_b = _r(i_b * 1e6, 0.01) * 1e-6
+    i_b = math.ceil(i_b * 1e8 - 1e-6) * 1e-8  # up to 10 nA: the bleed meets what it is sized for
     for name, side in (("XMDN", "n"), ("XMDP", "p")):
         ic = follower_ic(side, nominal, i_b)
         if ic > tgt["follower_ic"]:
@@ -344,7 +353,9 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
             tau = eq.attack_tau(c_eff[side], ib_n, gns, ut[n], follower_ic(side, n, ib_n))
             rows[side] = {"step": step, "offset": off, "tau_a": tau,
                           "t_rise": eq.rise_delay(step, off, tau),
-                          "t_fall": eq.decay_time(step, off, ib_n, c_eff[side], gns, ut[n])}
+                          "t_fall": eq.decay_time(step, off, ib_n, c_eff[side], gns, ut[n]),
+                          "t_fall_max": eq.decay_time(eq.detector_step(vpk_max, gn, gns, ut[n]), off, ib_n,
+                                                      c_eff[side], gns, ut[n])}
         t_rise = max(r["t_rise"] for r in rows.values())
         t_fall = max(r["t_fall"] for r in rows.values())
         # the delay's source stops once DLY reaches VDD, so it draws nothing in the steady state
@@ -371,6 +382,7 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
             "slew_v_per_s": eq.decay_slew(ib_n, max(c_eff.values())),
             "ripple_v": eq.ripple(ib_n, min(c_eff.values()), fcar, vpk, sides[n][0][0], ut[n]),
             "dcd_det": eq.dcd(t_rise, t_fall, ui),
+            "t_fall_vpk_max_s": max(r["t_fall_max"] for r in rows.values()) + t_comp / s,
             "i_vdd_a": eq.supply_current(i_ref_c[n], branches, c_z + tgt["c_load_fF"] * 1e-15, vdd, rate),
             "t_delay_s": c_dl * (vdd / 2) / (i_dl * s),
             "gm_pair_a_v": eq.gm_ekv(i_t * s / 2, data[n]["pfet"]["n"], ut[n],
@@ -385,7 +397,7 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
         "inputs": dict(inp),
         "targets": dict(tgt),
         "benches": dict(design["benches"]),
-        "conditions": {"fcar": fcar, "rate": rate, "vdd": vdd, "vpk": vpk, "k": k, "i_b": i_b,
+        "conditions": {"fcar": fcar, "rate": rate, "vdd": vdd, "vpk": vpk, "vpk_max": vpk_max, "k": k, "i_b": i_b,
                        "i_tail": i_t, "vb": vb, "c_h": c_h, "c_eff_n": c_eff["n"],
                        "c_eff_p": c_eff["p"], "c_in": c_in[nominal], "a_tx": a_tx},
         "devices": dict(sorted(dev.items())),
@@ -469,6 +481,8 @@ def prediction_table(sizing: dict) -> list[str]:
         ("overdrive at vpk, summed halves", overdrive, False, 1e3, "mV", "decode_200mv: above 0"),
         ("detector duty-cycle distortion", lambda p: p["dcd_det"], True, 100, "%",
          f"dcd: <= {limit.get('dcd')} % with the comparator's share"),
+        ("fall at vpk_max, with comparator", lambda p: p["t_fall_vpk_max_s"], True, 1e9, "ns",
+         f"a single zero at vpk_max = {cond['vpk_max']:g} V: under UI / 2 = {0.5e9 / cond['rate']:g} ns"),
         ("attack time constant tau_a", lambda p: p["tau_a_s"], True, 1e9, "ns",
          f"decode_200mv: well under the UI of {1e9 / cond['rate']:g} ns"),
         ("ripple at fcar", lambda p: p["ripple_v"], True, 1e3, "mV", "comparator input: filtered by its band"),

@@ -157,3 +157,27 @@ def test_carrier_below_rate_is_refused():
     limits = load_limits(ROOT / "tests/cases/limits_carrier_below_rate.toml")
     with pytest.raises(SizingError, match="impossible target"):
         conditions(limits)
+
+
+def test_decay_is_sized_for_the_largest_plate_amplitude():
+    # second review of the plan, case 1: a larger vpk_max needs a faster fall, so more bleed
+    import copy
+    import tomllib
+    from cuasize.sizing import size
+    design = tomllib.loads((ROOT / "designs/scrfi_rx.toml").read_text())
+    limits = load_limits(ROOT / "signoff/scrfi_rx.limits.toml")
+    base = size(design, limits)
+    loud = copy.deepcopy(design)
+    loud["inputs"]["vpk_max_v"] = 1.15
+    big = size(loud, limits)
+    assert big["conditions"]["i_b"] > base["conditions"]["i_b"]
+    assert max(p["t_fall_vpk_max_s"] for p in big["predictions"].values()) <= 0.5 / big["conditions"]["rate"]
+    # far larger, the bleed would take the followers out of weak inversion: a clear error
+    louder = copy.deepcopy(design)
+    louder["inputs"]["vpk_max_v"] = 2.0
+    with pytest.raises(SizingError, match="follower_ic"):
+        size(louder, limits)
+    low = copy.deepcopy(design)
+    low["inputs"]["vpk_max_v"] = 0.1
+    with pytest.raises(SizingError, match="vpk_max_v"):
+        size(low, limits)

@@ -133,3 +133,21 @@ def test_planted_bug_is_caught(bug, tmp_path):
     # caught means a comparison failed: a crash or an error in a run is no catch
     assert r.returncode == 1, f"the proof did not fail on {bug} (exit {r.returncode})"
     assert re.search(r"\b\d+ failed\b", summary) and "error" not in summary, summary
+
+
+def test_single_zero_at_vpk_max(setup, tmp_path):
+    """Second review of the plan, case 1: at the largest plate amplitude (inputs.vpk_max_v) a single
+    zero between ones must still come through, at the corner where the predicted fall is slowest."""
+    sz = setup["sizing"]
+    name, _ = eq.worst({c: p["t_fall_vpk_max_s"] for c, p in sz["predictions"].items()})
+    limits = tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())
+    corner = next(c for c in limits["corner"] if c["name"] == name)
+    devices = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"][name]
+    gain = proof.plate_gain(sz, setup["netlist"], corner, devices, tmp_path / "plate")
+    vpk_max = sz["conditions"]["vpk_max"]
+    bits = "1101101011"
+    got = proof.run_pattern(sz, setup["netlist"], corner, devices, tmp_path / "pattern", setup["tmax"], bits,
+                            vpk_max / gain)
+    print(f"{name}: plate {got['plate'] * 1e3:.0f} mV, sent {bits}, received {got['bits']}")
+    assert abs(got["plate"] / vpk_max - 1) < 0.1, "the drive missed vpk_max"
+    assert got["bits"] == bits

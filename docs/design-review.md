@@ -20,3 +20,12 @@ run; "pending" means the part that would show it does not exist yet.
 | R11 the LEF's generated-file line | `make layout` prepends to the built LEF the line the committed `views/scrfi_rx.lef` carries | signoff `rebuilt` (passes in CI's run) |
 | R12 negative noise of fully-on switches | not built: the noise step | pending `unbuilt:proof:trnoise` |
 | R13 CI time on 2 cores | one extracted decode transient timed at ss_m40 and `.ci/run` timed by stage on two cores; the benches' largest time step (0.25 ns, `designs/scrfi_rx.toml` [benches]) is the coarsest that keeps the detector's figures within 2 % of 0.05 ns | `docs/budget.md`; `tests/test_proof.py::test_time_step` |
+
+## Second review of the plan
+
+Cases found by reading the plan and the specification, each run as the shortest simulation that
+would show it, and answered here.
+
+| case | held for the plan? | what the project does | shown by |
+|---|---|---|---|
+| 1 the receiver is proved only up to 200 mV, but the transmitter may deliver more | yes, for the plan's numbers: at a 2 mV/ns bleed a 0.55 V carrier leaves a step of some 290 mV that takes 125 ns to fall, longer than the bit | `inputs.vpk_max_v` = 0.55 V (a rail-to-rail driver through C_C onto C_P) is a design input; the sizing makes the fall from the step at vpk_max, with the comparator's answer, shorter than half a bit at every corner (25 ns predicted at ss_m40, where it is slowest); it is the transmitter's upper limit on `unbuilt:scrfi_tx` | `tests/test_proof.py::test_single_zero_at_vpk_max` (1101101011 at 0.59 V at ss_m40 comes back whole); `tests/test_equations.py::test_decay_is_sized_for_the_largest_plate_amplitude`; a scratch run received the same pattern at 0.85 V at ss_m40 and fs_m40; the decode bench at vpk_max at every corner comes with the decode bench (`scrfi_rx:spec:decode_200mv`) |
