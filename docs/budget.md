@@ -13,15 +13,24 @@ schematic's 0.2 V-at-the-plate value, not calibrated at this corner; the run ser
 
 | commit | maximum step | wall time | memory |
 |---|---|---|---|
-| 3c6ab33 | 0.5 ns | 34.9 s (`taskset -c 0`) | 125 MB |
+| 87f1b4b (sized by the equations) | 0.5 ns | 30.7 s (`taskset -c 0`) | 142 MB |
+| 3c6ab33 (hand sizing) | 0.5 ns | 34.9 s (`taskset -c 0`) | 125 MB |
 | f6fba5d | 0.25 ns | 57.1 s (two runs side by side) | 165 MB |
 | f6fba5d | 0.5 ns | 30.5 s (two runs side by side) | 124 MB |
 
 The 0.25 ns and 0.5 ns runs of f6fba5d gave the same rise and fall delays of WAKE to 0.1 ns
-(19.8 ns and 28.4 ns), read by a scratch script from their waveforms; the test that fixes the
-benches' step against 0.05 ns is not written yet (`unbuilt:proof:attack_decay`). At 0.5 ns one
-run takes 35 s on one core, over the 30 s that architecture section 13 allows; the benches will
-need that step or a shorter run.
+(19.8 ns and 28.4 ns), read by a scratch script from their waveforms. Since then
+`tests/test_proof.py::test_time_step` fixes the benches' largest step at 0.25 ns: the coarsest
+whose detector figures and plate amplitude lie within 2 % of 0.05 ns at tt_27 (0.5 ns moves the
+plate amplitude by 5 %). At 0.5 ns one run takes 31 to 35 s on one core, at or over the 30 s that
+architecture section 13 allows; at 0.25 ns it takes about twice that. The benches will need a
+shorter run than 6.6 us or a cheaper extraction.
+
+On 87f1b4b the same run, read by the scratch script, gave 0.35 V at the plate (the fixed drive
+meets the high capacitor corner), WAKE rise and fall delays of 10.6 and 19.0 ns (8.4 % DCD), and
+wrong bits only at the first two (the receiver is not ready 400 ns after EN at ss_m40, where the
+sizing predicts a start-up of 780 ns) and the last (cut off at 6.6 us). The decode bench's lead-in
+must therefore be longer than the start-up at the slowest corner.
 
 Counted for one `signoff run` when the benches exist (architecture section 13): about 137 spec
 runs and 44 fault runs; at 35 s each on one of two cores that is about 53 minutes, over the
