@@ -55,10 +55,20 @@ X1 rx en wake vdd 0 scrfi_rx
 """
 
 
-def _wrdata(columns):
-    probes = {"rx": "v(rx)", "detp": "v(x1.detp)", "detn": "v(x1.detn)", "refp": "v(x1.refp)",
-              "refn": "v(x1.refn)", "vb": "v(x1.vb)", "en3b": "v(x1.en3b)"}
-    return " ".join(probes[c] for c in columns)
+PROBES = {"rx": "v(rx)", "detp": "v(x1.detp)", "detn": "v(x1.detn)", "refp": "v(x1.refp)",
+          "refn": "v(x1.refn)", "vb": "v(x1.vb)", "en3b": "v(x1.en3b)", "wake": "v(wake)"}
+
+
+def tran(t_stop: float, tmax: float, out: str, columns) -> str:
+    """The control block of a transient: one thread, steps of at most tmax, the probes written."""
+    return f""".control
+set num_threads=1
+tran {min(tmax, 0.1e-9):g} {t_stop:g} 0 {tmax:g}
+set wr_singlescale
+wrdata {out} {' '.join(PROBES[c] for c in columns)}
+.endc
+.end
+"""
 
 
 def small_deck(sizing: dict, netlist: str, corner: dict, devices: dict, what: str) -> str:
@@ -110,28 +120,14 @@ def burst_deck(sizing: dict, netlist: str, corner: dict, devices: dict, tmax: fl
     return header(sizing, netlist, corner, devices) + f"""VEN en 0 PWL(0 0 {T_EN} 0 {T_EN + 0.5e-9} {c['vdd']})
 VENV env 0 {env}
 BTX tx 0 V = v(env) * sin(2 * 3.14159265358979 * {c['fcar']:g} * time)
-.control
-set num_threads=1
-tran {min(tmax, 0.1e-9):g} {T_STOP:g} 0 {tmax:g}
-set wr_singlescale
-wrdata burst.txt {_wrdata(COLUMNS)}
-.endc
-.end
-"""
+""" + tran(T_STOP, tmax, "burst.txt", COLUMNS)
 
 
 def startup_deck(sizing: dict, netlist: str, corner: dict, devices: dict, tmax: float) -> str:
     c = sizing["conditions"]
     return header(sizing, netlist, corner, devices) + f"""VEN en 0 PWL(0 0 {T_EN_STARTUP} 0 {T_EN_STARTUP + 0.5e-9} {c['vdd']})
 VTX tx 0 0
-.control
-set num_threads=1
-tran {min(tmax, 0.5e-9):g} {T_STOP_STARTUP:g} 0 {tmax:g}
-set wr_singlescale
-wrdata startup.txt {_wrdata(COLUMNS)}
-.endc
-.end
-"""
+""" + tran(T_STOP_STARTUP, tmax, "startup.txt", COLUMNS)
 
 
 def read(path: Path, columns=COLUMNS) -> dict[str, np.ndarray]:
@@ -254,14 +250,7 @@ def pattern_deck(sizing: dict, netlist: str, corner: dict, devices: dict, tmax: 
     return header(sizing, netlist, corner, devices) + f"""VEN en 0 PWL(0 0 {T_EN} 0 {T_EN + 0.5e-9} {c['vdd']})
 VENV env 0 PWL({' '.join(pts)})
 BTX tx 0 V = v(env) * sin(2 * 3.14159265358979 * {c['fcar']:g} * time)
-.control
-set num_threads=1
-tran {min(tmax, 0.1e-9):g} {t_end + 2 * ui:g} 0 {tmax:g}
-set wr_singlescale
-wrdata pattern.txt v(rx) v(wake)
-.endc
-.end
-"""
+""" + tran(t_end + 2 * ui, tmax, "pattern.txt", ("rx", "wake"))
 
 
 def received_bits(w, nbits: int, rate: float, vdd: float) -> str:

@@ -14,13 +14,42 @@ from pathlib import Path
 
 TIMEOUT_S = 1800  # a guard against a hung run; reaching it is a failure
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-_BAD = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                  r"could not find a valid modelname|singular matrix|no such command|"
-                  r"Unable to open|is not a valid .* line|failed", re.M)
+# the lines of a log that make a run worthless (as signoff reads them)
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|could not find a valid modelname|singular matrix|"
+                   r"^Too (few|many) parameters for subcircuit|measure .* failed|failed to find", re.M)
+# the kit's own start-up lines (its spinit), read from the run folder and not from $HOME
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SpiceError(Exception):
     """A run that did not give its figures; the message names the run folder."""
+
+
+def batch(deck: str, folder: Path, name: str = "deck.sp", timeout: int = TIMEOUT_S) -> str:
+    """Run a deck in batch ngspice in folder (emptied first, a folder a run) and return its log.
+    A failed run, a log line of ERROR, a missing ngspice or a time-out raises SpiceError."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / name).write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    try:
+        r = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
+                           timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder}: ngspice ran over {timeout} s") from None
+    log = r.stdout + r.stderr
+    (folder / "ngspice.log").write_text(log)
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if r.returncode != 0 or errors:
+        raise SpiceError(f"{folder}: ngspice exit {r.returncode}: "
+                         f"{'; '.join(errors[:3]) or log.strip()[-300:]} (see ngspice.log)")
+    return log
 
 
 def models(process: str, res: str | None = None, cap: str | None = None) -> str:
@@ -33,24 +62,8 @@ def models(process: str, res: str | None = None, cap: str | None = None) -> str:
 
 
 def run(deck: str, folder: Path, figures: list[str]) -> dict[str, float]:
-    """Run a deck in folder (emptied first) and return the figures it prints, all of them."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
-    try:
-        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                           timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{folder}: ngspice ran past its {TIMEOUT_S} s guard") from None
-    log = r.stdout + r.stderr
-    (folder / "run.log").write_text(log)
-    bad = _BAD.search(log)
-    if r.returncode != 0 or bad:
-        raise SpiceError(f"{folder}: ngspice failed ({bad.group(0) if bad else f'exit {r.returncode}'})")
+    """Run a deck in folder and return the figures it prints (`name = number`), all of them."""
+    log = batch(deck, folder)
     found = {}
     for line in log.splitlines():
         m = _FIGURE.match(line)
