@@ -20,7 +20,6 @@ from conftest import ROOT
 
 TOL = 0.30
 CORNER = "tt_27"
-NESTED = "CUASIZE_PROOF_NESTED"  # set in a planted copy's run, so that it does not plant again
 
 
 @pytest.fixture(scope="module")
@@ -111,7 +110,6 @@ PLANTED = {
 }
 
 
-@pytest.mark.skipif(os.environ.get(NESTED) == "1", reason="inside a planted copy's own proof run")
 @pytest.mark.parametrize("bug", sorted(PLANTED))
 def test_planted_bug_is_caught(bug, tmp_path):
     """A deliberate test bug, applied to a copy of the project, fails the proof."""
@@ -125,7 +123,8 @@ def test_planted_bug_is_caught(bug, tmp_path):
     r = subprocess.run(["patch", "-p1", "-i", str(ROOT / f"tests/faults/{bug}.patch")], cwd=copy,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    env = dict(os.environ, PYTHONPATH=str(copy), **{NESTED: "1"})
+    # the copy's run selects only the comparisons its bug must fail, never this test again
+    env = dict(os.environ, PYTHONPATH=str(copy))
     r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_proof.py",
                         "-k", PLANTED[bug]], cwd=copy, env=env, capture_output=True, text=True, timeout=1800)
     summary = r.stdout.strip().splitlines()[-1] if r.stdout.strip() else ""

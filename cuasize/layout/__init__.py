@@ -14,7 +14,8 @@ def tcl_text(sizing: dict) -> str:
     tail = [
         "select top cell",
         "expand",
-        f"save {cell}",
+        # every cell, so that the .mag view opens with its devices
+        "writeall force",
         f"gds write {cell}.gds",
         f"lef write {cell}.lef",
         "quit -noprompt",

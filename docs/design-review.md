@@ -12,7 +12,7 @@ run; "pending" means the part that would show it does not exist yet.
 | R3 plate amplitude | VB, DETP, DETN, REFP, REFN are labelled on metal in the top cell; the decode bench with its lead-in drive is not built | pending `scrfi_rx:spec:plate_200mv`, `scrfi_rx:spec:decode_200mv` |
 | R4 start-up after the clamps | each clamp holds its node on the side its follower recovers fast: DETP and REFP to VSS, DETN and REFN to VDD; the pMOS half's drain switch and clamps are released by EN2, a delay after VB and RX have settled; Z is released by a second delay after EN2, once RX has recovered from the drain switch's kick; VB comes from a mirror at twice the reference; the equations' t_su carries the clamp and delay terms | `tests/test_proof.py::test_startup` (settled nodes and Z's release against the prediction at tt_27, within 30 %); the start-up row: pending `scrfi_rx:spec:startup` |
 | R5 currents from a transient | not built: the supply bench | pending `scrfi_rx:spec:i_active`, `scrfi_rx:spec:i_pd`, `unbuilt:faults:pd_switch_bypassed` |
-| R6 sizing without a simulator | `cuasize size` runs no simulator (it copies the hand sizing until the equation layer exists); `cuasize characterise` writes `cuasize/data/devices.json`, committed with its generator | `tests/test_devices.py` (committed data against a fresh extraction at tt_27, within 0.5 %); the trnoise case: pending `unbuilt:proof:trnoise` |
+| R6 sizing without a simulator | `cuasize size` runs no simulator: it sizes from `cuasize/equations.py` and `cuasize/data/devices.json`, which `cuasize characterise` writes and which is committed with its generator | `tests/test_devices.py` (committed data against a fresh extraction at tt_27, within 0.5 %); the trnoise case: pending `unbuilt:proof:trnoise` |
 | R7 Monte Carlo at one corner | not built: `make mc` and the threshold bench | pending `unbuilt:mc300`, `scrfi_rx:spec:threshold_mc` |
 | R8 a met row put back | `cuasize/pending.py` reads the history of `signoff/pending`; a removed row, or an item of it, that comes back fails; a shallow clone fails | `tests/test_pending.py` (re-added row, re-added in the work tree, an item of a removed row, narrowing, a placeholder replaced by a case, a shallow clone, the project's own history) |
 | R9 faults and dead outputs | not built: the faults and the measure script | pending `unbuilt:faults:*`, `unbuilt:edges` |
