@@ -12,7 +12,7 @@ from pathlib import Path
 INPUTS = {"c_c_fF": float, "c_p_fF": float, "pattern": str, "bits": int, "i_ref_uA": float, "vpk_max_v": float}
 # targets.KEY -> type; all positive (what each means: designs/scrfi_rx.toml)
 TARGETS = {"thr_share": float, "dcd_share": float, "c_h_fF": float, "f_hp_margin": float,
-           "t_comp_ns": float, "c_z_fF": float, "c_load_fF": float, "mirror_ic": float,
+           "t_comp_ns": float, "c_z_fF": float, "c_rx_wire_fF": float, "c_load_fF": float, "mirror_ic": float,
            "l_mirror_um": float, "follower_ic": float, "l_follower_um": float, "sigma_vt_mv": float,
            "pair_ic": float, "vb_ratio": float, "delay_margin": float, "i_delay_uA": float}
 SHARES = ("thr_share", "dcd_share")

@@ -73,7 +73,7 @@ TRACKS = ["VSS", "RX", "VSS_S", "VB", "VM", "RT", "NB", "EN", "ENB", "DETP", "RE
           "ZB", "WAKE", "VDD"]
 PORTS = ["RX", "EN", "WAKE", "VDD", "VSS"]
 
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.6
 TRACK_H = 0.4
 COL_W = 0.3         # m3 column width
 Y_CH = 2.4          # first track's centre

@@ -29,6 +29,7 @@ t_comp_ns = 4.0
 # Z's capacitance: its devices' drains, the inverter's gates and some 18 fF of wiring (extracted)
 c_z_fF = 35.0
 # what WAKE drives in the benches, for the supply's switching term
+c_rx_wire_fF = 28.0
 c_load_fF = 50.0
 # mirror devices at this inversion coefficient and length: moderate inversion keeps the gates
 # small, so the reference charges them quickly at enable (R4), with a drain saturation near

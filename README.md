@@ -74,9 +74,8 @@ comes back; `tests/test_pending.py` checks the file's history (and fails on a sh
 `cuasize size` sizes every device from the specification, the targets of
 `designs/scrfi_rx.toml` and the device data (`cuasize/data/devices.json`), and prints its
 predictions at their worst corners beside the limits they serve. The receiver is drawn: 57
-devices (26 nMOS, 23 pMOS, 3 resistors drawn as 44 segments, 5 MIM capacitors), 294.5 by 44.6 um,
-13,162 um2 by
-signoff's figure. `signoff run` passes lock, drc, lvs, pex, lef and rebuilt and ends SIGNOFF
+devices (26 nMOS, 23 pMOS, 3 resistors drawn as 44 segments, 5 MIM capacitors) in 294.5 by
+39.2 um, 11,572 um2 by signoff's figure. `signoff run` passes lock, drc, lvs, pex, lef and rebuilt and ends SIGNOFF
 OPEN: the specification's benches and the faults are not written yet (`signoff/pending`).
 The static predictions (coupler corner, supply current, comparator g_m) and the transient ones
 (detector step and sign, attack, decay, ripple, start-up) are compared with ngspice at tt_27 in
