@@ -38,12 +38,11 @@ runs and 44 fault runs; at 35 s each on one of two cores that is about 53 minute
 
 ## `.ci/run` by stage, two cores
 
-A clean clone beside a copy of shared/, empty HOME, `CI=true taskset -c 0,1 bash .ci/run`, on
-commit 3c6ab33 (no benches yet):
+A clean clone beside a copy of shared/, empty HOME, `CI=true taskset -c 0,1 bash .ci/run`:
 
-| stage | seconds |
-|---|---|
-| setup (`make`: venv, size, netlist, layout) | 16 |
-| test (`make test`: 42 passed, 1 expected miss) | 16 |
-| signoff (`signoff run`, SIGNOFF OPEN) | 6 |
-| total | 38 |
+| stage | 3c6ab33 (hand sizing, no proofs) | db15ea9 (sized, with the proofs) |
+|---|---|---|
+| setup (`make`: venv, size, netlist, layout) | 16 s | 16 s |
+| test (`make test`) | 16 s (42 passed, 1 expected miss) | 67 s (86 passed, 3 expected misses) |
+| signoff (`signoff run`, SIGNOFF OPEN) | 6 s | 6 s |
+| total | 38 s | 89 s |
