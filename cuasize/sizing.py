@@ -75,11 +75,14 @@ def fet(kind: str, w_total: float, l: float, why: str) -> dict:
     return {"kind": kind, "w": w, "l": _r(l), "m": m, "why": why}
 
 
-def load_devices(path=DEVICES) -> dict:
+def load_devices(names, path=DEVICES) -> dict:
+    """The device data of the named corners, each checked by cuasize.devices.load_devices."""
+    from cuasize.devices import CharacteriseError, load_devices as load_corner
+
     try:
-        return json.loads(Path(path).read_text())["corners"]
-    except (OSError, ValueError, KeyError) as e:
-        raise SizingError(f"{path}: cannot read the device data: {e}") from None
+        return {n: load_corner(path, n) for n in names}
+    except CharacteriseError as e:
+        raise SizingError(str(e)) from None
 
 
 def conditions(limits: dict) -> dict:
@@ -113,8 +116,8 @@ def spec_row(limits: dict, name: str) -> dict:
 
 def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/scrfi_rx.limits.toml"),
          devices: dict | None = None) -> dict:
-    dev_data = devices if devices is not None else load_devices()
     cond = conditions(limits)
+    dev_data = devices if devices is not None else load_devices([c["name"] for c in cond["corners"]])
     fcar, rate, vdd = cond["fcar"], cond["rate"], cond["vdd"]
     ui = 1.0 / rate
     corners = cond["corners"]

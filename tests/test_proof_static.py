@@ -3,13 +3,19 @@ the coupler corner (.ac), the supply current (.op and a transient from the enabl
 comparator pairs' g_m (.op), each within 30 %, which a factor of 2 breaks."""
 
 import json
+import tomllib
 
 import pytest
 
-from cuasize import spice
+from cuasize import proof, spice
+
+from conftest import ROOT
 
 TOL = 0.30
 CORNER = "tt_27"
+CORNER_ROW = next(c for c in tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())["corner"]
+                  if c["name"] == CORNER)
+DEVICES = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"][CORNER]
 
 
 @pytest.fixture(scope="module")
@@ -19,24 +25,8 @@ def sized(built):
 
 
 def bench(netlist, body, sizing):
-    """A deck at tt, 27 C: the sized receiver behind the coupler, VDD at 3.3 V."""
-    inp = sizing["inputs"]
-    return f"""* proof bench
-{spice.models("tt")}
-.temp 27
-{netlist}
-VDD vdd 0 3.3
-XCC tx rx sky130_fd_pr__cap_mim_m3_1 W={_side(inp['c_c_fF'])} L={_side(inp['c_c_fF'])} mult=1 m=1
-XCP rx 0 sky130_fd_pr__cap_mim_m3_1 W={_side(inp['c_p_fF'])} L={_side(inp['c_p_fF'])} mult=1 m=1
-X1 rx en wake vdd 0 scrfi_rx
-{body}
-.end
-"""
-
-
-def _side(c_ff):
-    # a square MIM of c_ff at the kit's 2 fF/um2
-    return round((c_ff / 2.0) ** 0.5, 3)
+    """A deck at tt_27: the sized receiver behind the coupler (cuasize.proof's header), then body."""
+    return proof.header(sizing, netlist, CORNER_ROW, DEVICES) + body + ".end\n"
 
 
 def within(sim, pred):
