@@ -68,10 +68,10 @@ signoff: all
 clean:
 	rm -rf build
 
-# design review R13: time one extracted decode transient at ss_m40 (docs/budget.md)
+# time one extracted decode transient at ss_m40 (doc/budget.md)
 budget: all
 	signoff extract signoff/scrfi_rx.toml
 	mkdir -p build/budget
-	cp docs/budget/decode_ss_m40.sp build/budget/
+	cp doc/budget/decode_ss_m40.sp build/budget/
 	cd build/budget && /usr/bin/time -f "decode_ss_m40: %e s wall, %M KB" \
 		ngspice -b decode_ss_m40.sp >decode_ss_m40.log 2>&1; tail -n 1 decode_ss_m40.log

@@ -61,7 +61,7 @@ cuasize/templates/   scrfi_rx.spice.j2
 designs/             scrfi_rx.toml: design inputs and hand sizing, with reasons
 signoff/             scrfi_rx.toml, scrfi_rx.limits.toml (locked copy of the specification), pending
 views/               scrfi_rx.lef (generated, committed)
-docs/                budget.md, design-review.md, budget/ (the timing deck)
+doc/                 budget.md, design_review.rst (the review table), budget/ (the timing deck)
 tests/               test_*.py, cases/ (inputs written for the tests), faults/ (deliberate test bugs)
 build/               everything generated (ignored)
 ```
@@ -79,6 +79,6 @@ devices (26 nMOS, 23 pMOS, 3 resistors drawn as 44 segments, 5 MIM capacitors) i
 OPEN: the specification's benches and the faults are not written yet (`signoff/pending`).
 The static predictions (coupler corner, supply current, comparator g_m) and the transient ones
 (detector step and sign, attack, decay, ripple, start-up) are compared with ngspice at tt_27 in
-`tests/test_proof_static.py` and `tests/test_proof.py`. `docs/budget.md` gives the time of one
-extracted transient and of CI by stage; `docs/design-review.md` says which test or run answers
+`tests/test_proof_static.py` and `tests/test_proof.py`. `doc/budget.md` gives the time of one
+extracted transient and of CI by stage; `doc/design_review.rst` says which test or run answers
 each design-review finding.

@@ -5,7 +5,7 @@ Figures from runs on this machine (x86_64, 8 cores, 24 GiB); two-core figures we
 
 ## One extracted decode transient at ss_m40
 
-`make budget` extracts the layout (`signoff extract`) and runs `docs/budget/decode_ss_m40.sp`:
+`make budget` extracts the layout (`signoff extract`) and runs `doc/budget/decode_ss_m40.sp`:
 6.6 us of a 200 MHz carrier, on-off keyed with the first 62 bits of PRBS7 at 10 Mb/s after a
 400 ns start, on the extracted netlist (Magic, parasitic capacitance only) at ss devices with the
 high resistor and capacitor corners and -40 C, batch ngspice, one thread. The drive is the tt_27
