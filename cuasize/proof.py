@@ -22,6 +22,7 @@ import numpy as np
 
 from cuasize import equations as eq
 from cuasize import spice
+from cuasize.devices import model_lines
 
 T_EN = 10e-9
 T_BURST1, T_BURST2, T_ON = 1.0e-6, 2.2e-6, 0.6e-6
@@ -45,7 +46,7 @@ def header(sizing: dict, netlist: str, corner: dict, devices: dict) -> str:
     inp, mim = sizing["inputs"], devices["mim"]
     cc, cp = mim_side(inp["c_c_fF"] * 1e-15, mim), mim_side(inp["c_p_fF"] * 1e-15, mim)
     return f"""* cuasize proof bench at {corner['name']}
-{spice.models(corner['process'], corner.get('res'), corner.get('cap'))}
+{chr(10).join(model_lines(corner))}
 .temp {corner['temp']}
 {netlist}
 VDD vdd 0 {sizing['conditions']['vdd']}

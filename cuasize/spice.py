@@ -52,15 +52,6 @@ def batch(deck: str, folder: Path, name: str = "deck.sp", timeout: int = TIMEOUT
     return log
 
 
-def models(process: str, res: str | None = None, cap: str | None = None) -> str:
-    """The kit's library section of a process, written out with the resistor and capacitor files
-    of the corner's res and cap (cuasize/devices.py's model_lines, one model load)."""
-    from cuasize.devices import model_lines
-
-    corner = {"process": process, "res": res or "typ", "cap": cap or "typ"}
-    return "\n".join(model_lines(corner))
-
-
 def run(deck: str, folder: Path, figures: list[str]) -> dict[str, float]:
     """Run a deck in folder and return the figures it prints (`name = number`), all of them."""
     log = batch(deck, folder)
