@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cuasize.design import DesignError, load_design, load_limits
 from cuasize.render import render_netlist
-from cuasize.sizing import SizingError, prediction_table, read_sizing, size, write_sizing
+from cuasize.sizing import SizingError, misses, prediction_table, read_sizing, size, write_sizing
 
 OUT = "build/scrfi_rx"
 
@@ -24,6 +24,12 @@ def cmd_size(args):
         seg = f" segments={d['segments']}" if "segments" in d else ""
         print(f"{name:8} {d['kind']:4} w={d['w']} l={d['l']} m={d['m']}{seg}")
     print("\n".join(prediction_table(sizing)))
+    missed = misses(sizing)
+    if missed:
+        lines = [f"{c['label']} {c['value']:.4g} {c['unit']} at {c['corner']}, bound "
+                 f"{'<=' if c['sense'] == 'max' else '>'} {c['bound']:.4g} {c['unit']} ({c['serves']}): {c['hint']}"
+                 for c in missed]
+        raise DesignError(f"{len(missed)} binding prediction(s) miss, nothing written:\n  " + "\n  ".join(lines))
     print(f"wrote {write_sizing(sizing, args.out)}")
 
 
@@ -60,20 +66,35 @@ def cmd_characterise(args):
 def parser():
     p = argparse.ArgumentParser(prog="cuasize", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
-    s = sub.add_parser("size", help="check the design inputs and write sizing.json")
-    s.add_argument("--design", default="designs/scrfi_rx.toml")
-    s.add_argument("--limits", default="signoff/scrfi_rx.limits.toml")
-    s.add_argument("--out", default=OUT)
+    s = sub.add_parser(
+        "size", help="size the receiver and write sizing.json",
+        description="Size every device of scrfi_rx from the design inputs, the specification and the committed "
+                    "device data, print each prediction at its worst corner beside the bound it is held to, "
+                    "and write OUT/sizing.json. A binding prediction that misses is marked MISS, nothing is "
+                    "written and the exit code is 2; so it is for a bad input file.")
+    s.add_argument("--design", default="designs/scrfi_rx.toml", metavar="FILE",
+                   help="design inputs and targets, with their reasons (default: %(default)s)")
+    s.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
+                   help="the specification: corners, fcar, rate and the rows the predictions serve "
+                        "(default: %(default)s)")
+    s.add_argument("--out", default=OUT, metavar="DIR", help="where sizing.json is written (default: %(default)s)")
     s.set_defaults(func=cmd_size)
-    n = sub.add_parser("netlist", help="render the netlist from sizing.json")
-    n.add_argument("--out", default=OUT)
+    n = sub.add_parser("netlist", help="render the netlist from sizing.json",
+                       description="Render OUT/scrfi_rx.spice from OUT/sizing.json and the Jinja2 templates.")
+    n.add_argument("--out", default=OUT, metavar="DIR", help="the folder of sizing.json (default: %(default)s)")
     n.set_defaults(func=cmd_netlist)
-    lay = sub.add_parser("layout", help="write layout.tcl from sizing.json")
-    lay.add_argument("--out", default=OUT)
+    lay = sub.add_parser("layout", help="write layout.tcl from sizing.json",
+                         description="Write OUT/layout.tcl, the Magic script that draws scrfi_rx, from "
+                                     "OUT/sizing.json.")
+    lay.add_argument("--out", default=OUT, metavar="DIR", help="the folder of sizing.json (default: %(default)s)")
     lay.set_defaults(func=cmd_layout)
-    ch = sub.add_parser("characterise", help="write cuasize/data/devices.json from ngspice DC sweeps (rarely run)")
-    ch.add_argument("--limits", default="signoff/scrfi_rx.limits.toml")
-    ch.add_argument("--out", default="cuasize/data/devices.json")
+    ch = sub.add_parser("characterise", help="write cuasize/data/devices.json from ngspice DC sweeps (rarely run)",
+                        description="Extract the device data of every corner of the limits file from ngspice "
+                                    "runs of the kit's models, a run folder a corner under build/characterise.")
+    ch.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
+                    help="the corners to characterise (default: %(default)s)")
+    ch.add_argument("--out", default="cuasize/data/devices.json", metavar="FILE",
+                    help="the device data written (default: %(default)s)")
     ch.add_argument("--corner", action="extend", nargs="+", default=[], metavar="NAME", help="only these corners")
     ch.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time")
     ch.set_defaults(func=cmd_characterise)

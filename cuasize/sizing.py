@@ -21,6 +21,7 @@ W_MIN = 0.42       # and least width
 W_FINGER = 5.0     # the widest finger drawn; wider devices get more fingers
 RES_SEGMENT = 5.5  # the longest resistor segment drawn, um (keeps the row low)
 GRID = 0.01        # sizes are rounded to this, um
+MIM_MIN = 2.0      # the kit's least MIM side, um
 # Pelgrom's threshold mismatch, sigma(V_T) = A_VT / sqrt(W L), V um: the kit's
 # sw_mm_vth0 of nfet_g5v0d10v5 and pfet_g5v0d10v5 (libs.tech/combined/continuous/models_global.spice)
 A_VT = {"nfet": 8.2e-3, "pfet": 12.0e-3}
@@ -60,6 +61,14 @@ RULES = {
 }
 
 
+# the largest share of the carrier period that the followers' transit may take: above their
+# transit frequency the carrier reaches the source through the gate's charge, not the channel,
+# and the rectification that the step equation describes is gone
+F_T_MARGIN = 1.0
+# the attack's time constant against the bit: "well under the UI"
+TAU_A_SHARE = 0.1
+
+
 class SizingError(Exception):
     """A target the equations cannot meet, or data they lack; the message names it."""
 
@@ -68,10 +77,15 @@ def _r(x: float, step: float = GRID) -> float:
     return round(round(x / step) * step, 6)
 
 
-def fet(kind: str, w_total: float, l: float, why: str) -> dict:
-    """A FET of total width w_total drawn as m equal fingers no wider than W_FINGER."""
+def fet(name: str, kind: str, w_total: float, l: float, why: str, hint: str = "") -> dict:
+    """A FET of total width w_total drawn as m equal fingers no wider than W_FINGER. A width under
+    the kit's least is refused, never raised: the caller re-solves (a longer device, a larger
+    current) so that every ratio the equations need survives into the netlist."""
     m = max(1, math.ceil(w_total / W_FINGER - 1e-9))
-    w = max(_r(w_total / m), W_MIN)
+    w = _r(w_total / m)
+    if w < W_MIN:
+        raise SizingError(f"impossible target: {name} would be {w_total:.3g} um wide, under the kit's least "
+                          f"width of {W_MIN:g} um ({why}){hint}")
     return {"kind": kind, "w": w, "l": _r(l), "m": m, "why": why}
 
 
@@ -101,8 +115,9 @@ def conditions(limits: dict) -> dict:
         raise SizingError(f"every corner must give one and the same vdd, got {sorted(map(str, vdds))}")
     values["vdd"] = float(vdds.pop())
     if values["fcar"] <= 2 * values["rate"]:
-        raise SizingError(f"impossible target: the carrier fcar = {values['fcar']:g} Hz must lie well above "
-                          f"the bit rate rate = {values['rate']:g} b/s (at least twice)")
+        raise SizingError(f"impossible target: the carrier fcar = {values['fcar']:g} Hz must lie at least twice "
+                          f"above the bit rate rate = {values['rate']:g} b/s, so that a bit holds carrier cycles "
+                          f"to detect: raise params.fcar or lower params.rate")
     values["corners"] = corners
     return values
 
@@ -114,297 +129,428 @@ def spec_row(limits: dict, name: str) -> dict:
     raise SizingError(f"the limits file has no spec row {name}")
 
 
-def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/scrfi_rx.limits.toml"),
-         devices: dict | None = None) -> dict:
-    cond = conditions(limits)
-    dev_data = devices if devices is not None else load_devices([c["name"] for c in cond["corners"]])
-    fcar, rate, vdd = cond["fcar"], cond["rate"], cond["vdd"]
-    ui = 1.0 / rate
-    corners = cond["corners"]
-    for c in corners:
-        if c["name"] not in dev_data:
-            raise SizingError(f"the device data has no corner {c['name']}; run make characterise")
-    inp, tgt = design["inputs"], design["targets"]
-    c_c, c_p = inp["c_c_fF"] * 1e-15, inp["c_p_fF"] * 1e-15
-    i_ref = inp["i_ref_uA"] * 1e-6
-    vpk = float(spec_row(limits, "decode_200mv")["at"]["vpk"])
-    vpk_max = inp["vpk_max_v"]
+def amplitudes(limits: dict) -> tuple[float, float]:
+    """The least and the largest plate amplitude, from the binding decode rows decode_200mv and
+    decode_max."""
+    values = []
+    for name in ("decode_200mv", "decode_max"):
+        try:
+            row = spec_row(limits, name)
+        except SizingError:
+            what = "least" if name == "decode_200mv" else "largest"
+            raise SizingError(f"the limits file has no spec row {name}, the decode at the {what} plate "
+                              f"amplitude") from None
+        vpk = (row.get("at") or {}).get("vpk")
+        if row.get("stretch") or isinstance(vpk, bool) or not isinstance(vpk, (int, float)) or not vpk > 0:
+            raise SizingError(f"spec {name} must be a binding row with a positive at.vpk, got "
+                              f"stretch = {row.get('stretch', False)!r}, at.vpk = {vpk!r}")
+        values.append(float(vpk))
+    vpk, vpk_max = values
     if vpk_max < vpk:
-        raise SizingError(f"impossible target: inputs.vpk_max_v = {vpk_max:g} V lies below the decode's "
+        raise SizingError(f"impossible target: decode_max's vpk = {vpk_max:g} V lies below decode_200mv's "
                           f"vpk = {vpk:g} V")
-    thr_max = float(spec_row(limits, "threshold_mc")["max"]) * 1e-3
-    dcd_max = float(spec_row(limits, "dcd")["max"]) / 100
-    f_hp_max = fcar / 10
+    return vpk, vpk_max
 
-    data = {c["name"]: dev_data[c["name"]] for c in corners}
-    ut = {n: eq.thermal_voltage(d["temp"]) for n, d in data.items()}
-    nominal = corners[0]["name"]  # the first corner of the specification is the typical one
-    sides = {n: [(d["nfet"]["n_sb"], d["nfet"]["n_s"]), (d["pfet"]["n_sb"], d["pfet"]["n_s"])]
-             for n, d in data.items()}
-    dev: dict[str, dict] = {}
-    pred: dict[str, dict] = {}
 
-    # -- threshold: the replica's bleed ratio k puts the hottest corner's threshold at its target
-    a_target = tgt["thr_share"] * thr_max
-    thr_at = {n: (lambda k, n=n: eq.threshold_amplitude(k, sides[n], ut[n])) for n in data}
+class _Sizing:
+    """The state that the sizing steps share: conditions, device data per corner, the devices chosen
+    so far and the mirror currents still to be drawn."""
+
+    def __init__(self, design, limits, dev_data):
+        cond = conditions(limits)
+        self.fcar, self.rate, self.vdd = cond["fcar"], cond["rate"], cond["vdd"]
+        self.ui = 1.0 / self.rate
+        self.corners = cond["corners"]
+        for c in self.corners:
+            if c["name"] not in dev_data:
+                raise SizingError(f"the device data has no corner {c['name']}; run make characterise")
+        self.vpk, self.vpk_max = amplitudes(limits)
+        self.thr_max = float(spec_row(limits, "threshold_mc")["max"]) * 1e-3
+        self.dcd_max = float(spec_row(limits, "dcd")["max"]) / 100
+        self.inp, self.tgt = design["inputs"], design["targets"]
+        self.c_c, self.c_p = self.inp["c_c_fF"] * 1e-15, self.inp["c_p_fF"] * 1e-15
+        self.i_ref = self.inp["i_ref_uA"] * 1e-6
+        self.data = {c["name"]: dev_data[c["name"]] for c in self.corners}
+        self.ut = {n: eq.thermal_voltage(d["temp"]) for n, d in self.data.items()}
+        self.nominal = self.corners[0]["name"]  # the first corner of the specification is the typical one
+        self.nf = self.data[self.nominal]["nfet"]
+        self.pf = self.data[self.nominal]["pfet"]
+        self.sides = {n: [(d["nfet"]["n_sb"], d["nfet"]["n_s"]), (d["pfet"]["n_sb"], d["pfet"]["n_s"])]
+                      for n, d in self.data.items()}
+        self.dev: dict[str, dict] = {}
+        # mirror devices, drawn together once every current is known: name -> (kind, current, why)
+        self.mirrors: dict[str, tuple[str, float, str]] = {}
+
+    def res_value(self, corner, length, segments):
+        r = self.data[corner]["xhigh_po"]
+        return r["ohm_per_um"] * length + r["head_ohm"] * segments
+
+    def follower_c(self, name, corner=None):
+        d = self.dev[name]
+        return self.data[corner or self.nominal][d["kind"]]["cin_follower_f_um2"] * d["w"] * d["l"] * d["m"]
+
+    def follower_ic(self, side, corner, i):
+        d = self.dev["XMDN" if side == "n" else "XMDP"]
+        return eq.inversion_coefficient(i, self.data[corner][d["kind"]]["i_spec_sq_sb"], d["w"] * d["m"] / d["l"])
+
+
+def _threshold(s):
+    """The replica's bleed ratio k puts the hottest corner's threshold at its target."""
+    a_target = s.tgt["thr_share"] * s.thr_max
+    thr_at = {n: (lambda k, n=n: eq.threshold_amplitude(k, s.sides[n], s.ut[n])) for n in s.data}
     lo, hi = 1.01, 50.0
     if max(f(hi) for f in thr_at.values()) < a_target:
-        raise SizingError(f"impossible target: no bleed ratio puts the threshold at {a_target * 1e3:.0f} mV")
+        raise SizingError(f"impossible target: no bleed ratio puts the threshold at {a_target * 1e3:.0f} mV: "
+                          f"lower targets.thr_share")
     for _ in range(100):
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if max(f(mid) for f in thr_at.values()) < a_target else (lo, mid)
-    k = _r(lo, 0.05)
-    thr = {n: thr_at[n](k) for n in data}
+    s.k = _r(lo, 0.05)
+    s.thr = {n: thr_at[n](s.k) for n in s.data}
 
-    # -- the reference: I_ref through XRREF into the diode XMNB
-    def res_value(corner, length, segments):
-        r = data[corner]["xhigh_po"]
-        return r["ohm_per_um"] * length + r["head_ohm"] * segments
 
-    nf = data[nominal]["nfet"]
-    l_m = tgt["l_mirror_um"]
-    wl_nb = i_ref / (tgt["mirror_ic"] * nf["i_spec_sq"])
-    vgs_nb = eq.vgs_ekv(tgt["mirror_ic"], nf["vth"], nf["n"], ut[nominal])
-    r_ref = (vdd - vgs_nb) / i_ref
-    ref_len, ref_seg = resistor_length(r_ref, data[nominal]["xhigh_po"])
+def _reference(s):
+    """I_ref through XRREF into the diode XMNB; every mirror scales with it over the corners."""
+    s.wl_nb = s.i_ref / (s.tgt["mirror_ic"] * s.nf["i_spec_sq"])
+    s.vgs_nb = eq.vgs_ekv(s.tgt["mirror_ic"], s.nf["vth"], s.nf["n"], s.ut[s.nominal])
+    s.r_ref = (s.vdd - s.vgs_nb) / s.i_ref
+    if s.r_ref <= 0:
+        raise SizingError(f"impossible target: the reference diode's V_GS {s.vgs_nb:.2f} V leaves no headroom "
+                          f"under VDD = {s.vdd:g} V: lower targets.mirror_ic")
+    s.ref_len, s.ref_seg = resistor_length(s.r_ref, s.data[s.nominal]["xhigh_po"])
 
     def i_ref_at(corner):
-        """The reference current at a corner: (VDD - V_GS(I)) / R, solved by iteration."""
-        d = data[corner]["nfet"]
-        r = res_value(corner, ref_len, ref_seg)
-        i = i_ref
+        # (VDD - V_GS(I)) / R, solved by iteration
+        d = s.data[corner]["nfet"]
+        r = s.res_value(corner, s.ref_len, s.ref_seg)
+        i = s.i_ref
         for _ in range(50):
-            ic = i / (wl_nb * d["i_spec_sq"])
-            i = (vdd - eq.vgs_ekv(ic, d["vth"], d["n"], ut[corner])) / r
+            ic = i / (s.wl_nb * d["i_spec_sq"])
+            i = (s.vdd - eq.vgs_ekv(ic, d["vth"], d["n"], s.ut[corner])) / r
         return i
-    i_ref_c = {n: i_ref_at(n) for n in data}
-    scale = {n: i_ref_c[n] / i_ref_c[nominal] for n in data}  # every mirror follows the reference
+    s.i_ref_c = {n: i_ref_at(n) for n in s.data}
+    s.scale = {n: s.i_ref_c[n] / s.i_ref_c[s.nominal] for n in s.data}
+    s.slow_corner, s.slow = eq.worst(s.scale, largest=False)
+    s.dev["XRREF"] = {"kind": "res", "w": 0.35, "l": s.ref_len, "m": 1, "segments": s.ref_seg,
+                      "why": f"I_ref = (VDD - V_GS) / R = ({s.vdd:g} - {s.vgs_nb:.2f} V) / {s.r_ref / 1e6:.2f} MOhm"}
+    s.mirrors["XMNB"] = ("nfet", s.i_ref, f"reference diode at IC = {s.tgt['mirror_ic']:g}: "
+                                          f"{s.i_ref * 1e6:g} uA")
+    s.mirrors["XMNPB"] = ("nfet", s.i_ref, "mirror 1:1 of the reference into the pMOS diode")
+    s.mirrors["XMPB"] = ("pfet", s.i_ref, "pMOS diode at the reference current")
 
-    # mirror density of the nominal corner: width per ampere at L = l_mirror
-    w_per_a_n = l_m / (tgt["mirror_ic"] * nf["i_spec_sq"])
-    pf = data[nominal]["pfet"]
-    w_per_a_p = l_m / (tgt["mirror_ic"] * pf["i_spec_sq"])
 
-    def nmirror(i, why):
-        return fet("nfet", i * w_per_a_n, l_m, why)
-
-    def pmirror(i, why):
-        return fet("pfet", i * w_per_a_p, l_m, why)
-
-    # -- comparator: the output's slew into Z at the slowest corner sets the tails
-    c_z = tgt["c_z_fF"] * 1e-15
-    t_comp = tgt["t_comp_ns"] * 1e-9
-    ratio = 2  # mirror outputs XMCN2, XMCP2 are two fingers of the diode's size
-    slow_corner, slow = eq.worst(scale, largest=False)
-    i_t = c_z * (vdd / 2) / (ratio * t_comp) / slow
-    i_t = _r(i_t * 1e6, 0.1) * 1e-6
-    dev["XMCTA"] = pmirror(i_t, f"tail {i_t * 1e6:.1f} uA: Z slews VDD / 2 in {tgt['t_comp_ns']:g} ns "
-                                f"at {slow_corner}")
-    dev["XMCTB"] = nmirror(i_t, "tail of the nMOS pair, equal")
-    ic_pair = tgt["pair_ic"]
-    w_pa = (i_t / 2) / (ic_pair * pf["i_spec_sq"]) * L_PAIR
-    w_pb = (i_t / 2) / (ic_pair * nf["i_spec_sq"]) * L_PAIR
+def _comparator(s):
+    """The tails from the output's slew into Z at the slowest corner; the pairs at pair_ic."""
+    c_z = s.tgt["c_z_fF"] * 1e-15
+    t_comp = s.tgt["t_comp_ns"] * 1e-9
+    if t_comp / s.slow >= s.ui / 2:
+        raise SizingError(f"impossible target: the comparator answers in {t_comp / s.slow * 1e9:.3g} ns at "
+                          f"{s.slow_corner}, no shorter than half a bit ({s.ui / 2 * 1e9:.3g} ns at "
+                          f"rate = {s.rate:g} b/s): lower targets.t_comp_ns or params.rate")
+    s.c_z, s.t_comp = c_z, t_comp
+    s.ratio = 2  # mirror outputs XMCN2, XMCP2 are two fingers of the diode's size
+    i_t = c_z * (s.vdd / 2) / (s.ratio * t_comp) / s.slow
+    s.i_t = _r(i_t * 1e6, 0.1) * 1e-6
+    s.mirrors["XMCTA"] = ("pfet", s.i_t, f"tail {s.i_t * 1e6:.1f} uA: Z slews VDD / 2 in "
+                                         f"{s.tgt['t_comp_ns']:g} ns at {s.slow_corner}")
+    s.mirrors["XMCTB"] = ("nfet", s.i_t, "tail of the nMOS pair, equal")
+    ic_pair = s.tgt["pair_ic"]
+    s.w_pa = (s.i_t / 2) / (ic_pair * s.pf["i_spec_sq"]) * L_PAIR
+    s.w_pb = (s.i_t / 2) / (ic_pair * s.nf["i_spec_sq"]) * L_PAIR
     # the pairs' gates load the hold capacitors: DETP sees the pMOS pair, DETN the nMOS pair
-    c_pair = {"n": C_GATE_SHARE * pf["cox_f_um2"] * w_pa * L_PAIR,
-            "p": C_GATE_SHARE * nf["cox_f_um2"] * w_pb * L_PAIR}
-    dev["XMCA1"] = fet("pfet", w_pa, L_PAIR, f"pMOS pair at IC = {ic_pair:g}, inputs near 0.75 V")
-    dev["XMCA2"] = fet("pfet", w_pa, L_PAIR, "the other half of the pMOS pair (REFP)")
-    dev["XMCB1"] = fet("nfet", w_pb, L_PAIR, f"nMOS pair at IC = {ic_pair:g}, inputs near 2.5 V")
-    dev["XMCB2"] = fet("nfet", w_pb, L_PAIR, "the other half of the nMOS pair (REFN)")
-    dev["XMCN1"] = fet("nfet", 1.0, 0.5, "mirror diode, small: its pole far above the band")
-    dev["XMCN2"] = {**fet("nfet", 1.0, 0.5, "mirror output 1:2 into Z"), "m": 2}
-    dev["XMCP1"] = fet("pfet", 2.0, 0.5, "mirror diode of the nMOS pair's current")
-    dev["XMCP2"] = {**fet("pfet", 2.0, 0.5, "mirror output 1:2 into Z"), "m": 2}
+    s.c_pair = {"n": C_GATE_SHARE * s.pf["cox_f_um2"] * s.w_pa * L_PAIR,
+                "p": C_GATE_SHARE * s.nf["cox_f_um2"] * s.w_pb * L_PAIR}
+    hint = ": lower targets.pair_ic or targets.t_comp_ns (a larger tail)"
+    s.dev["XMCA1"] = fet("XMCA1", "pfet", s.w_pa, L_PAIR, f"pMOS pair at IC = {ic_pair:g}, inputs near 0.75 V", hint)
+    s.dev["XMCA2"] = fet("XMCA2", "pfet", s.w_pa, L_PAIR, "the other half of the pMOS pair (REFP)", hint)
+    s.dev["XMCB1"] = fet("XMCB1", "nfet", s.w_pb, L_PAIR, f"nMOS pair at IC = {ic_pair:g}, inputs near 2.5 V", hint)
+    s.dev["XMCB2"] = fet("XMCB2", "nfet", s.w_pb, L_PAIR, "the other half of the nMOS pair (REFN)", hint)
+    s.dev["XMCN1"] = fet("XMCN1", "nfet", 1.0, 0.5, "mirror diode, small: its pole far above the band")
+    s.dev["XMCN2"] = {**fet("XMCN2", "nfet", 1.0, 0.5, "mirror output 1:2 into Z"), "m": 2}
+    s.dev["XMCP1"] = fet("XMCP1", "pfet", 2.0, 0.5, "mirror diode of the nMOS pair's current")
+    s.dev["XMCP2"] = {**fet("XMCP2", "pfet", 2.0, 0.5, "mirror output 1:2 into Z"), "m": 2}
 
-    # -- followers: their size from the mismatch budget; weak inversion is checked once I_b is known
-    l_f = tgt["l_follower_um"]
+
+def _detector(s):
+    """Followers from the mismatch budget, the bleed from the duty-cycle budget at every corner and
+    from a single zero at the largest amplitude, and the hold capacitors."""
+    l_f = s.tgt["l_follower_um"]
     for name, twin, kind in (("XMDN", "XMRN", "nfet"), ("XMDP", "XMRP", "pfet")):
-        w = (A_VT[kind] / (tgt["sigma_vt_mv"] * 1e-3)) ** 2 / l_f
-        dev[name] = fet(kind, w, l_f, f"sigma(V_T) <= {tgt['sigma_vt_mv']:g} mV; weak inversion at I_b")
-        dev[twin] = fet(kind, w, l_f, f"equal to {name}, its replica on VB")
+        w = (A_VT[kind] / (s.tgt["sigma_vt_mv"] * 1e-3)) ** 2 / l_f
+        why = f"sigma(V_T) <= {s.tgt['sigma_vt_mv']:g} mV; weak inversion at I_b"
+        if w < W_MIN:
+            # a wider follower only lowers its mismatch, so the least width serves the target
+            w, why = W_MIN, f"the kit's least width, for sigma(V_T) <= {s.tgt['sigma_vt_mv']:g} mV; weak inversion"
+        s.dev[name] = fet(name, kind, w, l_f, why)
+        s.dev[twin] = fet(twin, kind, w, l_f, f"equal to {name}, its replica on VB")
 
-    # -- detector slew from the duty-cycle budget at every corner, with the hold capacitor given
-    c_h = tgt["c_h_fF"] * 1e-15
+    s.c_h = s.tgt["c_h_fF"] * 1e-15
     # what the bleed discharges: C_H, the pair's gate, and the follower's own gate capacitance,
     # which its source sees while the plate holds the gate
-    def follower_c(name, corner=nominal):
-        d = dev[name]
-        return data[corner][d["kind"]]["cin_follower_f_um2"] * d["w"] * d["l"] * d["m"]
-    c_eff = {"n": c_h + c_pair["n"] + follower_c("XMDN"), "p": c_h + c_pair["p"] + follower_c("XMDP")}
-
-    def follower_ic(side, corner, i):
-        d = dev["XMDN" if side == "n" else "XMDP"]
-        return eq.inversion_coefficient(i, data[corner][d["kind"]]["i_spec_sq_sb"], d["w"] * d["m"] / d["l"])
-    budget = tgt["dcd_share"] * dcd_max * ui
+    s.c_eff = {"n": s.c_h + s.c_pair["n"] + s.follower_c("XMDN"), "p": s.c_h + s.c_pair["p"] + s.follower_c("XMDP")}
+    budget = s.tgt["dcd_share"] * s.dcd_max * s.ui
     need_ib = {}
-    for n in data:
+    for n in s.data:
         worst_side = 0.0
-        for side, (gn, gns) in zip(("n", "p"), sides[n]):
-            step = eq.detector_step(vpk, gn, gns, ut[n])
-            off = eq.replica_offset(k, gns, ut[n])
+        for side, (gn, gns) in zip(("n", "p"), s.sides[n]):
+            step = eq.detector_step(s.vpk, gn, gns, s.ut[n])
+            off = eq.replica_offset(s.k, gns, s.ut[n])
             # fall - rise <= budget; rise ~ tau_a ln(step / (step - off)) is small: solve for I_b
-            ce = c_eff[side]
+            ce = s.c_eff[side]
             ib = ce * (step - off) / budget
             for _ in range(20):
-                t_rise = eq.rise_delay(step, off, eq.attack_tau(ce, ib, gns, ut[n], follower_ic(side, n, ib)))
-                # the fall from step to the offset at the bleed's I_b, follower included
-                t_fall_1a = eq.decay_time(step, off, 1.0, ce, gns, ut[n])  # at 1 A: scales as 1 / I_b
+                t_rise = eq.rise_delay(step, off, eq.attack_tau(ce, ib, gns, s.ut[n], s.follower_ic(side, n, ib)))
+                t_fall_1a = eq.decay_time(step, off, 1.0, ce, gns, s.ut[n])  # at 1 A: scales as 1 / I_b
                 ib = t_fall_1a / (budget + t_rise)
             worst_side = max(worst_side, ib)
             # a single zero at the largest plate amplitude: the fall from its step to the offset,
-            # with the comparator's answer, within half a bit (second review of the plan, case 1)
-            step_max = eq.detector_step(vpk_max, gn, gns, ut[n])
-            room = ui / 2 - t_comp / scale[n]
-            worst_side = max(worst_side, eq.decay_time(step_max, off, 1.0, ce, gns, ut[n]) / room)
-        need_ib[n] = worst_side / scale[n]  # the nominal bleed that gives this at corner n
-    ib_corner, i_b = eq.worst(need_ib)
-    i_b = math.ceil(i_b * 1e8 - 1e-6) * 1e-8  # up to 10 nA: the bleed meets what it is sized for
+            # with the comparator's answer, within half a bit
+            step_max = eq.detector_step(s.vpk_max, gn, gns, s.ut[n])
+            room = s.ui / 2 - s.t_comp / s.scale[n]
+            worst_side = max(worst_side, eq.decay_time(step_max, off, 1.0, ce, gns, s.ut[n]) / room)
+        need_ib[n] = worst_side / s.scale[n]  # the nominal bleed that gives this at corner n
+    s.ib_corner, i_b = eq.worst(need_ib)
+    s.i_b = math.ceil(i_b * 1e8 - 1e-6) * 1e-8  # up to 10 nA: the bleed meets what it is sized for
     for name, side in (("XMDN", "n"), ("XMDP", "p")):
-        ic = follower_ic(side, nominal, i_b)
-        if ic > tgt["follower_ic"]:
-            raise SizingError(f"impossible target: {name} works at IC = {ic:.3f} at I_b = {i_b * 1e6:.2f} uA, above "
-                              f"targets.follower_ic = {tgt['follower_ic']:g}: lower sigma_vt_mv or follower_ic")
+        ic = s.follower_ic(side, s.nominal, s.i_b)
+        if ic > s.tgt["follower_ic"]:
+            raise SizingError(f"impossible target: {name} works at IC = {ic:.3f} at I_b = {s.i_b * 1e6:.2f} uA, "
+                              f"above targets.follower_ic = {s.tgt['follower_ic']:g}: lower targets.sigma_vt_mv "
+                              f"(wider followers) or raise targets.follower_ic or targets.c_h_fF")
+    # the followers' transit frequency at every corner, which the carrier must lie below
+    s.f_t = {}
+    for n in s.data:
+        for name, side, kind in (("XMDN", "n", "nfet"), ("XMDP", "p", "pfet")):
+            ib_n = s.i_b * s.scale[n]
+            gm = eq.gm_ekv(ib_n, s.data[n][kind]["n_sb"], s.ut[n], s.follower_ic(side, n, ib_n))
+            f_t = gm / (2 * math.pi * s.follower_c(name, n))
+            s.f_t[n] = min(s.f_t.get(n, math.inf), f_t)
 
-    dev["XRREF"] = {"kind": "res", "w": 0.35, "l": ref_len, "m": 1, "segments": ref_seg,
-                    "why": f"I_ref = (VDD - V_GS) / R = ({vdd:g} - {vgs_nb:.2f} V) / {r_ref / 1e6:.2f} MOhm"}
-    dev["XMNB"] = nmirror(i_ref, f"reference diode at IC = {tgt['mirror_ic']:g}: {i_ref * 1e6:g} uA")
-    dev["XMNPB"] = nmirror(i_ref, "mirror 1:1 of the reference into the pMOS diode")
-    dev["XMPB"] = pmirror(i_ref, "pMOS diode at the reference current")
-    dev["XMBN"] = nmirror(i_b, f"bleed sink I_b = {i_b * 1e6:.2f} uA: slew I_b / C_H from the DCD budget "
-                               f"at {ib_corner}")
-    dev["XMBP"] = pmirror(i_b, "bleed source I_b, equal to the nMOS half")
-    dev["XMRBN"] = nmirror(i_b / k, f"replica bleed I_b / k, k = {k:g}: the threshold")
-    dev["XMRBP"] = pmirror(i_b / k, "replica bleed I_b / k, the pMOS twin")
+    s.mirrors["XMBN"] = ("nfet", s.i_b, f"bleed sink I_b = {s.i_b * 1e6:.2f} uA: slew I_b / C_H from the DCD "
+                                        f"budget at {s.ib_corner}")
+    s.mirrors["XMBP"] = ("pfet", s.i_b, "bleed source I_b, equal to the nMOS half")
+    s.mirrors["XMRBN"] = ("nfet", s.i_b / s.k, f"replica bleed I_b / k, k = {s.k:g}: the threshold")
+    s.mirrors["XMRBP"] = ("pfet", s.i_b / s.k, "replica bleed I_b / k, the pMOS twin")
+    mim = s.data[s.nominal]["mim"]
+    s.dev["XCHP"] = mim_cap("XCHP", s.c_h, mim, "C_H: with I_b it sets slew and ripple")
+    s.dev["XCHN"] = mim_cap("XCHN", s.c_h, mim, "C_H of the pMOS half")
 
-    # -- hold capacitors and the bias capacitor
-    mim = data[nominal]["mim"]
-    dev["XCHP"] = mim_cap(c_h, mim, "C_H: with I_b it sets slew and ripple")
-    dev["XCHN"] = mim_cap(c_h, mim, "C_H of the pMOS half")
 
-    # -- bias resistor: the coupler corner at the corner where R_B is least
-    r_min = {n: 1.0 / (2 * math.pi * f_hp_max * (c_c + c_p)) for n in data}
-    per_um = {n: data[n]["xhigh_po"]["ohm_per_um"] for n in data}
+def _bias(s):
+    """The bias resistor from the coupler corner, VB's capacitor and VB's own branch."""
+    f_hp_max = s.fcar / 10
+    r_min = {n: 1.0 / (2 * math.pi * f_hp_max * (s.c_c + s.c_p)) for n in s.data}
+    per_um = {n: s.data[n]["xhigh_po"]["ohm_per_um"] for n in s.data}
     low_corner, low = eq.worst(per_um, largest=False)
-    rb_len_need = tgt["f_hp_margin"] * r_min[low_corner] / low
-    rb_len, rb_seg = _segments(rb_len_need)
-    dev["XRB"] = {"kind": "res", "w": 0.35, "l": rb_len, "m": 1, "segments": rb_seg,
-                  "why": f"f_hp <= fcar / 10 with {tgt['f_hp_margin']:g}x margin at {low_corner}, "
-                         f"where the resistor is least"}
-    r_b = {n: res_value(n, rb_len, rb_seg) for n in data}
+    rb_len, rb_seg = _segments(s.tgt["f_hp_margin"] * r_min[low_corner] / low)
+    s.dev["XRB"] = {"kind": "res", "w": 0.35, "l": rb_len, "m": 1, "segments": rb_seg,
+                    "why": f"f_hp <= fcar / 10 with {s.tgt['f_hp_margin']:g}x margin at {low_corner}, "
+                           f"where the resistor is least"}
+    s.r_b = {n: s.res_value(n, rb_len, rb_seg) for n in s.data}
 
     # VB's capacitor: its impedance at fcar a thirtieth of R_B keeps the carrier off the replica
-    c_vb = 30 / (2 * math.pi * fcar * r_b[nominal])
-    dev["XCVB"] = mim_cap(c_vb, mim, "1 / (2 pi fcar C_VB) = R_B / 30: the carrier stays off VB")
+    mim = s.data[s.nominal]["mim"]
+    s.c_vb = 30 / (2 * math.pi * s.fcar * s.r_b[s.nominal])
+    s.dev["XCVB"] = mim_cap("XCVB", s.c_vb, mim, "1 / (2 pi fcar C_VB) = R_B / 30: the carrier stays off VB")
 
-    # -- VB: the followers' outputs centred in the supply
-    vs_n, vs_p = data[nominal]["nfet"]["vs_follower"], data[nominal]["pfet"]["vs_follower"]
-    vb = (vdd + vs_n - vs_p) / 2
-    i_vb = tgt["vb_ratio"] * i_ref
-    wl_vb1 = 4.0 / 2.0
-    ic_vb1 = i_vb / (wl_vb1 * nf["i_spec_sq"])
-    vgs_vb1 = eq.vgs_ekv(ic_vb1, nf["vth"], nf["n"], ut[nominal])
-    r_vb = (vb - vgs_vb1) / i_vb
+    # VB: the followers' outputs centred in the supply
+    vs_n, vs_p = s.nf["vs_follower"], s.pf["vs_follower"]
+    s.vb = (s.vdd + vs_n - vs_p) / 2
+    s.i_vb = s.tgt["vb_ratio"] * s.i_ref
+    s.wl_vb1 = 4.0 / 2.0
+    ic_vb1 = s.i_vb / (s.wl_vb1 * s.nf["i_spec_sq"])
+    vgs_vb1 = eq.vgs_ekv(ic_vb1, s.nf["vth"], s.nf["n"], s.ut[s.nominal])
+    r_vb = (s.vb - vgs_vb1) / s.i_vb
     if r_vb <= 0:
-        raise SizingError(f"impossible target: VB = {vb:.2f} V lies below the diode's V_GS {vgs_vb1:.2f} V")
-    vb_len, vb_seg = resistor_length(r_vb, data[nominal]["xhigh_po"])
-    dev["XMPVB"] = pmirror(i_vb, f"{tgt['vb_ratio']:g} x I_ref into VB, so VB recovers fast (R4)")
-    dev["XMVB1"] = fet("nfet", 4.0, 2.0, f"diode at {i_vb * 1e6:g} uA under XRVB")
-    dev["XRVB"] = {"kind": "res", "w": 0.35, "l": vb_len, "m": 1, "segments": vb_seg,
-                   "why": f"VB = V_GS + I R = {vgs_vb1:.2f} + {i_vb * r_vb:.2f} V = {vb:.2f} V, midway "
-                          f"between the followers' outputs' headroom"}
+        raise SizingError(f"impossible target: VB = {s.vb:.2f} V lies below the diode's V_GS {vgs_vb1:.2f} V: "
+                          f"lower targets.vb_ratio")
+    s.vb_len, s.vb_seg = resistor_length(r_vb, s.data[s.nominal]["xhigh_po"])
+    s.mirrors["XMPVB"] = ("pfet", s.i_vb, f"{s.tgt['vb_ratio']:g} x I_ref into VB, so VB recovers fast after "
+                                          f"its clamp")
+    s.dev["XMVB1"] = fet("XMVB1", "nfet", 4.0, 2.0, f"diode at {s.i_vb * 1e6:g} uA under XRVB")
+    s.dev["XRVB"] = {"kind": "res", "w": 0.35, "l": s.vb_len, "m": 1, "segments": s.vb_seg,
+                     "why": f"VB = V_GS + I R = {vgs_vb1:.2f} + {s.i_vb * r_vb:.2f} V = {s.vb:.2f} V, midway "
+                            f"between the followers' outputs' headroom"}
 
-    # -- delayed enable: after VB and RX settle
-    t_vb = c_vb * vb / (i_vb * slow)
-    t_rx = 5 * max(r_b.values()) * (c_c + c_p)
-    t_delay = tgt["delay_margin"] * (t_vb + t_rx)
-    i_dl = tgt["i_delay_uA"] * 1e-6
-    c_dl = t_delay * i_dl * slow / (vdd / 2)
-    dev["XMDL"] = pmirror(i_dl, f"{tgt['i_delay_uA']:g} uA into the delay capacitor")
-    dev["XCDL"] = mim_cap(c_dl, mim, f"EN2 at VDD / 2 after {t_delay * 1e9:.0f} ns = {tgt['delay_margin']:g} x "
-                                     f"(VB's {t_vb * 1e9:.0f} ns + 5 R_B C {t_rx * 1e9:.0f} ns) at {slow_corner}")
 
-    # -- the plate: the followers' gates add to C_P; below VB's own corner, VB is no AC ground,
-    # so the high-pass sees R_B in series with XRVB and the diode's 1 / g_m
-    c_plate = {n: follower_c("XMDN", n) + follower_c("XMDP", n) for n in data}
-    r_vb_c = {n: res_value(n, vb_len, vb_seg) for n in data}
-    gm_vb1 = {n: eq.gm_ekv(i_vb * scale[n], data[n]["nfet"]["n"], ut[n],
-                           eq.inversion_coefficient(i_vb * scale[n], data[n]["nfet"]["i_spec_sq"], wl_vb1))
-              for n in data}
-    f_hp = {n: eq.coupler_corner(r_b[n] + r_vb_c[n] + 1 / gm_vb1[n], c_c, c_p + c_plate[n]) for n in data}
+def _delays(s):
+    """EN2 after VB and RX settle; EN3B, which releases Z, after RX recovers from EN2's kick."""
+    mim = s.data[s.nominal]["mim"]
+    t_vb = s.c_vb * s.vb / (s.i_vb * s.slow)
+    s.t_rx = 5 * max(s.r_b.values()) * (s.c_c + s.c_p)
+    t_delay = s.tgt["delay_margin"] * (t_vb + s.t_rx)
+    s.i_dl = s.tgt["i_delay_uA"] * 1e-6
+    s.c_dl = t_delay * s.i_dl * s.slow / (s.vdd / 2)
+    s.mirrors["XMDL"] = ("pfet", s.i_dl, f"{s.tgt['i_delay_uA']:g} uA into the delay capacitor")
+    s.dev["XCDL"] = mim_cap("XCDL", s.c_dl, mim,
+                            f"EN2 at VDD / 2 after {t_delay * 1e9:.0f} ns = {s.tgt['delay_margin']:g} x "
+                            f"(VB's {t_vb * 1e9:.0f} ns + 5 R_B C {s.t_rx * 1e9:.0f} ns) at {s.slow_corner}")
+    t_delay2 = s.tgt["delay_margin"] * s.t_rx
+    s.c_dl2 = t_delay2 * s.i_dl * s.slow / (s.vdd / 2)
+    s.mirrors["XMDL2"] = ("pfet", s.i_dl, f"{s.tgt['i_delay_uA']:g} uA into the second delay capacitor")
+    s.dev["XCDL2"] = mim_cap("XCDL2", s.c_dl2, mim,
+                             f"EN3B falls {t_delay2 * 1e9:.0f} ns after EN2: {s.tgt['delay_margin']:g} x "
+                             f"5 R_B C at {s.slow_corner}")
 
-    # the second delay releases Z after RX recovers from the drain switch's kick at EN2
-    t_delay2 = tgt["delay_margin"] * t_rx
-    c_dl2 = t_delay2 * i_dl * slow / (vdd / 2)
-    dev["XMDL2"] = pmirror(i_dl, f"{tgt['i_delay_uA']:g} uA into the second delay capacitor")
-    dev["XCDL2"] = mim_cap(c_dl2, mim, f"EN3B falls {t_delay2 * 1e9:.0f} ns after EN2: {tgt['delay_margin']:g} x "
-                                       f"5 R_B C at {slow_corner}")
 
-    for name, (kind, w, l, m, why) in RULES.items():
-        dev[name] = {"kind": kind, "w": w, "l": l, "m": m, "why": why}
+def _mirrors(s):
+    """Every mirror at one length and one inversion coefficient, so their currents keep the ratios the
+    equations chose. Where the least current would need a width under the kit's least, the length
+    grows for all of them alike, never the width of one alone."""
+    ic = s.tgt["mirror_ic"]
+    i_spec = {"nfet": s.nf["i_spec_sq"], "pfet": s.pf["i_spec_sq"]}
+    l_m = s.tgt["l_mirror_um"]
+    need = max(W_MIN * ic * i_spec[kind] / i for kind, i, _ in s.mirrors.values())
+    least = min(s.mirrors, key=lambda name: s.mirrors[name][1] / i_spec[s.mirrors[name][0]])
+    note = ""
+    if need > l_m:
+        l_new = math.ceil(need / 0.05 - 1e-9) * 0.05
+        note = (f"; L raised from targets.l_mirror_um = {l_m:g} to {l_new:g} um so that {least} is drawn at "
+                f"the kit's least width or wider")
+        l_m = l_new
+    s.l_m = _r(l_m)
+    for name, (kind, i, why) in s.mirrors.items():
+        s.dev[name] = fet(name, kind, i * s.l_m / (ic * i_spec[kind]), s.l_m, why + note)
 
-    # -- predictions at every corner
-    for n in data:
-        s = scale[n]
-        ib_n = i_b * s
+
+def _predictions(s) -> dict:
+    """Every predicted figure at every corner."""
+    s.c_plate = {n: s.follower_c("XMDN", n) + s.follower_c("XMDP", n) for n in s.data}
+    # below VB's own corner VB is no AC ground, so the high-pass sees R_B in series with XRVB and
+    # the diode's 1 / g_m
+    r_vb_c = {n: s.res_value(n, s.vb_len, s.vb_seg) for n in s.data}
+    gm_vb1 = {n: eq.gm_ekv(s.i_vb * s.scale[n], s.data[n]["nfet"]["n"], s.ut[n],
+                           eq.inversion_coefficient(s.i_vb * s.scale[n], s.data[n]["nfet"]["i_spec_sq"], s.wl_vb1))
+              for n in s.data}
+    f_hp = {n: eq.coupler_corner(s.r_b[n] + r_vb_c[n] + 1 / gm_vb1[n], s.c_c, s.c_p + s.c_plate[n])
+            for n in s.data}
+    sigma_thr = threshold_sigma(s)
+    pred = {}
+    for n in s.data:
+        sc = s.scale[n]
+        ib_n = s.i_b * sc
         rows = {}
-        for side, (gn, gns) in zip(("n", "p"), sides[n]):
-            step = eq.detector_step(vpk, gn, gns, ut[n])
-            off = eq.replica_offset(k, gns, ut[n])
-            tau = eq.attack_tau(c_eff[side], ib_n, gns, ut[n], follower_ic(side, n, ib_n))
+        for side, (gn, gns) in zip(("n", "p"), s.sides[n]):
+            step = eq.detector_step(s.vpk, gn, gns, s.ut[n])
+            off = eq.replica_offset(s.k, gns, s.ut[n])
+            tau = eq.attack_tau(s.c_eff[side], ib_n, gns, s.ut[n], s.follower_ic(side, n, ib_n))
             rows[side] = {"step": step, "offset": off, "tau_a": tau,
                           "t_rise": eq.rise_delay(step, off, tau),
-                          "t_fall": eq.decay_time(step, off, ib_n, c_eff[side], gns, ut[n]),
-                          "t_fall_max": eq.decay_time(eq.detector_step(vpk_max, gn, gns, ut[n]), off, ib_n,
-                                                      c_eff[side], gns, ut[n])}
+                          "t_fall": eq.decay_time(step, off, ib_n, s.c_eff[side], gns, s.ut[n]),
+                          "t_fall_max": eq.decay_time(eq.detector_step(s.vpk_max, gn, gns, s.ut[n]), off, ib_n,
+                                                      s.c_eff[side], gns, s.ut[n])}
         t_rise = max(r["t_rise"] for r in rows.values())
         t_fall = max(r["t_fall"] for r in rows.values())
-        # the delay's source stops once DLY reaches VDD, so it draws nothing in the steady state
-        # with no carrier the offsets hold the pairs off balance: the nMOS pair sends the share
+        # the delay's source stops once DLY reaches VDD, so it draws nothing in the steady state.
+        # With no carrier the offsets hold the pairs off balance: the nMOS pair sends the share
         # 1 / (1 + k^(n_s / n)) of its tail to the output mirror, which draws twice that through Z
-        share = 1 / (1 + k ** (sides[n][1][1] / data[n]["nfet"]["n"]))
-        branches = [i_ref_c[n], i_vb * s, 2 * ib_n, 2 * ib_n / k, 2 * i_t * s, ratio * share * i_t * s]
+        share = 1 / (1 + s.k ** (s.sides[n][1][1] / s.data[n]["nfet"]["n"]))
+        branches = [s.i_ref_c[n], s.i_vb * sc, 2 * ib_n, 2 * ib_n / s.k, 2 * s.i_t * sc, s.ratio * share * s.i_t * sc]
         # start-up: the reference charges its mirrors' gates, then the slowest clamped node
         # recovers (the delay capacitor behind EN2 is the slowest by design), then RX settles
-        d_n, d_p = data[n]["nfet"], data[n]["pfet"]
-        c_nb = d_n["cox_f_um2"] * gate_area(dev, NB_GATES)
-        c_pb = d_p["cox_f_um2"] * gate_area(dev, PB_GATES)
-        t_ref = eq.slew_time(c_nb, vgs_nb, i_ref_c[n]) + eq.slew_time(c_pb, d_p["vth"], i_ref_c[n])
+        d_n, d_p = s.data[n]["nfet"], s.data[n]["pfet"]
+        c_nb = d_n["cox_f_um2"] * gate_area(s.dev, NB_GATES)
+        c_pb = d_p["cox_f_um2"] * gate_area(s.dev, PB_GATES)
+        t_ref = eq.slew_time(c_nb, s.vgs_nb, s.i_ref_c[n]) + eq.slew_time(c_pb, d_p["vth"], s.i_ref_c[n])
         # the two delays run one after the other: one recovery of (c_dl + c_dl2) at i_dl
-        clamped = [(c_vb, vb, i_vb * s), (c_dl + c_dl2, vdd / 2, i_dl * s)]
-        t_su = eq.startup_time(t_ref, clamped, r_b[n], c_c, c_p, t_comp / s, ui)
+        clamped = [(s.c_vb, s.vb, s.i_vb * sc), (s.c_dl + s.c_dl2, s.vdd / 2, s.i_dl * sc)]
+        t_su = eq.startup_time(t_ref, clamped, s.r_b[n], s.c_c, s.c_p, s.t_comp / sc, s.ui)
+
+        def pair_gm(kind, w):
+            i = s.i_t * sc / 2
+            d = s.data[n][kind]
+            return eq.gm_ekv(i, d["n"], s.ut[n], eq.inversion_coefficient(i, d["i_spec_sq"], w / L_PAIR))
+        gm_a, gm_b = pair_gm("pfet", s.w_pa), pair_gm("nfet", s.w_pb)
         pred[n] = {
-            "t_ref_s": t_ref, "t_su_s": t_su, "t_ready_s": t_su - t_comp / s - ui,
-            "f_hp_hz": f_hp[n], "i_ref_a": i_ref_c[n], "i_b_a": ib_n,
-            "thr_v": thr[n], "step_n_v": rows["n"]["step"], "step_p_v": rows["p"]["step"],
+            "t_ref_s": t_ref, "t_su_s": t_su, "t_ready_s": t_su - s.t_comp / sc - s.ui,
+            "f_hp_hz": f_hp[n], "i_ref_a": s.i_ref_c[n], "i_b_a": ib_n,
+            "thr_v": s.thr[n], "step_n_v": rows["n"]["step"], "step_p_v": rows["p"]["step"],
             "offset_n_v": rows["n"]["offset"], "offset_p_v": rows["p"]["offset"],
             "tau_a_s": max(r["tau_a"] for r in rows.values()),
             "tau_a_n_s": rows["n"]["tau_a"], "tau_a_p_s": rows["p"]["tau_a"],
-            "slew_v_per_s": eq.decay_slew(ib_n, max(c_eff.values())),
-            "ripple_v": eq.ripple(ib_n, min(c_eff.values()), fcar, vpk, sides[n][0][0], ut[n]),
-            "dcd_det": eq.dcd(t_rise, t_fall, ui),
-            "t_fall_vpk_max_s": max(r["t_fall_max"] for r in rows.values()) + t_comp / s,
-            "i_vdd_a": eq.supply_current(i_ref_c[n], branches, c_z + tgt["c_load_fF"] * 1e-15, vdd, rate),
-            "t_delay_s": c_dl * (vdd / 2) / (i_dl * s),
-            "gm_pair_a_v": eq.gm_ekv(i_t * s / 2, data[n]["pfet"]["n"], ut[n],
-                                     eq.inversion_coefficient(i_t * s / 2, data[n]["pfet"]["i_spec_sq"],
-                                                              w_pa / 1.0)),
+            "slew_v_per_s": eq.decay_slew(ib_n, max(s.c_eff.values())),
+            "ripple_v": eq.ripple(ib_n, min(s.c_eff.values()), s.fcar, s.vpk, s.sides[n][0][0], s.ut[n]),
+            "dcd_det": eq.dcd(t_rise, t_fall, s.ui),
+            "t_fall_vpk_max_s": max(r["t_fall_max"] for r in rows.values()) + s.t_comp / sc,
+            "i_vdd_a": eq.supply_current(s.i_ref_c[n], branches, s.c_z + s.tgt["c_load_fF"] * 1e-15, s.vdd, s.rate),
+            "t_delay_s": s.c_dl * (s.vdd / 2) / (s.i_dl * sc),
+            "gm_pair_a_v": gm_a, "gm_pair_n_a_v": gm_b,
+            # the comparator integrates the pairs' summed current, through the 1:2 mirrors, on Z
+            "f_comp_hz": s.ratio * (gm_a + gm_b) / 2 / (2 * math.pi * s.c_z),
+            "f_t_follower_hz": s.f_t[n],
+            "thr_sigma_v": sigma_thr if n == s.nominal else None,
         }
+    return pred
+
+
+def threshold_sigma(s) -> float:
+    """The threshold's sigma at the typical corner, in plate amplitude: the offsets of the four
+    followers (V_T through n_s / n), of the four bleeds against their shared diodes (dI / I through
+    n_s U_T) and of the comparator's two pairs, added in power, over the summed steps' slope at the
+    threshold."""
+    n0 = s.nominal
+    ut = s.ut[n0]
+    var = 0.0
+    for name in ("XMDN", "XMRN", "XMDP", "XMRP"):
+        d = s.dev[name]
+        kind = s.data[n0][d["kind"]]
+        var += (A_VT[d["kind"]] / math.sqrt(d["w"] * d["l"] * d["m"]) * kind["n_s"] / kind["n_sb"]) ** 2
+    for name in ("XMBN", "XMRBN", "XMBP", "XMRBP"):
+        d = s.dev[name]
+        kind = s.data[n0][d["kind"]]
+        gm_id = 1 / (kind["n"] * ut * (0.5 + math.sqrt(0.25 + s.tgt["mirror_ic"])))
+        var += (A_VT[d["kind"]] / math.sqrt(d["w"] * d["l"] * d["m"]) * gm_id * kind["n_s"] * ut) ** 2
+    for name in ("XMCA1", "XMCA2", "XMCB1", "XMCB2"):
+        d = s.dev[name]
+        var += (A_VT[d["kind"]] / math.sqrt(d["w"] * d["l"] * d["m"])) ** 2
+    a = s.thr[n0]
+    da = 1e-4
+    slope = sum(eq.detector_step(a + da, g, gs, ut) - eq.detector_step(a - da, g, gs, ut)
+                for g, gs in s.sides[n0]) / (2 * da)
+    return math.sqrt(var) / slope
+
+
+def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/scrfi_rx.limits.toml"),
+         devices: dict | None = None) -> dict:
+    """Size every device, predict every figure at every corner and hold the predictions to their
+    limits (`checks`). Raises SizingError where no sizing exists."""
+    if devices is None:
+        devices = load_devices([c["name"] for c in conditions(limits)["corners"]])
+    s = _Sizing(design, limits, devices)
+    _threshold(s)
+    _reference(s)
+    _comparator(s)
+    _detector(s)
+    _bias(s)
+    _delays(s)
+    for name, (kind, w, l, m, why) in RULES.items():
+        s.dev[name] = {"kind": kind, "w": w, "l": l, "m": m, "why": why}
+    _mirrors(s)
+    pred = _predictions(s)
+
     # the drive the benches need on the extracted block: the plate also carries RX's wiring
-    a_tx = eq.drive_amplitude(vpk, c_c, c_p + c_plate[nominal] + tgt["c_rx_wire_fF"] * 1e-15)
-    return {
+    c_in = s.c_plate[s.nominal] + s.tgt["c_rx_wire_fF"] * 1e-15
+    sizing = {
         "cell": CELL,
         "generated": f"Generated by cuasize size from {' and '.join(map(str, sources))} and "
                      f"cuasize/data/devices.json; do not edit.",
-        "inputs": dict(inp),
-        "targets": dict(tgt),
+        "inputs": dict(s.inp),
+        "targets": dict(s.tgt),
         "benches": dict(design["benches"]),
-        "conditions": {"fcar": fcar, "rate": rate, "vdd": vdd, "vpk": vpk, "vpk_max": vpk_max, "k": k, "i_b": i_b,
-                       "i_tail": i_t, "vb": vb, "c_h": c_h, "c_eff_n": c_eff["n"],
-                       "c_eff_p": c_eff["p"], "c_plate_in": c_plate[nominal], "a_tx": a_tx},
-        "devices": dict(sorted(dev.items())),
+        "conditions": {"fcar": s.fcar, "rate": s.rate, "vdd": s.vdd, "vpk": s.vpk, "vpk_max": s.vpk_max, "k": s.k,
+                       "i_b": s.i_b, "i_tail": s.i_t, "vb": s.vb, "c_h": s.c_h, "c_eff_n": s.c_eff["n"],
+                       "c_eff_p": s.c_eff["p"], "c_plate_in": s.c_plate[s.nominal], "c_in": c_in,
+                       "l_mirror": s.l_m,
+                       "a_tx": eq.drive_amplitude(s.vpk, s.c_c, s.c_p + c_in),
+                       "a_tx_max": eq.drive_amplitude(s.vpk_max, s.c_c, s.c_p + c_in),
+                       "a_rail": s.vdd / 2},
+        "devices": dict(sorted(s.dev.items())),
         "predictions": pred,
-        "limits": [{"name": r["name"], "figure": r["figure"], "max": r.get("max")} for r in limits["spec"]],
+        "limits": [{"name": r["name"], "figure": r["figure"], "max": r.get("max"), "min": r.get("min"),
+                    "stretch": bool(r.get("stretch", False))} for r in limits["spec"]],
     }
+    sizing["checks"] = checks(pred, sizing["conditions"], limits)
+    return sizing
 
 
 NB_GATES = ("XMNB", "XMNPB", "XMBN", "XMRBN", "XMCTB")
@@ -433,11 +579,14 @@ def resistor_length(r: float, xhigh: dict) -> tuple[float, int]:
     return _segments(length)
 
 
-def mim_cap(c: float, mim: dict, why: str) -> dict:
-    """A square MIM of capacitance c: (s + dw)^2 f_per_um2 = c."""
-    s = math.sqrt(c / mim["f_per_um2"]) - mim["dw_um"]
-    s = max(_r(s, 0.05), 2.0)  # the kit's least MIM side
-    return {"kind": "cap", "w": s, "l": s, "m": 1, "why": why}
+def mim_cap(name: str, c: float, mim: dict, why: str) -> dict:
+    """A square MIM of capacitance c: (s + dw)^2 f_per_um2 = c. A side under the kit's least is
+    refused, since a larger capacitor would change what it was sized for."""
+    side = _r(math.sqrt(c / mim["f_per_um2"]) - mim["dw_um"], 0.05)
+    if side < MIM_MIN:
+        raise SizingError(f"impossible target: {name} would be {c * 1e15:.3g} fF, a side of {side:g} um under "
+                          f"the kit's least MIM side of {MIM_MIN:g} um ({why})")
+    return {"kind": "cap", "w": side, "l": side, "m": 1, "why": why}
 
 
 def write_sizing(sizing, out_dir):
@@ -464,39 +613,93 @@ def read_sizing(out_dir):
     return sizing
 
 
-def prediction_table(sizing: dict) -> list[str]:
-    """One line a prediction, at the corner where it is worst, beside the limit it serves."""
-    pred, cond = sizing["predictions"], sizing["conditions"]
-    limit = {r["name"]: r["max"] for r in sizing["limits"]}
+def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
+    """Each prediction at the corner where it is worst, held to the bound of the row it serves.
+    A binding check that misses stops the sizing; a stretch one is only marked."""
+    rows = {r["name"]: r for r in limits["spec"]}
+    nominal = next(c for c, p in pred.items() if p["thr_sigma_v"] is not None)
+    ui = 1 / cond["rate"]
+
+    def bound(name, key="max"):
+        row = rows.get(name)
+        if row is None or key not in row:
+            raise SizingError(f"the limits file has no spec row {name} with a {key}")
+        return float(row[key])
 
     def overdrive(p):
         return p["step_n_v"] + p["step_p_v"] - p["offset_n_v"] - p["offset_p_v"]
 
-    rows = [
-        ("coupler corner f_hp", lambda p: p["f_hp_hz"], True, 1e-6, "MHz",
-         f"decode (architecture 4): <= fcar / 10 = {cond['fcar'] / 10e6:g} MHz"),
-        ("threshold A_thr, mean", lambda p: p["thr_v"], True, 1e3, "mV",
-         f"threshold_mc: mean + 3 sigma <= {limit.get('threshold_mc')} mV"),
-        ("threshold A_thr, mean", lambda p: p["thr_v"], False, 1e3, "mV",
-         "decode_100mv (stretch): below 100 mV to decode"),
-        ("overdrive at vpk, summed halves", overdrive, False, 1e3, "mV", "decode_200mv: above 0"),
-        ("detector duty-cycle distortion", lambda p: p["dcd_det"], True, 100, "%",
-         f"dcd: <= {limit.get('dcd')} % with the comparator's share"),
-        ("fall at vpk_max, with comparator", lambda p: p["t_fall_vpk_max_s"], True, 1e9, "ns",
-         f"a single zero at vpk_max = {cond['vpk_max']:g} V: under UI / 2 = {0.5e9 / cond['rate']:g} ns"),
-        ("attack time constant tau_a", lambda p: p["tau_a_s"], True, 1e9, "ns",
-         f"decode_200mv: well under the UI of {1e9 / cond['rate']:g} ns"),
-        ("ripple at fcar", lambda p: p["ripple_v"], True, 1e3, "mV", "comparator input: filtered by its band"),
-        ("start-up t_su", lambda p: p["t_su_s"], True, 1e9, "ns", f"startup: <= {limit.get('startup')} ns"),
-        ("supply current I_VDD", lambda p: p["i_vdd_a"], True, 1e6, "uA",
-         f"i_active: <= {limit.get('i_active')} uA (stretch {limit.get('i_active_50ua')} uA)"),
-        ("comparator pair g_m", lambda p: p["gm_pair_a_v"], False, 1e6, "uS", "comparator band above the rate"),
+    # label, figure at a corner, pick, bound, display scale and unit, row served, binding, what to change
+    table = [
+        ("coupler corner f_hp", lambda p: p["f_hp_hz"], "max", cond["fcar"] / 10, 1e-6, "MHz",
+         "decode_200mv: f_hp <= fcar / 10", True, "raise targets.f_hp_margin (a longer XRB)"),
+        ("threshold + 3 sigma at " + nominal, None, "max", bound("threshold_mc") * 1e-3, 1e3, "mV",
+         "threshold_mc", True, "lower targets.thr_share or targets.sigma_vt_mv"),
+        ("threshold A_thr", lambda p: p["thr_v"], "max", bound("threshold_corners") * 1e-3, 1e3, "mV",
+         "threshold_corners (stretch)", False, "lower targets.thr_share"),
+        ("threshold A_thr", lambda p: p["thr_v"], "max", float(rows["decode_100mv"]["at"]["vpk"]), 1e3, "mV",
+         "decode_100mv (stretch): below its plate amplitude", False, "lower targets.thr_share"),
+        ("overdrive at vpk, summed halves", overdrive, "min", 0.0, 1e3, "mV", "decode_200mv: above 0", True,
+         "lower targets.thr_share"),
+        ("detector duty-cycle distortion", lambda p: p["dcd_det"], "max", bound("dcd") / 100, 100, "%",
+         "dcd", True, "lower targets.dcd_share or targets.c_h_fF"),
+        ("fall at vpk_max, with comparator", lambda p: p["t_fall_vpk_max_s"], "max", ui / 2, 1e9, "ns",
+         "decode_max: a single zero within half a bit", True, "lower targets.c_h_fF or targets.t_comp_ns"),
+        ("attack time constant tau_a", lambda p: p["tau_a_s"], "max", TAU_A_SHARE * ui, 1e9, "ns",
+         f"decode_200mv: under {TAU_A_SHARE:g} UI", True, "lower targets.c_h_fF"),
+        ("ripple at fcar", lambda p: p["ripple_v"], "max", None, 1e3, "mV",
+         "no bound: the comparator's band filters it", False, ""),
+        ("start-up t_su", lambda p: p["t_su_s"], "max", bound("startup") * 1e-9, 1e9, "ns", "startup", True,
+         "lower targets.delay_margin or raise targets.i_delay_uA"),
+        ("start-up t_su", lambda p: p["t_su_s"], "max", bound("startup_300ns") * 1e-9, 1e9, "ns",
+         "startup_300ns (stretch)", False, "lower targets.delay_margin"),
+        ("supply current I_VDD", lambda p: p["i_vdd_a"], "max", bound("i_active") * 1e-6, 1e6, "uA", "i_active",
+         True, "lower inputs.i_ref_uA or raise targets.t_comp_ns"),
+        ("supply current I_VDD", lambda p: p["i_vdd_a"], "max", bound("i_active_50ua") * 1e-6, 1e6, "uA",
+         "i_active_50ua (stretch)", False, "lower inputs.i_ref_uA"),
+        ("comparator band", lambda p: p["f_comp_hz"], "min", cond["rate"], 1e-6, "MHz",
+         "decode_200mv: above the rate", True, "lower targets.t_comp_ns"),
+        ("followers' transit frequency", lambda p: p["f_t_follower_hz"], "min", cond["fcar"] * F_T_MARGIN, 1e-6,
+         "MHz", "decode_200mv: above the carrier", True,
+         "lower params.fcar or raise targets.sigma_vt_mv (smaller followers)"),
     ]
-    lines = [f"{'prediction':32} {'value':>9} {'unit':4} {'corner':8} serves"]
-    for label, get, largest, scale, unit, serves in rows:
-        corner, value = eq.worst({c: get(p) for c, p in pred.items()}, largest=largest)
-        lines.append(f"{label:32} {value * scale:9.4g} {unit:4} {corner:8} {serves}")
-    lines.append(f"drive for vpk = {cond['vpk']:g} V at the plate: {cond['a_tx']:.3g} V through C_C; "
-                 f"bleed ratio k = {cond['k']:g}, I_b = {cond['i_b'] * 1e6:.3g} uA, "
-                 f"tails {cond['i_tail'] * 1e6:.3g} uA, VB = {cond['vb']:.3g} V")
+    out = []
+    for label, get, pick, limit, scale, unit, serves, binding, hint in table:
+        if get is None:
+            p = pred[nominal]
+            corner, value = nominal, p["thr_v"] + 3 * p["thr_sigma_v"]
+        else:
+            corner, value = eq.worst({c: get(p) for c, p in pred.items()}, largest=pick == "max")
+        ok = limit is None or (value <= limit if pick == "max" else value > limit)
+        out.append({"label": label, "corner": corner, "value": value * scale, "unit": unit,
+                    "bound": None if limit is None else limit * scale, "sense": pick, "serves": serves,
+                    "binding": binding, "ok": ok, "hint": hint})
+    return out
+
+
+def misses(sizing: dict) -> list[dict]:
+    """The binding checks that miss."""
+    return [c for c in sizing["checks"] if c["binding"] and not c["ok"]]
+
+
+def prediction_table(sizing: dict) -> list[str]:
+    """One line a prediction, at the corner where it is worst, beside the bound it is held to."""
+    cond = sizing["conditions"]
+    lines = [f"{'prediction':32} {'value':>9} {'bound':>11} {'unit':4} {'corner':8} {'':6} serves"]
+    for c in sizing["checks"]:
+        if c["bound"] is None:
+            bound, mark = "-", ""
+        else:
+            bound = f"{'<=' if c['sense'] == 'max' else '>'} {c['bound']:.4g}"
+            mark = "ok" if c["ok"] else ("MISS" if c["binding"] else "miss")
+        lines.append(f"{c['label']:32} {c['value']:9.4g} {bound:>11} {c['unit']:4} {c['corner']:8} {mark:6} "
+                     f"{c['serves']}")
+    lines.append(f"plate load: C_P {sizing['inputs']['c_p_fF']:g} fF and the receiver's "
+                 f"{cond['c_in'] * 1e15:.1f} fF (followers' gates {cond['c_plate_in'] * 1e15:.1f} fF, RX's wiring "
+                 f"{sizing['targets']['c_rx_wire_fF']:g} fF) behind C_C {sizing['inputs']['c_c_fF']:g} fF")
+    for label, key in (("vpk", "a_tx"), ("vpk_max", "a_tx_max")):
+        lines.append(f"drive for {label} = {cond[label]:g} V at the plate: "
+                     f"{cond[key]:.3g} V peak through C_C (a rail-to-rail driver gives {cond['a_rail']:.3g} V)")
+    lines.append(f"bleed ratio k = {cond['k']:g}, I_b = {cond['i_b'] * 1e6:.3g} uA, tails "
+                 f"{cond['i_tail'] * 1e6:.3g} uA, VB = {cond['vb']:.3g} V, mirrors at L = {cond['l_mirror']:g} um")
     return lines

@@ -1,4 +1,4 @@
-"""cuasize size on bad design inputs: a clear error naming the file or key, exit 2, nothing written."""
+"""cuasize size on bad design inputs."""
 
 import json
 import tomllib
@@ -16,6 +16,14 @@ CASES = [
     ("tests/cases/design_zero_cc.toml", "tests/cases/design_zero_cc.toml: inputs.c_c_fF must be positive, got 0"),
     ("tests/cases/design_unknown_key.toml", "tests/cases/design_unknown_key.toml: unknown key targets.c_hold_fF"),
     ("tests/cases/design_share_over_one.toml", "targets.dcd_share is a share and must lie below 1, got 1.5"),
+    ("tests/cases/design_share_exactly_one.toml", "targets.thr_share is a share and must lie below 1, got 1.0"),
+    ("tests/cases/design_bits_fractional.toml", "inputs.bits must be a whole number, got 64.5"),
+    ("tests/cases/design_bits_boolean.toml", "inputs.bits must be a number, got True"),
+    ("tests/cases/design_bits_over_pattern.toml", "inputs.bits = 128 is longer than prbs7 before it repeats"),
+    ("tests/cases/design_pattern_empty.toml", "inputs.pattern must be a non-empty string, got ''"),
+    ("tests/cases/design_pattern_unknown.toml", "inputs.pattern must be one of prbs7, got 'prbs9'"),
+    ("tests/cases/design_no_benches.toml", "tests/cases/design_no_benches.toml: missing key benches"),
+    ("tests/cases/design_string_number.toml", "targets.c_h_fF must be a number, got '100'"),
 ]
 
 @pytest.mark.parametrize("design,message", CASES, ids=[c[0].split("/")[-1] for c in CASES])
@@ -40,7 +48,8 @@ def test_carrier_below_rate_is_an_impossible_target(tmp_path):
     out = tmp_path / "out"
     r = cuasize("size", "--limits", "tests/cases/limits_carrier_below_rate.toml", "--out", out)
     assert r.returncode == 2
-    assert "impossible target: the carrier fcar = 5e+06 Hz must lie well above the bit rate" in r.stderr
+    assert "impossible target: the carrier fcar = 5e+06 Hz must lie at least twice above the bit rate" in r.stderr
+    assert "raise params.fcar or lower params.rate" in r.stderr
     assert not out.exists()
 
 

@@ -10,7 +10,6 @@ c_p_fF = 30.0     # the receive plate's own parasitic to the substrate, estimate
 pattern = "prbs7" # x^7 + x^6 + 1, seed all ones; its first 64 bits open with seven ones, six zeros
 bits = 64
 i_ref_uA = 2.0    # the reference current that every mirror scales: some 10 % of the current budget
-vpk_max_v = 0.55
 
 [targets]
 # the mean threshold at the hottest corner, as a share of the threshold limit: the rest is for

@@ -1,0 +1,273 @@
+"""cuasize size: predictions held to their bounds, refusals, and the corners it picks."""
+
+import copy
+import json
+import math
+import re
+
+import pytest
+
+from cuasize import equations as eq
+from cuasize.design import load_design, load_limits
+from cuasize.sizing import L_PAIR, W_MIN, SizingError, amplitudes, size
+
+from conftest import ROOT, cuasize
+
+DESIGN = load_design(ROOT / "designs/scrfi_rx.toml")
+LIMITS = load_limits(ROOT / "signoff/scrfi_rx.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def base():
+    return size(DESIGN, LIMITS)
+
+
+def refused(tmp_path, *args):
+    out = tmp_path / "out"
+    r = cuasize("size", *args, "--out", out)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert r.stderr.startswith("cuasize: error: ")
+    assert not out.exists(), "something was written for a refused sizing"
+    return r
+
+
+# limits files that load_limits refuses
+LIMIT_CASES = [
+    ("limits_fcar_zero.toml", "corner ss_m40.params.fcar must be positive, got 0"),
+    ("limits_rate_negative.toml", "corner tt_27.params.rate must be positive, got -10000000.0"),
+    ("limits_fcar_string.toml", "corner tt_27.params.fcar must be a number, got '200e6'"),
+    ("limits_vdd_string.toml", "corner tt_m40.vdd must be a number, got '3.3'"),
+    ("limits_no_rate.toml", "missing key corner tt_85.params.rate"),
+    ("limits_no_spec.toml", "missing key spec"),
+    ("limits_row_without_figure.toml", "missing key spec dcd.figure"),
+    ("limits_row_without_name.toml", "missing key spec[0].name"),
+    ("limits_max_string.toml", "spec startup: max must be a number, got '1000'"),
+    ("limits_min_string.toml", "spec plate_max: min must be a number, got '550'"),
+    ("limits_no_decode_max.toml", "no spec row decode_max, the decode at the largest plate amplitude"),
+]
+
+
+@pytest.mark.parametrize("case,message", LIMIT_CASES, ids=[c[0] for c in LIMIT_CASES])
+def test_bad_limits_refused(tmp_path, case, message):
+    r = refused(tmp_path, "--limits", f"tests/cases/{case}")
+    assert message in r.stderr
+
+
+def test_startup_just_inside_is_written(tmp_path):
+    out = tmp_path / "out"
+    r = cuasize("size", "--design", "tests/cases/design_startup_inside.toml", "--out", out)
+    assert r.returncode == 0, r.stderr
+    line = next(l for l in r.stdout.splitlines() if l.startswith("start-up t_su") and "startup_300ns" not in l)
+    assert re.search(r"\b998\.9\b.*<= 1000.*\bok\b", line), line
+    sizing = json.loads((out / "sizing.json").read_text())
+    assert max(p["t_su_s"] for p in sizing["predictions"].values()) == pytest.approx(998.9e-9, abs=0.1e-9)
+
+
+def test_startup_just_past_is_refused(tmp_path):
+    r = refused(tmp_path, "--design", "tests/cases/design_startup_past.toml")
+    line = next(l for l in r.stdout.splitlines() if l.startswith("start-up t_su") and "startup_300ns" not in l)
+    assert "MISS" in line
+    assert "start-up t_su 1001 ns at ss_m40, bound <= 1000 ns (startup)" in r.stderr
+    assert "targets.delay_margin" in r.stderr
+
+
+def test_supply_past_is_refused(tmp_path):
+    r = refused(tmp_path, "--design", "tests/cases/design_supply_past.toml")
+    assert "supply current I_VDD 115.2 uA at ff_85, bound <= 100 uA (i_active)" in r.stderr
+    assert "inputs.i_ref_uA" in r.stderr
+
+
+def test_stretch_miss_is_marked_but_written(tmp_path):
+    out = tmp_path / "out"
+    r = cuasize("size", "--out", out)
+    assert r.returncode == 0
+    line = next(l for l in r.stdout.splitlines() if "decode_100mv" in l)
+    assert re.search(r"\bmiss\b", line) and "MISS" not in line
+    assert (out / "sizing.json").exists()
+
+
+def test_rate_over_comparator_refused(tmp_path):
+    r = refused(tmp_path, "--limits", "tests/cases/limits_rate_over_comparator.toml")
+    assert "the comparator answers in 4.79 ns at ss_m40, no shorter than half a bit (4.17 ns" in r.stderr
+    assert "lower targets.t_comp_ns or params.rate" in r.stderr
+
+
+def test_carrier_over_followers_refused(tmp_path):
+    r = refused(tmp_path, "--limits", "tests/cases/limits_carrier_over_followers.toml")
+    line = next(l for l in r.stdout.splitlines() if l.startswith("followers' transit frequency"))
+    assert "MISS" in line and "> 1000" in line
+    assert "lower params.fcar" in r.stderr
+
+
+def test_transit_frequency_hand_point(base):
+    # XMDN at ss_85: g_m from the EKV law at its bleed over 2 pi C_gg, C_gg = cin W L m
+    d = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]["ss_85"]["nfet"]
+    x = base["devices"]["XMDN"]
+    ib = base["predictions"]["ss_85"]["i_b_a"]
+    ut = 1.380649e-23 * (85 + 273.15) / 1.602176634e-19
+    ic = ib / (d["i_spec_sq_sb"] * x["w"] * x["m"] / x["l"])
+    gm = ib / (d["n_sb"] * ut * (0.5 + math.sqrt(0.25 + ic)))
+    f_t = gm / (2 * math.pi * d["cin_follower_f_um2"] * x["w"] * x["l"] * x["m"])
+    assert base["predictions"]["ss_85"]["f_t_follower_hz"] <= f_t * (1 + 1e-9)
+
+
+def test_pair_under_least_width_refused(tmp_path):
+    r = refused(tmp_path, "--design", "tests/cases/design_pair_under_least_width.toml")
+    assert "XMCB1 would be 0.346 um wide, under the kit's least width of 0.42 um" in r.stderr
+    assert "targets.pair_ic" in r.stderr
+
+
+def test_hold_capacitor_under_least_side_refused(tmp_path):
+    r = refused(tmp_path, "--design", "tests/cases/design_hold_cap_under_least_side.toml")
+    assert "XCHP would be 5 fF, a side of 1.45 um under the kit's least MIM side of 2 um" in r.stderr
+
+
+def test_mirror_under_least_width_is_resolved_longer(tmp_path):
+    """At mirror_ic = 3 the replica bleed would be narrower than the kit allows: every mirror gets a
+    longer L instead, so the bleed ratio k of the sizing is the ratio of the netlist."""
+    out = tmp_path / "out"
+    for step in (("size", "--design", "tests/cases/design_mirror_under_least_width.toml"), ("netlist",)):
+        r = cuasize(*step, "--out", out)
+        assert r.returncode == 0, r.stderr
+    sizing = json.loads((out / "sizing.json").read_text())
+    dev, k = sizing["devices"], sizing["conditions"]["k"]
+    mirrors = ("XMNB", "XMNPB", "XMPB", "XMBN", "XMBP", "XMRBN", "XMRBP", "XMCTA", "XMCTB", "XMPVB", "XMDL", "XMDL2")
+    assert {dev[n]["l"] for n in mirrors} == {sizing["conditions"]["l_mirror"]} and sizing["conditions"]["l_mirror"] > 1
+    for d in dev.values():
+        assert d["kind"] in ("res", "cap") or d["w"] >= W_MIN
+    netlist = (out / "scrfi_rx.spice").read_text()
+
+    def drawn(name):
+        m = re.search(rf"^{name} .* W=(\S+) L=(\S+) mult=(\S+)", netlist, re.M)
+        return float(m[1]) * float(m[3]) / float(m[2])
+    for full, replica in (("XMBN", "XMRBN"), ("XMBP", "XMRBP")):
+        # the widths are on a 0.01 um grid, so the ratio holds to about 2 %
+        assert drawn(full) / drawn(replica) == pytest.approx(k, rel=0.025)
+
+
+def test_default_mirrors_keep_their_length(base):
+    assert base["conditions"]["l_mirror"] == DESIGN["targets"]["l_mirror_um"]
+    assert "raised" not in json.dumps(base["devices"])
+
+
+def test_amplitudes_from_the_decode_rows():
+    assert amplitudes(LIMITS) == (0.2, 0.55)
+    limits = copy.deepcopy(LIMITS)
+    row = next(r for r in limits["spec"] if r["name"] == "decode_max")
+    row["at"]["vpk"] = 0.15
+    with pytest.raises(SizingError, match="decode_max's vpk = 0.15 V lies below decode_200mv's vpk = 0.2 V"):
+        amplitudes(limits)
+    row["at"]["vpk"] = 0.55
+    row["stretch"] = True
+    with pytest.raises(SizingError, match="must be a binding row"):
+        amplitudes(limits)
+
+
+def test_decay_is_sized_for_the_largest_plate_amplitude(base):
+    # a larger amplitude in decode_max needs a faster fall, so more bleed
+    limits = copy.deepcopy(LIMITS)
+    next(r for r in limits["spec"] if r["name"] == "decode_max")["at"]["vpk"] = 1.15
+    big = size(DESIGN, limits)
+    assert big["conditions"]["vpk_max"] == 1.15
+    assert big["conditions"]["i_b"] > base["conditions"]["i_b"]
+    assert max(p["t_fall_vpk_max_s"] for p in big["predictions"].values()) <= 0.5 / big["conditions"]["rate"]
+    # far larger, the bleed would take the followers out of weak inversion: a clear error
+    next(r for r in limits["spec"] if r["name"] == "decode_max")["at"]["vpk"] = 2.0
+    with pytest.raises(SizingError, match="raise targets.follower_ic"):
+        size(DESIGN, limits)
+
+
+def test_drive_printed_for_both_amplitudes(tmp_path):
+    r = cuasize("size", "--out", tmp_path / "out")
+    assert re.search(r"drive for vpk = 0\.2 V at the plate: \S+ V peak .* rail-to-rail driver gives 1\.65 V", r.stdout)
+    assert re.search(r"drive for vpk_max = 0\.55 V at the plate: \S+ V peak", r.stdout)
+    # hand check of the divider: 0.55 V (C_C + C_P + C_in) / C_C
+    sizing = json.loads((tmp_path / "out/sizing.json").read_text())
+    c_in = sizing["conditions"]["c_in"]
+    assert sizing["conditions"]["a_tx_max"] == pytest.approx(0.55 * (15e-15 + 30e-15 + c_in) / 15e-15)
+
+
+def reordered(limits):
+    """The same specification with every corner but the typical first one in reverse order."""
+    other = copy.deepcopy(limits)
+    other["corner"] = [other["corner"][0]] + other["corner"][:0:-1]
+    return other
+
+
+def test_corner_order_changes_no_size(base):
+    # ngspice holds xhigh_po flat over temperature, so ff_m40 and ff_85 tie for the least R_B and
+    # the reason may name either; the sizes must not move
+    again = size(DESIGN, reordered(LIMITS))
+
+    def sizes(s):
+        return {n: {k: d.get(k) for k in ("kind", "w", "l", "m", "segments")} for n, d in s["devices"].items()}
+    assert sizes(again) == sizes(base)
+
+
+def test_tail_sized_at_the_slowest_corner(base):
+    """Z slews VDD / 2 within t_comp at every corner, and just so at the slowest one: a tail sized at
+    any other corner leaves the slowest one late."""
+    t = base["conditions"]["i_tail"]
+    i_ref = {n: p["i_ref_a"] for n, p in base["predictions"].items()}
+    nominal = LIMITS["corner"][0]["name"]
+    c_z, t_comp = DESIGN["targets"]["c_z_fF"] * 1e-15, DESIGN["targets"]["t_comp_ns"] * 1e-9
+    slew = {n: c_z * 1.65 / (2 * t * i / i_ref[nominal]) for n, i in i_ref.items()}
+    assert max(slew.values()) <= t_comp * 1.01
+    assert max(slew.values()) >= t_comp * 0.98  # the tail is rounded to 0.1 uA
+    assert min(i_ref, key=i_ref.get) == max(slew, key=slew.get)
+
+
+def test_bias_resistor_sized_where_it_is_least(base):
+    """R_B alone puts f_hp at fcar / (10 margin) at the corner of least sheet resistance and lower
+    elsewhere: sized at another corner, that corner's f_hp would exceed it."""
+    data = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]
+    rb = base["devices"]["XRB"]
+    margin = DESIGN["targets"]["f_hp_margin"]
+    f_hp = {n: 1 / (2 * math.pi * (d["xhigh_po"]["ohm_per_um"] * rb["l"] + d["xhigh_po"]["head_ohm"] * rb["segments"])
+                    * 45e-15) for n, d in data.items()}
+    limit = 200e6 / 10 / margin
+    assert max(f_hp.values()) <= limit * 1.01
+    assert max(f_hp.values()) >= limit * 0.97  # the length is on a 0.01 um grid over its segments
+    per_um = {n: d["xhigh_po"]["ohm_per_um"] for n, d in data.items()}
+    assert per_um[max(f_hp, key=f_hp.get)] == min(per_um.values())
+
+
+def test_worst_ties_go_to_the_first_corner():
+    assert eq.worst({"a": 1.0, "b": 1.0}) == ("a", 1.0)
+    assert eq.worst({"b": 1.0, "a": 1.0}) == ("b", 1.0)
+    assert eq.worst({"a": 1.0, "b": 1.0}, largest=False) == ("a", 1.0)
+
+
+def test_every_binding_check_passes_on_the_design(base):
+    assert [c["label"] for c in base["checks"] if c["binding"] and not c["ok"]] == []
+    assert all(c["bound"] is not None for c in base["checks"] if c["binding"])
+
+
+def test_threshold_sigma_hand_point(base):
+    """The threshold's 3 sigma at tt_27 from the devices' areas, worked out apart from the code for
+    the four followers alone, lies below the sizing's figure (which adds the bleeds and pairs) and
+    above a third of it."""
+    d = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]["tt_27"]
+    dev = base["devices"]
+    var = 0.0
+    for name, kind, a_vt in (("XMDN", "nfet", 8.2e-3), ("XMRN", "nfet", 8.2e-3), ("XMDP", "pfet", 12e-3),
+                             ("XMRP", "pfet", 12e-3)):
+        x = dev[name]
+        var += (a_vt / math.sqrt(x["w"] * x["l"] * x["m"]) * d[kind]["n_s"] / d[kind]["n_sb"]) ** 2
+    sigma = base["predictions"]["tt_27"]["thr_sigma_v"]
+    # the summed steps' slope at the threshold lies between 1 and 2 (two halves, each under 1)
+    assert math.sqrt(var) / 2 < sigma
+    assert sigma < 3 * math.sqrt(var)
+
+
+def test_help_explains_every_option():
+    r = cuasize("size", "--help")
+    assert r.returncode == 0
+    for option, words in (("--design FILE", "design inputs"), ("--limits FILE", "the specification"),
+                          ("--out DIR", "sizing.json is written")):
+        assert option in r.stdout and words in r.stdout, option
+    assert "nothing is written and the exit code is 2" in " ".join(r.stdout.split())
+
+
+def test_pairs_use_their_length(base):
+    assert base["devices"]["XMCB1"]["l"] == L_PAIR
