@@ -163,34 +163,42 @@ def crossing(t, v, level, after, falling):
     raise ProofError(f"no {'falling' if falling else 'rising'} crossing of {level:.4g} after {after:.4g} s")
 
 
-def burst_figures(w, fcar: float) -> dict:
-    """The figures of a burst run (see the module's docstring)."""
-    rest0 = T_BURST1 - WINDOW
-    on1 = (T_BURST1 + T_ON - WINDOW, T_BURST1 + T_ON)
-    on2 = (T_BURST2 + T_ON - WINDOW, T_BURST2 + T_ON)
-    rest = {k: mean(w, k, rest0, T_BURST1) for k in ("detp", "detn", "refp", "refn")}
+ON1 = (T_BURST1 + T_ON - WINDOW, T_BURST1 + T_ON)
+ON2 = (T_BURST2 + T_ON - WINDOW, T_BURST2 + T_ON)
+
+
+def step_figures(w) -> dict:
+    """The plate amplitude and the settled DETP - DETN and REFP - REFN of each burst against rest.
+    They need no crossing, so a detector whose output moves the wrong way still gives them."""
+    rest = {k: mean(w, k, T_BURST1 - WINDOW, T_BURST1) for k in ("detp", "detn", "refp", "refn")}
     f = {}
-    for name, (a, b) in (("1", on1), ("2", on2)):
+    for name, (a, b) in (("1", ON1), ("2", ON2)):
         m = (w["t"] >= a) & (w["t"] <= b)
         f[f"plate{name}"] = float((w["rx"][m].max() - w["rx"][m].min()) / 2)
         on = {k: mean(w, k, a, b) for k in ("detp", "detn", "refp", "refn")}
         f[f"step{name}"] = (on["detp"] - on["detn"]) - (rest["detp"] - rest["detn"])
         f[f"ref{name}"] = (on["refp"] - on["refn"]) - (rest["refp"] - rest["refn"])
         f[f"step{name}_n"] = on["detp"] - rest["detp"]
-    final = mean(w, "detp", *on1)
-    span = final - rest["detp"]
+    return f
+
+
+def burst_figures(w, fcar: float) -> dict:
+    """The figures of a burst run (see the module's docstring)."""
+    f = step_figures(w)
+    rest = mean(w, "detp", T_BURST1 - WINDOW, T_BURST1)
+    span = mean(w, "detp", *ON1) - rest
     # decay after burst 1: the time DETP takes from half its step to a quarter of it above rest
     # (at the carrier's end it may sit anywhere in its ripple, so nothing above half is used)
     t_off = T_BURST1 + T_ON
-    t50 = crossing(w["t"], w["detp"], rest["detp"] + 0.5 * span, t_off, falling=True)
-    t25 = crossing(w["t"], w["detp"], rest["detp"] + 0.25 * span, t_off, falling=True)
+    t50 = crossing(w["t"], w["detp"], rest + 0.5 * span, t_off, falling=True)
+    t25 = crossing(w["t"], w["detp"], rest + 0.25 * span, t_off, falling=True)
     f["t_decay"] = t25 - t50
     f["span_n"] = span
     # ripple: DETP's peak-to-peak in each of the last ten carrier periods of burst 1, averaged
     tp = 1.0 / fcar
     pp = []
     for k in range(10):
-        m = (w["t"] >= on1[1] - (k + 1) * tp) & (w["t"] < on1[1] - k * tp)
+        m = (w["t"] >= ON1[1] - (k + 1) * tp) & (w["t"] < ON1[1] - k * tp)
         pp.append(w["detp"][m].max() - w["detp"][m].min())
     f["ripple"] = float(np.mean(pp))
     return f
@@ -220,9 +228,14 @@ def startup_figures(w, tol: float = 0.01) -> dict:
     return {"t_release": t_release, "t_settle": settled, "t_ready": max(t_release, settled)}
 
 
-def run_burst(sizing, netlist, corner, devices, folder: Path, tmax: float, plate_gain: float) -> dict:
+def burst_wave(sizing, netlist, corner, devices, folder: Path, tmax: float, plate_gain: float) -> dict:
     spice.run(burst_deck(sizing, netlist, corner, devices, tmax, plate_gain), folder, [])
-    return burst_figures(read(Path(folder) / "burst.txt"), sizing["conditions"]["fcar"])
+    return read(Path(folder) / "burst.txt")
+
+
+def run_burst(sizing, netlist, corner, devices, folder: Path, tmax: float, plate_gain: float) -> dict:
+    wave = burst_wave(sizing, netlist, corner, devices, folder, tmax, plate_gain)
+    return burst_figures(wave, sizing["conditions"]["fcar"])
 
 
 def run_startup(sizing, netlist, corner, devices, folder: Path, tmax: float) -> dict:

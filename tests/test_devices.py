@@ -1,10 +1,6 @@
-"""cuasize characterise and cuasize/data/devices.json: the committed data against a fresh ngspice run
-at tt_27, the parser on bad output, a missing corner, an unknown resistor corner, the model load per
-res and cap corner, and hand calculations at one bias point, of the followers' source factor n_s
-against a second run at another current, and of the resistor and MIM capacitor against a run at
-other sizes.
+"""cuasize characterise and the device data it writes, against fresh ngspice runs and by hand.
 
-The fresh run needs ngspice and the kit; without them these tests fail, they do not skip.
+The fresh runs need ngspice and the kit; without them these tests fail, they do not skip.
 """
 
 import json
@@ -384,3 +380,59 @@ def test_non_finite_value_is_not_written(tmp_path):
     results["ss_m40"]["res"] = "typ"
     with pytest.raises(CharacteriseError, match="corner ss_m40: res is 'typ' in the result, 'high'"):
         devices.document(results, corners, "45")
+
+
+def _damaged(tmp_path, damage):
+    """The committed device data with one corner damaged, written to a file of its own."""
+    doc = json.loads(DATA.read_text())
+    damage(doc["corners"]["tt_27"])
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(doc))
+    return path
+
+
+def _set(kind, key, value):
+    def damage(corner):
+        corner[kind][key] = value
+    return damage
+
+
+def _drop(kind, key=None):
+    def damage(corner):
+        if key is None:
+            del corner[kind]
+        else:
+            del corner[kind][key]
+    return damage
+
+
+@pytest.mark.parametrize("damage,message", [
+    (_drop("nfet", "n_s"), "corner tt_27: nfet.n_s is None"),
+    (_drop("mim"), "corner tt_27: mim.f_per_um2 is None"),
+    (_set("pfet", "vth", float("nan")), "corner tt_27: pfet.vth is nan"),
+    (_set("xhigh_po", "head_ohm", float("inf")), "corner tt_27: xhigh_po.head_ohm is inf"),
+    (_set("nfet", "n", "1.37"), "corner tt_27: nfet.n is '1.37'"),
+    (_set("pfet", "n_s", True), "corner tt_27: pfet.n_s is True"),
+    (_set("nfet", "cox_f_um2", None), "corner tt_27: nfet.cox_f_um2 is None"),
+], ids=["missing key", "missing device", "nan", "inf", "string", "bool", "null"])
+def test_load_devices_refuses_a_damaged_corner(tmp_path, damage, message):
+    path = _damaged(tmp_path, damage)
+    with pytest.raises(CharacteriseError, match=message):
+        devices.load_devices(path, "tt_27")
+    # the other corners of the same file still load
+    assert devices.load_devices(path, "tt_85")["temp"] == 85
+
+
+def test_load_devices_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(CharacteriseError, match="nosuch.json: no such file"):
+        devices.load_devices(tmp_path / "nosuch.json", "tt_27")
+    with pytest.raises(CharacteriseError, match="devices_garbled.json: cannot read"):
+        devices.load_devices(CASES / "devices_garbled.json", "tt_27")
+    # valid JSON that holds no corners, or not this one
+    for text in ('{"generated": "x"}', '[1, 2]', '{"corners": {"tt_85": {}}}', '{"corners": []}'):
+        path = tmp_path / "devices.json"
+        path.write_text(text)
+        with pytest.raises(CharacteriseError, match="no corner tt_27"):
+            devices.load_devices(path, "tt_27")
+    with pytest.raises(CharacteriseError, match="no corner nosuch"):
+        devices.load_devices(DATA, "nosuch")

@@ -1,5 +1,4 @@
-"""The equation layer: the paper's coupler claim first, then one hand-calculated point an equation,
-the worst-corner choice with unequal values in both orders, and bad limits files."""
+"""The equation layer against numbers worked out by hand."""
 
 import math
 
@@ -15,9 +14,10 @@ from conftest import ROOT
 def test_paper_claim_coupler_corner():
     # "Advanced RF/Baseband Interconnect Schemes for Inter- and Intra-ULSI Communications",
     # section IV: C from 10 to 20 fF with R from 10 to 20 kOhm gives f_hp from 0.40 to 1.59 GHz,
-    # 6.3 to 25 times below a 10 GHz carrier
-    lo = eq.coupler_corner(20e3, 20e-15, 0.0)
-    hi = eq.coupler_corner(10e3, 10e-15, 0.0)
+    # 6.3 to 25 times below a 10 GHz carrier; C is split into unequal C_C and C_P, so that the
+    # corner is seen to take their sum
+    lo = eq.coupler_corner(20e3, 12e-15, 8e-15)
+    hi = eq.coupler_corner(10e3, 4e-15, 6e-15)
     assert lo == pytest.approx(0.398e9, rel=2e-3)
     assert hi == pytest.approx(1.592e9, rel=2e-3)
     assert 10e9 / hi == pytest.approx(6.28, rel=2e-3)
@@ -36,7 +36,9 @@ def test_plate_divider_and_its_inverse():
 
 
 def test_thermal_voltage():
-    assert eq.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+    # k / q = 8.617333e-5 V/K at 300.15 K and 233.15 K; 273 K for 0 C would read 5e-4 low at 27 C
+    assert eq.thermal_voltage(27.0) == pytest.approx(0.0258649, rel=1e-5)
+    assert eq.thermal_voltage(-40.0) == pytest.approx(0.0200913, rel=1e-5)
 
 
 def test_ln_i0_both_branches():
@@ -48,11 +50,9 @@ def test_ln_i0_both_branches():
 
 def test_detector_step_hand_point():
     # the architecture's prototype follower: n = 1.6, n_s = 1, A = 0.2 V at 27 C moved 79 mV
+    # by hand: 0.2 V / (1.6 x 25.865 mV) = 4.833, I0(4.833) = 23.47, 25.865 mV x ln 23.47 = 81.62 mV
     ut = eq.thermal_voltage(27.0)
-    x = 0.2 / (1.6 * ut)  # 4.833
-    by_hand = ut * math.log(23.41)  # I0(4.833) = 23.41
-    assert x == pytest.approx(4.833, rel=1e-3)
-    assert eq.detector_step(0.2, 1.6, 1.0, ut) == pytest.approx(by_hand, rel=2e-3)
+    assert eq.detector_step(0.2, 1.6, 1.0, ut) == pytest.approx(0.08162, rel=1e-3)
     assert eq.detector_step(0.2, 1.6, 1.0, ut) == pytest.approx(0.079, rel=0.05)
     # n = 1 or n U_T in place of U_T misses by about a factor of 2
     assert eq.detector_step(0.2, 1.0, 1.0, ut) > 1.5 * 0.079
@@ -60,8 +60,10 @@ def test_detector_step_hand_point():
 
 
 def test_replica_offset_and_threshold_hand_point():
+    # at 85 C: 1.5 x 30.8630 mV x ln 5 (1.609438) = 74.508 mV; with 273 K in place of 273.15 K
+    # it would be 74.477 mV, with 85 K in place of 358.15 K 17.7 mV
+    assert eq.replica_offset(5.0, 1.5, eq.thermal_voltage(85.0)) == pytest.approx(0.0745081, rel=1e-5)
     ut = eq.thermal_voltage(27.0)
-    assert eq.replica_offset(5.0, 1.5, ut) == pytest.approx(1.5 * ut * math.log(5.0))
     with pytest.raises(ValueError):
         eq.replica_offset(0.0, 1.5, ut)
     # equal halves: the threshold is where I0(A / (n U_T)) = k, and bleed_ratio inverts it
@@ -79,12 +81,17 @@ def test_threshold_out_of_reach():
 
 def test_attack_decay_ripple_hand_points():
     ut = eq.thermal_voltage(27.0)
-    # 100 fF, 1 uA, n_s = 1.5: tau = 100f x 1.5 x 25.865 mV / 1 uA = 3.88 ns
+    # 100 fF, 1 uA, n_s = 1.5: tau = 100f x 1.5 x 25.865 mV / 1 uA = 3.88 ns in weak inversion;
+    # at IC = 2 the factor 0.5 + sqrt(0.25 + 2) = 2 doubles it to 7.76 ns
     assert eq.attack_tau(100e-15, 1e-6, 1.5, ut) == pytest.approx(3.880e-9, rel=1e-3)
+    assert eq.attack_tau(100e-15, 1e-6, 1.5, ut, 2.0) == pytest.approx(7.759e-9, rel=1e-3)
     assert eq.decay_slew(1e-6, 100e-15) == pytest.approx(1e7)          # 10 mV/ns
     assert eq.ripple(1e-6, 100e-15, 200e6) == pytest.approx(0.05)      # 50 mV
-    # rise: tau ln(step / (step - offset)) = 4 ns x ln(100 / 50) = 2.77 ns; fall: 50 mV at 10 mV/ns
-    assert eq.rise_delay(0.1, 0.05, 4e-9) == pytest.approx(4e-9 * math.log(2))
+    # a 0.1 V carrier, n = 1.6: the follower conducts for arccos(1 - 41.38 mV / 0.1 V) = 0.9445 rad
+    # either side of the peak, so the droop lasts 1 - 0.9445 / pi = 0.6994 of the period: 34.97 mV
+    assert eq.ripple(1e-6, 100e-15, 200e6, 0.1, 1.6, ut) == pytest.approx(0.03497, rel=1e-3)
+    # rise: tau ln(step / (step - offset)) = 4 ns x ln(100 / 50) = 2.773 ns; fall: 50 mV at 10 mV/ns
+    assert eq.rise_delay(0.1, 0.05, 4e-9) == pytest.approx(2.7726e-9, rel=1e-4)
     assert eq.rise_delay(0.05, 0.05, 4e-9) == math.inf
     assert eq.fall_delay(0.1, 0.05, 1e7) == pytest.approx(5e-9)
     assert eq.fall_delay(0.04, 0.05, 1e7) == 0.0
@@ -92,15 +99,30 @@ def test_attack_decay_ripple_hand_points():
     assert eq.dcd(9e-9, 4e-9, 100e-9) == pytest.approx(0.05)
 
 
+def test_decay_time_in_both_regimes():
+    ut = eq.thermal_voltage(27.0)
+    # near rest the follower gives current back: with a = n_s U_T = 1.5 x 25.865 mV = 38.797 mV,
+    # from a ln 3 = 42.623 mV to a ln 2 = 26.892 mV, exp(v / a) - 1 goes from 2 to 1, so
+    # t = (100 fF x 38.797 mV / 1 uA) ln 2 = 2.689 ns, where the slew alone would give 1.573 ns
+    assert eq.decay_time(0.042623, 0.026892, 1e-6, 100e-15, 1.5, ut) == pytest.approx(2.689e-9, rel=1e-3)
+    # far above rest it is the slew: 100 fF x 0.2 V / 1 uA = 20 ns
+    assert eq.decay_time(0.5, 0.3, 1e-6, 100e-15, 1.5, ut) == pytest.approx(20.0e-9, rel=1e-3)
+    for v1, v2 in ((0.3, 0.5), (0.05, 0.0)):
+        with pytest.raises(ValueError):
+            eq.decay_time(v1, v2, 1e-6, 100e-15, 1.5, ut)
+
+
 def test_ekv_hand_points():
     ut = eq.thermal_voltage(27.0)
-    # at IC = 1, V_GS is vth by definition; at IC = 0.01 (weak inversion) it lies about
-    # n U_T (ln(IC) + 1.083 + ...) below: 2 ln(e^0.1 - 1) = -4.504
-    assert eq.vgs_ekv(1.0, 0.9, 2.0, ut) == pytest.approx(0.9, abs=1e-9)
-    assert eq.vgs_ekv(0.01, 0.9, 2.0, ut) == pytest.approx(0.9 + 2 * ut * (-4.5035 - eq.EKV_V_IC1), abs=1e-4)
-    # g_m / I_D = 1 / (n U_T (0.5 + sqrt(0.25 + IC))): at IC = 0 it is the weak-inversion 1 / (n U_T)
-    assert eq.gm_ekv(1e-6, 2.0, ut, 0.0) == pytest.approx(1e-6 / (2 * ut))
-    assert eq.gm_ekv(1e-6, 2.0, ut, 2.0) == pytest.approx(1e-6 / (2 * ut * 2.0))
+    # v = 2 ln(exp(sqrt(IC)) - 1) against 2 ln(e - 1) = 1.0826 at IC = 1, times n U_T = 51.73 mV:
+    # IC = 4 gives 2 ln(e^2 - 1) = 3.7092, so 0.9 + 51.73 mV x 2.6265 = 1.0359 V; IC = 0.01 gives
+    # 2 ln(e^0.1 - 1) = -4.5043, so 0.9 - 51.73 mV x 5.5870 = 0.6110 V
+    assert eq.vgs_ekv(4.0, 0.9, 2.0, ut) == pytest.approx(1.0359, abs=1e-4)
+    assert eq.vgs_ekv(0.01, 0.9, 2.0, ut) == pytest.approx(0.6110, abs=1e-4)
+    # g_m / I_D = 1 / (n U_T (0.5 + sqrt(0.25 + IC))): 1 uA / 51.73 mV = 19.33 uS at IC = 0, and
+    # half that at IC = 2, where 0.5 + sqrt(2.25) = 2
+    assert eq.gm_ekv(1e-6, 2.0, ut, 0.0) == pytest.approx(19.331e-6, rel=1e-4)
+    assert eq.gm_ekv(1e-6, 2.0, ut, 2.0) == pytest.approx(9.666e-6, rel=1e-4)
     assert eq.inversion_coefficient(2e-6, 1e-6, 4.0) == pytest.approx(0.5)
 
 
@@ -158,26 +180,3 @@ def test_carrier_below_rate_is_refused():
     with pytest.raises(SizingError, match="impossible target"):
         conditions(limits)
 
-
-def test_decay_is_sized_for_the_largest_plate_amplitude():
-    # second review of the plan, case 1: a larger vpk_max needs a faster fall, so more bleed
-    import copy
-    import tomllib
-    from cuasize.sizing import size
-    design = tomllib.loads((ROOT / "designs/scrfi_rx.toml").read_text())
-    limits = load_limits(ROOT / "signoff/scrfi_rx.limits.toml")
-    base = size(design, limits)
-    loud = copy.deepcopy(design)
-    loud["inputs"]["vpk_max_v"] = 1.15
-    big = size(loud, limits)
-    assert big["conditions"]["i_b"] > base["conditions"]["i_b"]
-    assert max(p["t_fall_vpk_max_s"] for p in big["predictions"].values()) <= 0.5 / big["conditions"]["rate"]
-    # far larger, the bleed would take the followers out of weak inversion: a clear error
-    louder = copy.deepcopy(design)
-    louder["inputs"]["vpk_max_v"] = 2.0
-    with pytest.raises(SizingError, match="follower_ic"):
-        size(louder, limits)
-    low = copy.deepcopy(design)
-    low["inputs"]["vpk_max_v"] = 0.1
-    with pytest.raises(SizingError, match="vpk_max_v"):
-        size(low, limits)

@@ -1,12 +1,17 @@
-"""The layout writer: the same sizing gives the same Magic Tcl; a changed size changes it."""
+"""The Magic Tcl that the layout writer gives for a sizing."""
 
 import copy
 import json
+import os
+import subprocess
+import sys
 
 import pytest
 
 from cuasize.layout import tcl_text
 from cuasize.layout.floorplan import NETS, cell_name, free_x, Column
+
+from conftest import ROOT
 
 
 @pytest.fixture(scope="module")
@@ -14,8 +19,21 @@ def sizing(built):
     return json.loads((built / "sizing.json").read_text())
 
 
-def test_same_sizing_same_tcl(sizing):
-    assert tcl_text(sizing) == tcl_text(copy.deepcopy(sizing))
+def test_same_sizing_same_tcl(built, tmp_path):
+    """Two processes with their own string hashes write the same bytes: no order may come from a
+    set or a hash."""
+    written = []
+    for seed in ("1", "2"):
+        out = tmp_path / f"seed{seed}"
+        env = dict(os.environ, PYTHONPATH=str(ROOT), PYTHONHASHSEED=seed)
+        script = ("import json, sys; from cuasize.layout import write_tcl; "
+                  "write_tcl(json.loads(open(sys.argv[1]).read()), sys.argv[2])")
+        r = subprocess.run([sys.executable, "-c", script, str(built / "sizing.json"), str(out)], env=env,
+                           capture_output=True, text=True, timeout=120)
+        assert r.returncode == 0, r.stderr
+        written.append((out / "layout.tcl").read_bytes())
+    assert written[0] == written[1]
+    assert written[0].decode() == tcl_text(json.loads((built / "sizing.json").read_text()))
 
 
 def test_changed_size_changes_tcl(sizing):

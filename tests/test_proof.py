@@ -1,7 +1,4 @@
-"""Proof of the transient predictions at tt_27 on the sized schematic netlist (architecture
-section 8): the detector's step and its sign, the attack time constant, the decay, the ripple, the
-start-up, each within 30 %; the benches' time step against 0.05 ns; and two planted bugs that
-the proof must catch. The benches are in cuasize/proof.py."""
+"""The transient predictions at tt_27 against ngspice on the sized schematic netlist."""
 
 import json
 import os
@@ -11,6 +8,7 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
 import pytest
 
 from cuasize import equations as eq
@@ -32,31 +30,51 @@ def setup(built, tmp_path_factory):
     run = tmp_path_factory.mktemp("proof")
     gain = proof.plate_gain(sizing, netlist, corner, devices, run / "plate")
     tmax = sizing["benches"]["tmax_ns"] * 1e-9
-    burst = proof.run_burst(sizing, netlist, corner, devices, run / "burst", tmax, gain)
+    wave = proof.burst_wave(sizing, netlist, corner, devices, run / "burst", tmax, gain)
     return {"sizing": sizing, "netlist": netlist, "corner": corner, "devices": devices, "run": run,
-            "gain": gain, "burst": burst, "tmax": tmax, "ut": eq.thermal_voltage(corner["temp"])}
+            "gain": gain, "wave": wave, "steps": proof.step_figures(wave), "tmax": tmax,
+            "ut": eq.thermal_voltage(corner["temp"])}
 
 
-def check(name, predicted, simulated):
-    print(f"{name}: predicted {predicted:.4g}, simulated {simulated:.4g}, {100 * (simulated / predicted - 1):+.1f} %")
-    assert abs(simulated - predicted) <= TOL * abs(predicted), name
+@pytest.fixture(scope="module")
+def burst(setup):
+    """Every figure of the burst run, the decay's crossings among them."""
+    return proof.burst_figures(setup["wave"], setup["sizing"]["conditions"]["fcar"])
 
 
-# The step at 0.1 V misses by 30.5 % (67.9 mV predicted, 47.2 mV simulated): the detector's ripple
-# (some 45 mV at 0.1 V) lowers the mean step, which the equation leaves out. A listed miss.
-RIPPLE_LOWERS_STEP = pytest.mark.xfail(strict=True, reason="the step equation leaves out the ripple's cost")
+class StepSizeMiss(AssertionError):
+    """The detector's step lies outside TOL of its prediction."""
 
 
-@pytest.mark.parametrize("burst", ["1", pytest.param("2", marks=RIPPLE_LOWERS_STEP)], ids=["200mv", "100mv"])
-def test_detector_step_and_sign(setup, burst):
-    b = setup["burst"]
-    plate = b[f"plate{burst}"]
-    assert abs(plate - setup["sizing"]["conditions"]["vpk"] / int(burst)) < 0.02, "the drive missed the plate"
-    predicted, _ = proof.predicted_step(plate, setup["devices"], setup["corner"]["temp"])
-    assert b[f"step{burst}"] > 0, "DETP - DETN fell with the carrier: the detector's polarity is swapped"
-    check(f"DETP - DETN step at {plate * 1e3:.0f} mV", predicted, b[f"step{burst}"])
+def check(name, predicted, simulated, miss=AssertionError):
+    error = simulated / predicted - 1
+    print(f"{name}: predicted {predicted:.4g}, simulated {simulated:.4g}, {100 * error:+.1f} %")
+    if abs(simulated - predicted) > TOL * abs(predicted):
+        raise miss(f"{name}: {100 * error:+.1f} % from the prediction, more than {TOL:.0%}")
+
+
+SIGN = "DETP - DETN fell with the carrier: the detector's polarity is swapped"
+
+# The step at 0.1 V misses by 30.4 % (67.9 mV predicted, 47.3 mV simulated): the detector's ripple
+# (some 45 mV at 0.1 V) lowers the mean step, which the equation leaves out. A listed miss. Only the
+# size check may fail here, so the drive, sign and replica checks of this case still count.
+RIPPLE_LOWERS_STEP = pytest.mark.xfail(strict=True, raises=StepSizeMiss,
+                                       reason="the step equation leaves out the ripple's cost")
+
+
+@pytest.mark.parametrize("which", ["1", pytest.param("2", marks=RIPPLE_LOWERS_STEP)], ids=["200mv", "100mv"])
+def test_detector_step_and_sign(setup, which):
+    b = setup["steps"]
+    plate = b[f"plate{which}"]
+    assert abs(plate - setup["sizing"]["conditions"]["vpk"] / int(which)) < 0.02, "the drive missed the plate"
+    step = b[f"step{which}"]
+    assert step > 0, SIGN
+
     # the replica sits on VB and must not move with the carrier
-    assert abs(b[f"ref{burst}"]) < 0.1 * abs(b[f"step{burst}"])
+    assert abs(b[f"ref{which}"]) < 0.1 * step, "REFP - REFN moved with the carrier"
+
+    predicted, _ = proof.predicted_step(plate, setup["devices"], setup["corner"]["temp"])
+    check(f"DETP - DETN step at {plate * 1e3:.0f} mV", predicted, step, StepSizeMiss)
 
 
 def test_attack_time_constant(setup):
@@ -67,15 +85,15 @@ def test_attack_time_constant(setup):
     check("tau_a of the pMOS half", p["tau_a_p_s"], s["tau_a_p"])
 
 
-def test_decay(setup):
-    b, sz, d, ut = setup["burst"], setup["sizing"], setup["devices"], setup["ut"]
+def test_decay(setup, burst):
+    b, sz, d, ut = burst, setup["sizing"], setup["devices"], setup["ut"]
     c, p = sz["conditions"], sz["predictions"][CORNER]
     predicted = eq.decay_time(0.5 * b["span_n"], 0.25 * b["span_n"], p["i_b_a"], c["c_eff_n"], d["nfet"]["n_s"], ut)
     check("DETP's fall from half to a quarter of its step", predicted, b["t_decay"])
 
 
-def test_ripple(setup):
-    b, sz, d, ut = setup["burst"], setup["sizing"], setup["devices"], setup["ut"]
+def test_ripple(setup, burst):
+    b, sz, d, ut = burst, setup["sizing"], setup["devices"], setup["ut"]
     c, p = sz["conditions"], sz["predictions"][CORNER]
     predicted = eq.ripple(p["i_b_a"], c["c_eff_n"], c["fcar"], b["plate1"], d["nfet"]["n_sb"], ut)
     check("DETP's ripple at fcar", predicted, b["ripple"])
@@ -88,7 +106,7 @@ def test_startup(setup):
           got["t_ready"])
 
 
-def test_time_step(setup):
+def test_time_step(setup, burst):
     """The benches' step gives the figures of a 0.05 ns run within 2 %; twice that step does not."""
     s = setup
     figures = ("plate1", "step1", "step2", "t_decay", "ripple")
@@ -99,14 +117,15 @@ def test_time_step(setup):
     fine = run(0.05e-9, "burst_fine")
     coarse = run(2 * s["tmax"], "burst_coarse")
     for f in figures:
-        assert abs(s["burst"][f] / fine[f] - 1) <= 0.02, f"{f} at {s['tmax'] * 1e9:g} ns"
+        assert abs(burst[f] / fine[f] - 1) <= 0.02, f"{f} at {s['tmax'] * 1e9:g} ns"
     assert any(abs(coarse[f] / fine[f] - 1) > 0.02 for f in figures), \
         f"{2 * s['tmax'] * 1e9:g} ns is as good: the recorded step is not the coarsest"
 
 
+# the comparisons each bug must fail, and the message every failure must carry (None: any comparison)
 PLANTED = {
-    "detector_polarity_swapped": "test_detector_step_and_sign",
-    "hold_capacitor_halved": "test_attack_time_constant or test_decay or test_ripple",
+    "detector_polarity_swapped": ("test_detector_step_and_sign", SIGN),
+    "hold_capacitor_halved": ("test_attack_time_constant or test_decay or test_ripple", None),
 }
 
 
@@ -123,15 +142,23 @@ def test_planted_bug_is_caught(bug, tmp_path):
     r = subprocess.run(["patch", "-p1", "-i", str(ROOT / f"tests/faults/{bug}.patch")], cwd=copy,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    # the copy's run selects only the comparisons its bug must fail, never this test again
-    env = dict(os.environ, PYTHONPATH=str(copy))
-    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_proof.py",
-                        "-k", PLANTED[bug]], cwd=copy, env=env, capture_output=True, text=True, timeout=1800)
+    # the copy's run selects only the comparisons its bug must fail, never this test again; a wide
+    # terminal keeps each failure's whole message in the short summary
+    env = dict(os.environ, PYTHONPATH=str(copy), COLUMNS="1000")
+    selection, message = PLANTED[bug]
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rfE", "-p", "no:cacheprovider",
+                        "tests/test_proof.py", "-k", selection], cwd=copy, env=env, capture_output=True, text=True,
+                       timeout=1800)
     summary = r.stdout.strip().splitlines()[-1] if r.stdout.strip() else ""
     print(r.stdout[-1500:])
     # caught means a comparison failed: a crash or an error in a run is no catch
     assert r.returncode == 1, f"the proof did not fail on {bug} (exit {r.returncode})"
     assert re.search(r"\b\d+ failed\b", summary) and "error" not in summary, summary
+    failed = [line for line in r.stdout.splitlines() if line.startswith("FAILED ")]
+    assert failed, "no FAILED line in the short summary"
+    if message:
+        # every case the bug fails must fail on this message, not on another check
+        assert all(message in line for line in failed), "\n".join(failed)
 
 
 def test_single_zero_at_vpk_max(setup, tmp_path):
@@ -150,3 +177,56 @@ def test_single_zero_at_vpk_max(setup, tmp_path):
     print(f"{name}: plate {got['plate'] * 1e3:.0f} mV, sent {bits}, received {got['bits']}")
     assert abs(got["plate"] / vpk_max - 1) < 0.1, "the drive missed vpk_max"
     assert got["bits"] == bits
+
+
+def test_unreadable_waveform_is_an_error(tmp_path):
+    with pytest.raises(proof.ProofError, match="cannot read"):
+        proof.read(tmp_path / "nosuch.txt")
+    row = " ".join(["1e-9"] * (len(proof.COLUMNS) + 1))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join([row] * 150 + [row.replace("1e-9", "1e-9O", 1)]) + "\n")
+    with pytest.raises(proof.ProofError, match="cannot read"):
+        proof.read(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join([row] * 99) + "\n")
+    with pytest.raises(proof.ProofError, match=r"got \(99, 8\)"):
+        proof.read(short)
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("\n".join([row.rsplit(" ", 1)[0]] * 150) + "\n")
+    with pytest.raises(proof.ProofError, match=r"expected 8 columns .* got \(150, 7\)"):
+        proof.read(narrow)
+
+
+def test_mean_of_too_few_points_is_an_error():
+    w = {"t": np.linspace(0, 1e-6, 101), "detp": np.ones(101)}
+    assert proof.mean(w, "detp", 0, 1e-6) == 1.0
+    # 10 ns apart: a 50 ns window holds 6 points
+    with pytest.raises(proof.ProofError, match="too few points of detp"):
+        proof.mean(w, "detp", 0, 50e-9)
+
+
+def test_crossing_found_only_in_its_direction():
+    t = np.linspace(0, 1, 101)
+    fall = 1 - t
+    # 1 - t crosses 0.25 at t = 0.75, whatever the point after which we look
+    assert proof.crossing(t, fall, 0.25, 0.0, falling=True) == pytest.approx(0.75)
+    assert proof.crossing(t, fall, 0.25, 0.5, falling=True) == pytest.approx(0.75)
+    with pytest.raises(proof.ProofError, match="no rising crossing"):
+        proof.crossing(t, fall, 0.25, 0.0, falling=False)
+    with pytest.raises(proof.ProofError, match="no falling crossing"):
+        proof.crossing(t, fall, 0.25, 0.8, falling=True)
+    with pytest.raises(proof.ProofError, match="no falling crossing"):
+        proof.crossing(t, fall, 1.5, 0.0, falling=True)
+
+
+def test_burst_that_never_decays_is_an_error():
+    """DETP that stays up after burst 1: the steps read, the decay is an error and not a zero."""
+    t = np.arange(0, proof.T_STOP, 1e-9)
+    on = (t >= proof.T_BURST1) & (t < proof.T_BURST1 + proof.T_ON)
+    w = {"t": t, "rx": 0.2 * np.sin(2 * np.pi * 200e6 * t) * on, "detp": 1.0 + 0.1 * (t >= proof.T_BURST1),
+         "detn": np.full_like(t, 2.0), "refp": np.full_like(t, 1.2), "refn": np.full_like(t, 1.8)}
+    steps = proof.step_figures(w)
+    assert steps["step1"] == pytest.approx(0.1) and steps["step2"] == pytest.approx(0.1)
+    assert steps["ref1"] == 0.0
+    with pytest.raises(proof.ProofError, match="no falling crossing of 1.05"):
+        proof.burst_figures(w, 200e6)

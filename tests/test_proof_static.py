@@ -1,6 +1,4 @@
-"""Proof of the static predictions at tt_27 on the sized schematic netlist (architecture section 8):
-the coupler corner (.ac), the supply current (.op and a transient from the enable edge) and the
-comparator pairs' g_m (.op), each within 30 %, which a factor of 2 breaks."""
+"""The static predictions at tt_27 against ngspice on the sized schematic netlist."""
 
 import json
 import tomllib
@@ -103,4 +101,6 @@ print gma gmb
 """
     got = spice.run(bench(netlist, body, sizing), tmp_path / "gm", ["gma", "gmb"])
     report("g_m of the pMOS pair, summed", 2 * pred["gm_pair_a_v"], got["gma"], "S")
-    assert within(got["gma"], 2 * pred["gm_pair_a_v"])
+    report("g_m of the nMOS pair, summed", 2 * pred["gm_pair_n_a_v"], got["gmb"], "S")
+    assert within(got["gma"], 2 * pred["gm_pair_a_v"]), "pMOS pair"
+    assert within(got["gmb"], 2 * pred["gm_pair_n_a_v"]), "nMOS pair"

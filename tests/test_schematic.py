@@ -1,6 +1,6 @@
-"""The rendered schematic netlist: only the kit's thick-oxide devices, the port order, the named
-instances, and an operating point in ngspice."""
+"""The rendered schematic netlist and its operating point in ngspice."""
 
+import json
 import re
 import shutil
 import subprocess
@@ -53,8 +53,6 @@ def test_only_kit_devices(built):
 
 
 def test_named_instances(built):
-    import json
-
     names = {line.split()[0] for line in elements(built)}
     for name in ("XRB", "XMEN", "XMDN", "XMDP", "XCHP", "XCHN"):
         assert name in names, f"{name} missing"
@@ -93,8 +91,15 @@ print ivdd
         assert bad not in log.lower(), f"ngspice said {bad!r}:\n{log[-3000:]}"
     m = re.search(r"^ivdd\s*=\s*(\S+)", log, re.M)
     assert m, f"no supply current printed:\n{log[-3000:]}"
-    i_ua = float(m.group(1)) * 1e6
-    assert 5 < i_ua < 100, f"supply current {i_ua:.2f} uA"
+    simulated = float(m.group(1))
+
+    # the prediction at tt_27 less the output's switching, which an operating point does not draw
+    sizing = json.loads((built / "sizing.json").read_text())
+    c = sizing["conditions"]
+    c_out = (sizing["targets"]["c_z_fF"] + sizing["targets"]["c_load_fF"]) * 1e-15
+    static = sizing["predictions"]["tt_27"]["i_vdd_a"] - c_out * c["vdd"] * c["rate"] / 2
+    assert abs(simulated / static - 1) <= 0.30, \
+        f"supply current {simulated * 1e6:.2f} uA, predicted {static * 1e6:.2f} uA static"
 
 
 def test_missing_sizing_fails_cleanly(tmp_path):
