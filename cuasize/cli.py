@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from cuasize.design import DesignError, load_design, load_limits
-from cuasize.render import render_netlist
+from cuasize.render import render_benches, render_netlist
 from cuasize.sizing import SizingError, misses, prediction_table, read_sizing, size, write_sizing
 
 OUT = "build/scrfi_rx"
@@ -35,6 +35,7 @@ def cmd_size(args):
 
 def cmd_netlist(args):
     print(f"wrote {render_netlist(args.out)}")
+    print(f"wrote {render_benches(args.out)}")
 
 
 def cmd_layout(args):
@@ -80,7 +81,8 @@ def parser():
     s.add_argument("--out", default=OUT, metavar="DIR", help="where sizing.json is written (default: %(default)s)")
     s.set_defaults(func=cmd_size)
     n = sub.add_parser("netlist", help="render the netlist from sizing.json",
-                       description="Render OUT/scrfi_rx.spice from OUT/sizing.json and the Jinja2 templates.")
+                       description="Render OUT/scrfi_rx.spice and the benches OUT/benches/*.sp from OUT/sizing.json "
+                                   "and the Jinja2 templates.")
     n.add_argument("--out", default=OUT, metavar="DIR", help="the folder of sizing.json (default: %(default)s)")
     n.set_defaults(func=cmd_netlist)
     lay = sub.add_parser("layout", help="write layout.tcl from sizing.json",

@@ -65,6 +65,8 @@ RULES = {
 # transit frequency the carrier reaches the source through the gate's charge, not the channel,
 # and the rectification that the step equation describes is gone
 F_T_MARGIN = 1.0
+# the calibration's aim below a plate row's max (and as far above a min)
+PLATE_AIM = 0.99
 # the attack's time constant against the bit: "well under the UI"
 TAU_A_SHARE = 0.1
 
@@ -550,7 +552,23 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
                     "stretch": bool(r.get("stretch", False))} for r in limits["spec"]],
     }
     sizing["checks"] = checks(pred, sizing["conditions"], limits)
+    sizing["drive"] = {"gain": eq.drive_amplitude(1.0, s.c_c, s.c_p + c_in), "aims": plate_aims(limits)}
     return sizing
+
+
+def plate_aims(limits: dict) -> list[list[float]]:
+    """The plate amplitude that the benches' calibration aims at, as a share of vpk, for each
+    amplitude that a plate row bounds: a row with a max is approached from below (0.99), one
+    with a min from above (1.01), so that the stimulus keeps the row's claim true."""
+    aims = []
+    for row in limits["spec"]:
+        vpk = (row.get("at") or {}).get("vpk")
+        if row["figure"] != "decode.plate_mv" or vpk is None:
+            continue
+        if ("max" in row) == ("min" in row):
+            raise SizingError(f"spec {row['name']}: a plate row needs exactly one of max and min")
+        aims.append([float(vpk), PLATE_AIM if "max" in row else 2 - PLATE_AIM])
+    return aims
 
 
 NB_GATES = ("XMNB", "XMNPB", "XMBN", "XMRBN", "XMCTB")

@@ -1,0 +1,70 @@
+"""Own runs of the rendered benches outside signoff, for the tests and the studies.
+
+A bench deck (build/scrfi_rx/benches/NAME.sp) gets the header that signoff would give it: the
+kit's models of the corner, its temperature, the row's parameters and the netlist of the cell.
+It runs in batch ngspice in a folder of its own, then its post script reads the waveform. The
+figures of both come back as one dict.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from cuasize import spice
+from cuasize.devices import model_lines
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    """A bench run or its post script that gave no figures; the message names the folder."""
+
+
+def header(corner: dict, params: dict, netlist: Path) -> str:
+    lines = [f"* cuasize own run at {corner['name']}", *model_lines(corner), f".temp {corner['temp']}"]
+    lines += [f".param {k}={v:g}" for k, v in params.items()]
+    lines.append(f".include {Path(netlist).resolve()}")
+    return "\n".join(lines) + "\n"
+
+
+def figures(text: str, where: str) -> dict[str, float]:
+    found = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if not m:
+            continue
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {m.group(1)} = {m.group(2)}")
+        found[m.group(1)] = value
+    return found
+
+
+def run(bench: str, out_dir: Path, corner: dict, params: dict, folder: Path,
+        netlist: Path | None = None) -> dict[str, float]:
+    """Run out_dir/benches/BENCH.sp at corner with params (vdd, fcar, rate and the row's own) on
+    netlist (default: the schematic out_dir/scrfi_rx.spice), then `cuasize.measure BENCH`."""
+    out_dir, folder = Path(out_dir), Path(folder)
+    deck = (out_dir / "benches" / f"{bench}.sp").read_text()
+    netlist = netlist or out_dir / "scrfi_rx.spice"
+    try:
+        log = spice.batch(header(corner, params, netlist) + deck, folder, name="run.sp")
+    except spice.SpiceError as e:
+        raise BenchError(str(e)) from None
+    got = figures(log, str(folder))
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parent.parent))
+    r = subprocess.run([sys.executable, "-m", "cuasize.measure", bench, "--wave", str(folder / f"{bench}.txt"),
+                        "--info", str(out_dir / "benches" / f"{bench}.json"), "--vdd", str(params["vdd"]),
+                        "--rate", str(params["rate"]), "--fcar", str(params["fcar"])],
+                       capture_output=True, text=True, env=env, timeout=600)
+    (folder / "post.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise BenchError(f"{folder}: cuasize.measure {bench} exit {r.returncode}: {r.stderr.strip()[-300:]}")
+    got.update(figures(r.stdout, str(folder)))
+    return got

@@ -1,0 +1,322 @@
+"""Figures of the decode bench, read from its wrdata waveform and printed as `name = number`.
+
+WAKE's crossings of VDD / 2 are paired with the pattern's transitions, and the mean of the rise
+and fall delays sets where each bit is sampled. A bit is wrong when its sample is, or when the
+edges in a bit-wide window around its delayed start differ from what the pattern gives there. The
+plate amplitude is half the peak-to-peak of RX over each settled carrier cycle, each peak refined
+by a parabola.
+"""
+
+import argparse
+import json
+import math
+import os
+import sys
+from bisect import bisect_left, bisect_right
+from pathlib import Path
+
+INFO = "build/scrfi_rx/benches/decode.json"
+COLUMNS = ("time", "v(rx)", "v(wake)")
+
+
+class MeasureError(Exception):
+    """An input that cannot be read, or a waveform from which a figure cannot be taken."""
+
+
+# reading the inputs
+
+def read_wave(path):
+    """(time, rx, wake) as lists of floats from an ngspice wrdata file with a header line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"{path}: cannot be read ({e})") from None
+    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header = [name.lower() for name in lines[0][1]]
+    lacking = [name for name in COLUMNS if name not in header]
+    if lacking:
+        raise MeasureError(f"{path}: the header line lacks {', '.join(lacking)} (it reads {' '.join(lines[0][1])})")
+    where = [header.index(name) for name in COLUMNS]
+
+    columns = ([], [], [])
+    for n, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {n} has {len(fields)} columns where the header has {len(header)}")
+        try:
+            values = [float(fields[i]) for i in where]
+        except ValueError:
+            raise MeasureError(f"{path}: line {n} does not parse as numbers: {' '.join(fields)}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}: line {n} holds a value that is not finite: {' '.join(fields)}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    time = columns[0]
+    if not time:
+        raise MeasureError(f"{path}: a header line and no data")
+    for i in range(1, len(time)):
+        if time[i] <= time[i - 1]:
+            raise MeasureError(f"{path}: time does not increase at data row {i + 1} ({time[i]:.9g} s after "
+                               f"{time[i - 1]:.9g} s)")
+    return columns
+
+
+def read_info(path):
+    """(bits, t0) from the renderer's decode.json."""
+    path = Path(path)
+    try:
+        info = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"{path}: cannot be read ({e})") from None
+    except json.JSONDecodeError as e:
+        raise MeasureError(f"{path}: not valid JSON ({e})") from None
+    if not isinstance(info, dict):
+        raise MeasureError(f"{path}: not a JSON object")
+    for key in ("bits", "t0_s"):
+        if key not in info:
+            raise MeasureError(f"{path}: missing key {key}")
+
+    bits, t0 = info["bits"], info["t0_s"]
+    if not isinstance(bits, str) or not bits:
+        raise MeasureError(f"{path}: bits must be a non-empty string of 0 and 1, got {bits!r}")
+    if set(bits) - {"0", "1"}:
+        raise MeasureError(f"{path}: bits holds characters other than 0 and 1: {bits!r}")
+    if isinstance(t0, bool) or not isinstance(t0, (int, float)) or not math.isfinite(t0) or t0 < 0:
+        raise MeasureError(f"{path}: t0_s must be a finite number of seconds, not negative, got {t0!r}")
+    return bits, float(t0)
+
+
+# waveform helpers
+
+def crossings(time, values, level):
+    """(time, +1 rising or -1 falling) of each crossing of level, linearly interpolated."""
+    edges = []
+    above = values[0] > level
+    for i in range(1, len(values)):
+        now = values[i] > level
+        if now != above:
+            t0, t1, v0, v1 = time[i - 1], time[i], values[i - 1], values[i]
+            edges.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if now else -1))
+            above = now
+    return edges
+
+
+def value_at(time, values, t):
+    """values at time t, linearly interpolated; t must lie within the waveform."""
+    if not time[0] <= t <= time[-1]:
+        raise MeasureError(f"no sample around {t:.9g} s: the waveform spans {time[0]:.9g} to {time[-1]:.9g} s")
+    i = bisect_right(time, t)
+    if i == len(time):
+        return values[-1]
+    t0, t1 = time[i - 1], time[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (t - t0) / (t1 - t0)
+
+
+def check_span(time, bits, t0, ui):
+    """The waveform must start by bit 0 and run one bit of latency past the last bit's window."""
+    end = t0 + (len(bits) + 1.5) * ui
+    if time[0] > t0:
+        raise MeasureError(f"the waveform starts at {time[0]:.9g} s, after bit 0 at {t0:.9g} s")
+    if time[-1] < end:
+        raise MeasureError(f"truncated: the waveform ends at {time[-1]:.9g} s, before {end:.9g} s "
+                           f"({len(bits)} bits, half a bit and one bit of latency after t0)")
+
+
+# bits, delays and pulses
+
+def decode(time, wake, bits, t0, ui, vdd):
+    """(figures, wrong bits) of a WAKE waveform against the bits sent from t0.
+
+    The line is idle (no carrier, a zero) before bit 0, so a leading one-bit is a rise at t0.
+    figures holds errors always; latency_ns once an edge is paired, dcd_pct once a rise and a
+    fall are, and pwd_pct once a pulse lies between two paired edges.
+    """
+    threshold = vdd / 2
+    edges = crossings(time, wake, threshold)
+    edge_times = [t for t, _ in edges]
+    previous = "0" + bits[:-1]
+    transitions = {k: 1 if now == "1" else -1
+                   for k, (before, now) in enumerate(zip(previous, bits)) if before != now}
+
+    # pair each transition with the first edge of its direction within a bit
+    delays = {}
+    for k, direction in transitions.items():
+        start = t0 + k * ui
+        for t, sense in edges[bisect_left(edge_times, start):]:
+            if t >= start + ui:
+                break
+            if sense == direction:
+                delays[k] = t - start
+                break
+    rises = [delay for k, delay in delays.items() if transitions[k] > 0]
+    falls = [delay for k, delay in delays.items() if transitions[k] < 0]
+    means = [sum(group) / len(group) for group in (rises, falls) if group]
+    d = sum(means) / len(means) if means else 0.0
+
+    # samples and edge windows
+    wrong = []
+    for k, bit in enumerate(bits):
+        sample = value_at(time, wake, t0 + (k + 0.5) * ui + d) > threshold
+        bad = sample != (bit == "1")
+        if edges and not bad:
+            low = t0 + k * ui + d - ui / 2
+            inside = [sense for _, sense in edges[bisect_left(edge_times, low):bisect_left(edge_times, low + ui)]]
+            bad = inside != ([transitions[k]] if k in transitions else [])
+        if bad:
+            wrong.append(k)
+
+    figures = {"errors": len(wrong)}
+    if delays:
+        figures["latency_ns"] = d * 1e9
+    if rises and falls:
+        figures["dcd_pct"] = abs(sum(rises) / len(rises) - sum(falls) / len(falls)) / ui * 100
+
+    # pulses between the edges of consecutive transitions, with no other edge in between
+    order = sorted(transitions)
+    pulses = []
+    for a, b in zip(order, order[1:]):
+        if a in delays and b in delays:
+            start, end = t0 + a * ui + delays[a], t0 + b * ui + delays[b]
+            if bisect_left(edge_times, end) - bisect_right(edge_times, start) == 0:
+                pulses.append(abs(delays[b] - delays[a]) / ui * 100)
+    if pulses:
+        figures["pwd_pct"] = max(pulses)
+    return figures, wrong
+
+
+# plate amplitude
+
+def refined(time, values, i, sense):
+    """values[i] refined by the parabola through i and its neighbours; sense +1 for a max, -1 for a min.
+
+    The sample value is kept at either end of the waveform, where the parabola is flat or opens
+    the wrong way, and where its vertex lies outside the three points.
+    """
+    if i == 0 or i == len(values) - 1:
+        return values[i]
+    (ta, tb, tc), (ya, yb, yc) = time[i - 1:i + 2], values[i - 1:i + 2]
+    h1, h2 = tb - ta, tc - tb
+    s1, s2 = (yb - ya) / h1, (yc - yb) / h2
+    curvature = (s2 - s1) / (h1 + h2)
+    slope = (s1 * h2 + s2 * h1) / (h1 + h2)
+    if curvature * sense >= 0:
+        return yb
+    offset = -slope / (2 * curvature)
+    if not -h1 <= offset <= h2:
+        return yb
+    return yb - slope * slope / (4 * curvature)
+
+
+def plate_cycles(time, rx, bits, t0, ui, tc):
+    """Half the peak-to-peak of RX over each settled carrier cycle, in volts, in time order.
+
+    A cycle is settled when its bit is a one-bit after a one-bit and it is not the bit's last
+    cycle. Such a bit never opens a burst, so the burst's first two cycles are left out as well.
+    """
+    per_bit = int(ui / tc * (1 + 1e-9))
+    figures = []
+    for k in range(1, len(bits)):
+        if bits[k - 1:k + 1] != "11":
+            continue
+        for j in range(per_bit - 1):
+            start = t0 + k * ui + j * tc
+            first, last = bisect_left(time, start), bisect_left(time, start + tc)
+            if last - first < 3:
+                raise MeasureError(f"the carrier cycle at {start:.9g} s holds {last - first} samples, "
+                                   f"at least 3 are needed")
+            window = range(first, last)
+            top = max(window, key=rx.__getitem__)
+            bottom = min(window, key=rx.__getitem__)
+            figures.append((refined(time, rx, top, 1) - refined(time, rx, bottom, -1)) / 2)
+    return figures
+
+
+def plate_mv(time, rx, bits, t0, ui, tc):
+    """The mean of plate_cycles, in mV."""
+    figures = plate_cycles(time, rx, bits, t0, ui, tc)
+    if not figures:
+        raise MeasureError(f"no settled one-bit cycle, so plate_mv cannot be read ({ui / tc:.3g} carrier "
+                           f"cycles a bit, bits {bits})")
+    return sum(figures) / len(figures) * 1000
+
+
+# command line
+
+def condition(value, variable, option):
+    """A positive number from the option, else from the environment variable."""
+    if value is None:
+        value = os.environ.get(variable)
+        if value is None:
+            raise MeasureError(f"no {option} given and {variable} is not set")
+        where = f"{variable} = {value!r}"
+    else:
+        where = f"{option} {value!r}"
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasureError(f"{where} is not a number") from None
+    if not math.isfinite(number) or number <= 0:
+        raise MeasureError(f"{where} must be a positive number")
+    return number
+
+
+def measure_decode(args):
+    """The decode figures as (name, text) in print order."""
+    vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
+    rate = condition(args.rate, "SIGNOFF_RATE", "--rate")
+    fcar = condition(args.fcar, "SIGNOFF_FCAR", "--fcar")
+    if args.wave is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no --wave given and SIGNOFF_DIR is not set")
+        args.wave = Path(folder) / "decode.txt"
+    bits, t0 = read_info(args.info)
+    time, rx, wake = read_wave(args.wave)
+
+    ui, tc = 1 / rate, 1 / fcar
+    try:
+        check_span(time, bits, t0, ui)
+        figures, _ = decode(time, wake, bits, t0, ui, vdd)
+        figures["plate_mv"] = plate_mv(time, rx, bits, t0, ui, tc)
+    except MeasureError as e:
+        raise MeasureError(f"{args.wave}: {e}") from None
+
+    lines = [("errors", str(figures["errors"]))]
+    for name in ("plate_mv", "dcd_pct", "pwd_pct", "latency_ns"):
+        if name in figures:
+            lines.append((name, f"{figures[name]:.4f}"))
+    return lines
+
+
+def parser():
+    p = argparse.ArgumentParser(prog="python3 -m cuasize.measure", description=__doc__.splitlines()[0])
+    p.add_argument("bench", choices=["decode"], help="the bench whose waveform is read")
+    p.add_argument("--wave", metavar="FILE", help="the waveform (default: $SIGNOFF_DIR/decode.txt)")
+    p.add_argument("--info", default=INFO, metavar="FILE", help="the bits and t0 (default: %(default)s)")
+    p.add_argument("--vdd", metavar="V", help="supply, V (default: $SIGNOFF_VDD)")
+    p.add_argument("--rate", metavar="R", help="bit rate, bit/s (default: $SIGNOFF_RATE)")
+    p.add_argument("--fcar", metavar="F", help="carrier, Hz (default: $SIGNOFF_FCAR)")
+    return p
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        lines = measure_decode(args)
+    except MeasureError as e:
+        print(f"cuasize.measure: error: {e}", file=sys.stderr)
+        return 2
+    for name, text in lines:
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
