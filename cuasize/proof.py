@@ -23,6 +23,7 @@ import numpy as np
 from cuasize import equations as eq
 from cuasize import spice
 from cuasize.devices import model_lines
+from cuasize.measure import refined
 
 T_EN = 10e-9
 T_BURST1, T_BURST2, T_ON = 1.0e-6, 2.2e-6, 0.6e-6
@@ -167,6 +168,19 @@ ON1 = (T_BURST1 + T_ON - WINDOW, T_BURST1 + T_ON)
 ON2 = (T_BURST2 + T_ON - WINDOW, T_BURST2 + T_ON)
 
 
+def swing(w, key, m) -> float:
+    """The peak-to-peak of w[key] where m holds, each peak refined as cuasize.measure does. The
+    largest sample alone can lie half a step of phase from the crest, up to 5 % low at 0.5 ns."""
+    where = np.nonzero(m)[0]
+    top, bottom = where[np.argmax(w[key][m])], where[np.argmin(w[key][m])]
+    return float(refined(w["t"], w[key], top, 1) - refined(w["t"], w[key], bottom, -1))
+
+
+def plate(w, m) -> float:
+    """Half the refined peak-to-peak of RX where m holds."""
+    return swing(w, "rx", m) / 2
+
+
 def step_figures(w) -> dict:
     """The plate amplitude and the settled DETP - DETN and REFP - REFN of each burst against rest.
     They need no crossing, so a detector whose output moves the wrong way still gives them."""
@@ -174,7 +188,7 @@ def step_figures(w) -> dict:
     f = {}
     for name, (a, b) in (("1", ON1), ("2", ON2)):
         m = (w["t"] >= a) & (w["t"] <= b)
-        f[f"plate{name}"] = float((w["rx"][m].max() - w["rx"][m].min()) / 2)
+        f[f"plate{name}"] = plate(w, m)
         on = {k: mean(w, k, a, b) for k in ("detp", "detn", "refp", "refn")}
         f[f"step{name}"] = (on["detp"] - on["detn"]) - (rest["detp"] - rest["detn"])
         f[f"ref{name}"] = (on["refp"] - on["refn"]) - (rest["refp"] - rest["refn"])
@@ -199,7 +213,7 @@ def burst_figures(w, fcar: float) -> dict:
     pp = []
     for k in range(10):
         m = (w["t"] >= ON1[1] - (k + 1) * tp) & (w["t"] < ON1[1] - k * tp)
-        pp.append(w["detp"][m].max() - w["detp"][m].min())
+        pp.append(swing(w, "detp", m))
     f["ripple"] = float(np.mean(pp))
     return f
 

@@ -37,10 +37,13 @@ First review of the plan
      - A plate amplitude read against VB, or set by a small-signal calibration, lands on the
        wrong side of 200 mV; a calibration can undo a plate fault.
      - serious
-     - VB, DETP, DETN, REFP and REFN are labelled on metal in the top cell. The decode bench with
-       its large-signal lead-in and bounded drive is not built yet.
-     - pending ``scrfi_rx:spec:plate_200mv``, ``scrfi_rx:spec:decode_200mv``,
-       ``unbuilt:faults:bias_res_shorted``
+     - plate_mv is half of each carrier cycle's peak-to-peak at RX over settled one-bits, each
+       peak refined by a parabola, with no reference to VB. The decode bench sets its drive by
+       three carrier-on lead-ins read the same way, aiming at 0.99 · vpk, and bounds the drive to
+       1.5 times the sizing's prediction. The bench reads only RX and WAKE.
+     - ``tests/test_measure.py`` (plates at 199.9 and 200.1 mV); ``tests/test_decode_bench.py``
+       (the deck's reading against plate_mv); signoff ``spec`` rows plate_200mv and plate_max;
+       the ``bias_res_shorted`` fault in signoff ``faults``
    * - R4
      - The clamped nodes recover at the bleed current, over 1 µs at ss_m40.
      - serious
@@ -77,8 +80,12 @@ First review of the plan
    * - R9
      - A fault with no build judges the unpatched circuit; a dead WAKE crashes the measure.
      - serious
-     - Not built yet: the faults and the measure script.
-     - pending ``unbuilt:faults:*``, ``unbuilt:edges``
+     - Each fault rebuilds what its patch touches (``make netlist layout`` or ``make layout``).
+       ``cuasize.measure`` reads a WAKE without edges as a valid waveform whose every one-bit
+       (or zero-bit) is wrong, and exits non-zero only on a missing, garbled or truncated file.
+     - ``tests/test_measure.py`` (stuck low and stuck high, missing, extra and late edges, bad
+       files); the decode faults in signoff ``faults``; the other faults: pending
+       ``unbuilt:faults:*``
    * - R10
      - The shield rule fails at RX's via landings, so every correct layout fails.
      - serious
@@ -126,18 +133,23 @@ Second review of the plan
      - The largest plate amplitude is read from the binding row decode_max; the sizing holds
        the fall from its step, with the comparator's answer, under half a bit at every corner.
      - ``tests/test_proof.py::test_single_zero_at_vpk_max`` at the slowest corner;
-       ``tests/test_sizing.py`` (both amplitudes from the limits file); the rows at every
-       corner: pending ``scrfi_rx:spec:decode_max``, ``scrfi_rx:spec:dcd_max``
+       ``tests/test_sizing.py`` (both amplitudes from the limits file); signoff ``spec`` rows
+       decode_max, plate_max and dcd_max at every corner (dcd_max is open:
+       ``scrfi_rx:spec:dcd_max``)
    * - V1
      - 96 decode runs at 0.25 ns take some 91 CPU-minutes, CI near 65 minutes on two cores.
      - serious
-     - Not built yet: the step chosen again with peaks read by interpolation.
-     - pending ``scrfi_rx:spec:decode_200mv``
+     - Peaks are read by interpolation; the step is chosen again by the time-step test; each run
+       starts from the operating point, saves only the nets it reads, and calibrates with alter
+       so the circuit is loaded twice, not five times.
+     - ``tests/test_decode_bench.py`` (the step against 0.05 ns); ``doc/budget.md``
    * - V2
      - Under enable_device_open the start-up bench has no decode run to take its drive from.
      - serious
-     - Not built yet: one calibration macro that every driving bench runs itself.
-     - pending ``unbuilt:templates``, ``unbuilt:faults:enable_device_open``
+     - The coupler and the calibration are macros of ``cuasize/templates/benches/drive.j2``,
+       which every driving bench runs itself; the decode bench does so now.
+     - the decode bench run alone by ``signoff sim``; the start-up bench and its fault: pending
+       ``unbuilt:templates``, ``unbuilt:faults:enable_device_open``
    * - V3
      - The largest amplitude derived from the coupler gives 0.21 V while the rows judge 0.55 V.
      - serious
@@ -147,8 +159,11 @@ Second review of the plan
    * - V4
      - An aim of 0.99 · vpk at 0.55 V fails plate_max; a raw maximum reads the peak low.
      - serious
-     - Not built yet: the aim's side from the limits file and peaks read by interpolation.
-     - pending ``scrfi_rx:spec:plate_max``, ``scrfi_rx:spec:plate_200mv``
+     - ``cuasize size`` writes each plate row's aim from the limits file (0.99 under a max,
+       1.01 under a min) and the renderer puts the table in the deck; the deck refines each peak
+       by a parabola as ``cuasize.measure`` does.
+     - ``tests/test_decode_bench.py`` (the deck's last reading against plate_mv within 0.3 % at
+       200 and 550 mV); signoff ``spec`` rows plate_200mv and plate_max
    * - V5
      - ngspice holds xhigh_po at 27 °C; in silicon at −40 °C the mirrored bleeds and tails are
        some 14 % lower and the DCD at ss_m40 grows.

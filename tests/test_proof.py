@@ -55,9 +55,10 @@ def check(name, predicted, simulated, miss=AssertionError):
 
 SIGN = "DETP - DETN fell with the carrier: the detector's polarity is swapped"
 
-# The step at 0.1 V misses by 30.4 % (67.9 mV predicted, 47.3 mV simulated): the detector's ripple
-# (some 45 mV at 0.1 V) lowers the mean step, which the equation leaves out. A listed miss. Only the
-# size check may fail here, so the drive, sign and replica checks of this case still count.
+# The step at 0.1 V misses by 31.2 % (68.8 mV predicted at the refined plate of 100.2 mV, 47.4 mV
+# simulated, 0.4 ns step): the detector's ripple (some 45 mV at 0.1 V) lowers the mean step, which
+# the equation leaves out. A listed miss. Only the size check may fail here, so the drive, sign and
+# replica checks of this case still count.
 RIPPLE_LOWERS_STEP = pytest.mark.xfail(strict=True, raises=StepSizeMiss,
                                        reason="the step equation leaves out the ripple's cost")
 
@@ -106,20 +107,32 @@ def test_startup(setup):
           got["t_ready"])
 
 
+STEPS_NS = (0.25, 0.4, 0.5, 1.0)
+
+
 def test_time_step(setup, burst):
-    """The benches' step gives the figures of a 0.05 ns run within 2 %; twice that step does not."""
+    """The benches' step is the coarsest of STEPS_NS whose burst figures lie within 2 % of a 0.05 ns
+    run: they do at the step, and at the next coarser one some figure does not."""
     s = setup
     figures = ("plate1", "step1", "step2", "t_decay", "ripple")
+    step = s["sizing"]["benches"]["tmax_ns"]
+    assert step in STEPS_NS, f"the benches' step {step:g} ns is none of {STEPS_NS}"
+    coarser = next((t for t in STEPS_NS if t > step), 2 * step)
 
-    def run(tmax, name):
-        return proof.run_burst(s["sizing"], s["netlist"], s["corner"], s["devices"], s["run"] / name, tmax,
-                               s["gain"])
-    fine = run(0.05e-9, "burst_fine")
-    coarse = run(2 * s["tmax"], "burst_coarse")
+    def run(tmax_ns, name):
+        got = proof.run_burst(s["sizing"], s["netlist"], s["corner"], s["devices"], s["run"] / name,
+                              tmax_ns * 1e-9, s["gain"])
+        print(f"{tmax_ns:g} ns: " + ", ".join(f"{f} {got[f]:.5g}" for f in figures))
+        return got
+    fine = run(0.05, "burst_fine")
+    coarse = run(coarser, "burst_coarse")
     for f in figures:
-        assert abs(burst[f] / fine[f] - 1) <= 0.02, f"{f} at {s['tmax'] * 1e9:g} ns"
+        print(f"{f}: {100 * (burst[f] / fine[f] - 1):+.2f} % at {step:g} ns, "
+              f"{100 * (coarse[f] / fine[f] - 1):+.2f} % at {coarser:g} ns")
+    for f in figures:
+        assert abs(burst[f] / fine[f] - 1) <= 0.02, f"{f} at {step:g} ns"
     assert any(abs(coarse[f] / fine[f] - 1) > 0.02 for f in figures), \
-        f"{2 * s['tmax'] * 1e9:g} ns is as good: the recorded step is not the coarsest"
+        f"{coarser:g} ns is as good: the recorded step is not the coarsest"
 
 
 # the comparisons each bug must fail, and the message every failure must carry (None: any comparison)

@@ -1,6 +1,6 @@
 * scrfi_rx decode testbench: the first {{ c.bits | length }} bits of {{ c.pattern }} on-off keyed on the carrier
 * {{ generated }}
-* The plate gets aim x vpk (calibrated below); noise = 1 would add a trnoise source in series
+* The plate gets aim x vpk (calibrated below); noise = 1 asks for a noise source in series
 * with the drive, which is not sized yet, so such a run stops without figures.
 {% import "benches/drive.j2" as drive -%}
 .param tb={{ c.tb }}
@@ -22,7 +22,7 @@ set num_threads=1
 save v(rx) v(wake) v(pvpk) v(pnoise) v(prate) vmim1#branch vmim2#branch
 op
 if v(pnoise) > 0.5
-  echo "decode: noise = 1 asks for a trnoise source, which is not sized yet; no figures"
+  echo "decode: noise = 1 asks for the detector noise source, which is not sized yet; no figures"
   quit 1
 end
 {{ drive.size_coupler(c) }}
