@@ -68,10 +68,8 @@ signoff: all
 clean:
 	rm -rf build
 
-# time one extracted decode transient at ss_m40 (doc/budget.md)
+# time one extracted decode run at ss_m40 on one core (doc/budget.md)
 budget: all
 	signoff extract signoff/scrfi_rx.toml
-	mkdir -p build/budget
-	cp doc/budget/decode_ss_m40.sp build/budget/
-	cd build/budget && /usr/bin/time -f "decode_ss_m40: %e s wall, %M KB" \
-		ngspice -b decode_ss_m40.sp >decode_ss_m40.log 2>&1; tail -n 1 decode_ss_m40.log
+	/usr/bin/time -f "decode at ss_m40, extracted: %e s wall, %M KB" taskset -c 0 $(VENV)/bin/python -m \
+		cuasize.benchrun decode ss_m40 build/budget --at vpk=0.2 --at noise=0 --netlist build/extracted/scrfi_rx.spice

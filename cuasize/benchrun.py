@@ -6,11 +6,13 @@ It runs in batch ngspice in a folder of its own, then its post script reads the 
 figures of both come back as one dict.
 """
 
+import argparse
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from cuasize import spice
@@ -68,3 +70,38 @@ def run(bench: str, out_dir: Path, corner: dict, params: dict, folder: Path,
         raise BenchError(f"{folder}: cuasize.measure {bench} exit {r.returncode}: {r.stderr.strip()[-300:]}")
     got.update(figures(r.stdout, str(folder)))
     return got
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python -m cuasize.benchrun",
+                                description="Run a rendered bench at one corner of the limits file and print "
+                                            "its figures.")
+    p.add_argument("bench")
+    p.add_argument("corner")
+    p.add_argument("folder", help="the run folder, emptied first")
+    p.add_argument("--at", action="append", default=[], metavar="NAME=VALUE", help="a row parameter, e.g. vpk=0.2")
+    p.add_argument("--netlist", help="the cell's netlist (default: the schematic in --out)")
+    p.add_argument("--out", default="build/scrfi_rx", help="the folder of sizing.json and benches/")
+    p.add_argument("--limits", default="signoff/scrfi_rx.limits.toml")
+    args = p.parse_args(argv)
+    limits = tomllib.loads(Path(args.limits).read_text())
+    corner = next((c for c in limits["corner"] if c["name"] == args.corner), None)
+    if corner is None:
+        p.error(f"no corner {args.corner} in {args.limits}")
+    params = {"vdd": corner["vdd"], **corner.get("params", {})}
+    for item in args.at:
+        name, _, value = item.partition("=")
+        params[name] = float(value)
+    try:
+        got = run(args.bench, Path(args.out), corner, params, Path(args.folder),
+                  Path(args.netlist) if args.netlist else None)
+    except BenchError as e:
+        print(f"cuasize.benchrun: error: {e}", file=sys.stderr)
+        return 2
+    for name, value in got.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -631,6 +631,14 @@ def read_sizing(out_dir):
     return sizing
 
 
+# stretch rows whose checks are left out when the limits file lacks them
+OPTIONAL_ROWS = ("threshold_corners", "decode_100mv", "startup_300ns", "i_active_50ua")
+
+
+def scaled(value, factor):
+    return None if value is None else value * factor
+
+
 def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
     """Each prediction at the corner where it is worst, held to the bound of the row it serves.
     A binding check that misses stops the sizing; a stretch one is only marked."""
@@ -639,10 +647,15 @@ def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
     ui = 1 / cond["rate"]
 
     def bound(name, key="max"):
+        # a stretch row the file lacks leaves its check out; a binding one stops the sizing
         row = rows.get(name)
-        if row is None or key not in row:
-            raise SizingError(f"the limits file has no spec row {name} with a {key}")
-        return float(row[key])
+        if row is not None and key == "vpk" and isinstance((row.get("at") or {}).get("vpk"), (int, float)):
+            return float(row["at"]["vpk"])
+        if row is not None and key in row:
+            return float(row[key])
+        if row is None and name in OPTIONAL_ROWS:
+            return None
+        raise SizingError(f"the limits file has no spec row {name} with a {key}")
 
     def overdrive(p):
         return p["step_n_v"] + p["step_p_v"] - p["offset_n_v"] - p["offset_p_v"]
@@ -653,9 +666,9 @@ def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
          "decode_200mv: f_hp <= fcar / 10", True, "raise targets.f_hp_margin (a longer XRB)"),
         ("threshold + 3 sigma at " + nominal, None, "max", bound("threshold_mc") * 1e-3, 1e3, "mV",
          "threshold_mc", True, "lower targets.thr_share or targets.sigma_vt_mv"),
-        ("threshold A_thr", lambda p: p["thr_v"], "max", bound("threshold_corners") * 1e-3, 1e3, "mV",
+        ("threshold A_thr", lambda p: p["thr_v"], "max", scaled(bound("threshold_corners"), 1e-3), 1e3, "mV",
          "threshold_corners (stretch)", False, "lower targets.thr_share"),
-        ("threshold A_thr", lambda p: p["thr_v"], "max", float(rows["decode_100mv"]["at"]["vpk"]), 1e3, "mV",
+        ("threshold A_thr", lambda p: p["thr_v"], "max", bound("decode_100mv", "vpk"), 1e3, "mV",
          "decode_100mv (stretch): below its plate amplitude", False, "lower targets.thr_share"),
         ("overdrive at vpk, summed halves", overdrive, "min", 0.0, 1e3, "mV", "decode_200mv: above 0", True,
          "lower targets.thr_share"),
@@ -669,11 +682,11 @@ def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
          "no bound: the comparator's band filters it", False, ""),
         ("start-up t_su", lambda p: p["t_su_s"], "max", bound("startup") * 1e-9, 1e9, "ns", "startup", True,
          "lower targets.delay_margin or raise targets.i_delay_uA"),
-        ("start-up t_su", lambda p: p["t_su_s"], "max", bound("startup_300ns") * 1e-9, 1e9, "ns",
+        ("start-up t_su", lambda p: p["t_su_s"], "max", scaled(bound("startup_300ns"), 1e-9), 1e9, "ns",
          "startup_300ns (stretch)", False, "lower targets.delay_margin"),
         ("supply current I_VDD", lambda p: p["i_vdd_a"], "max", bound("i_active") * 1e-6, 1e6, "uA", "i_active",
          True, "lower inputs.i_ref_uA or raise targets.t_comp_ns"),
-        ("supply current I_VDD", lambda p: p["i_vdd_a"], "max", bound("i_active_50ua") * 1e-6, 1e6, "uA",
+        ("supply current I_VDD", lambda p: p["i_vdd_a"], "max", scaled(bound("i_active_50ua"), 1e-6), 1e6, "uA",
          "i_active_50ua (stretch)", False, "lower inputs.i_ref_uA"),
         ("comparator band", lambda p: p["f_comp_hz"], "min", cond["rate"], 1e-6, "MHz",
          "decode_200mv: above the rate", True, "lower targets.t_comp_ns"),
@@ -683,6 +696,8 @@ def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
     ]
     out = []
     for label, get, pick, limit, scale, unit, serves, binding, hint in table:
+        if limit is None and serves.split()[0] in OPTIONAL_ROWS:
+            continue
         if get is None:
             p = pred[nominal]
             corner, value = nominal, p["thr_v"] + 3 * p["thr_sigma_v"]

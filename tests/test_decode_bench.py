@@ -1,7 +1,10 @@
 """The decode bench at tt_27 on the schematic: its calibration, a second reading of its waveform and its step."""
 
 import json
+import os
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -378,3 +381,17 @@ def test_bad_waveform_files_are_errors(tmp_path):
         read_wave(tmp_path / "short.txt")
     with pytest.raises(WaveError, match="no one-bit after a one-bit"):
         carrier_fit(*read_wave(tmp_path / "good.txt")[:2], "0101", 0, 1e-9, 0.1e-9)
+
+
+def test_benchrun_refuses_an_unknown_corner(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "cuasize.benchrun", "decode", "nokit_27", str(tmp_path / "run")],
+                       cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert r.returncode == 2 and "no corner nokit_27" in r.stderr
+
+
+def test_benchrun_fails_on_a_missing_netlist(built, tmp_path):
+    corner = next(c for c in tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())["corner"]
+                  if c["name"] == "tt_27")
+    with pytest.raises(benchrun.BenchError):
+        benchrun.run("decode", built, corner, {"vdd": 3.3, "fcar": 2e8, "rate": 1e7, "vpk": 0.2, "noise": 0},
+                     tmp_path / "run", netlist=tmp_path / "nosuch.spice")

@@ -271,3 +271,15 @@ def test_help_explains_every_option():
 
 def test_pairs_use_their_length(base):
     assert base["devices"]["XMCB1"]["l"] == L_PAIR
+
+
+def test_stretch_rows_the_limits_lack_leave_their_checks_out():
+    limits = copy.deepcopy(LIMITS)
+    limits["spec"] = [r for r in limits["spec"] if not r.get("stretch")]
+    sized = size(DESIGN, limits)
+    assert not any("stretch" in c["serves"] for c in sized["checks"])
+    assert [c["label"] for c in sized["checks"] if c["binding"] and not c["ok"]] == []
+    # a binding row is never optional
+    limits["spec"] = [r for r in limits["spec"] if r["name"] != "startup"]
+    with pytest.raises(SizingError, match="no spec row startup"):
+        size(DESIGN, limits)

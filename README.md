@@ -84,13 +84,18 @@ comes back; `tests/test_pending.py` checks the file's history (and fails on a sh
 ## Status
 
 `cuasize size` sizes every device from the specification, the targets of
-`designs/scrfi_rx.toml` and the device data (`cuasize/data/devices.json`), and prints its
-predictions at their worst corners beside the limits they serve. The receiver is drawn: 57
-devices (26 nMOS, 23 pMOS, 3 resistors drawn as 44 segments, 5 MIM capacitors) in 294.5 by
-39.2 um, 11,572 um2 by signoff's figure. `signoff run` passes lock, drc, lvs, pex, lef and rebuilt and ends SIGNOFF
-OPEN: the specification's benches and the faults are not written yet (`signoff/pending`).
-The static predictions (coupler corner, supply current, comparator g_m) and the transient ones
-(detector step and sign, attack, decay, ripple, start-up) are compared with ngspice at tt_27 in
-`tests/test_proof_static.py` and `tests/test_proof.py`. `doc/budget.md` gives the time of one
-extracted transient and of CI by stage; `doc/design_review.rst` says which test or run answers
-each design-review finding.
+`designs/scrfi_rx.toml` and the device data (`cuasize/data/devices.json`), prints each
+prediction at its worst corner beside the bound it is held to, and refuses (exit 2, nothing
+written) when a binding one misses. The receiver is drawn: 57 devices (26 nMOS, 23 pMOS,
+3 resistors drawn as 44 segments, 5 MIM capacitors) in 294.5 by 39.2 um, 11,572 um2 by
+signoff's figure.
+
+`signoff run` on 1268466 (CI, 8 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
+(detector_nmos_tenth and bias_res_shorted are caught by decode_200mv) and ends SIGNOFF OPEN.
+The decode bench holds decode_200mv, plate_200mv, decode_max and plate_max at all 11 corners
+after extraction (0 wrong bits; the plate at 197.96 to 198.02 mV and 555.38 to 555.53 mV). It
+misses dcd at ss_m40 (12.1 % UI) and fs_m40 (10.3 %), dcd_max at every corner (20.0 to
+41.3 % UI), and decode_200mv_mc in one of 30 samples, which holds WAKE high. The threshold,
+start-up, supply and noise benches are not written yet; `signoff/pending` lists all that is
+open. `doc/budget.md` gives the time of one extracted run and of CI by stage, and
+`doc/design_review.rst` says which test or run answers each finding of the design reviews.
