@@ -14,7 +14,7 @@ The machine's `signoff` command judges the result.
 ## Set-up and use
 
 ```
-make          # creates .venv, installs cuasize there, builds build/scrfi_rx/ (netlist, layout)
+make          # creates .venv, installs cuasize there, builds build/scrfi_rx/ (netlist, benches, layout)
 make test     # the project's own tests (pytest)
 make signoff  # signoff run signoff/scrfi_rx.toml on what make built
 ```
@@ -22,7 +22,7 @@ make signoff  # signoff run signoff/scrfi_rx.toml on what make built
 `make` needs Python 3.11 or later with `venv`; it installs Jinja2, numpy, klayout and pytest from PyPI
 into `.venv` once. Single steps: `make size`, `make netlist`, `make layout`; `make clean`
 removes `build/`; `make characterise` renews the device data (rarely); `make budget` times one
-extracted transient. CI runs `.ci/run`: set-up and build, tests, sign-off, each stage timed.
+extracted decode run. CI runs `.ci/run`: set-up and build, tests, sign-off, each stage timed.
 
 ## Tools this project needs
 

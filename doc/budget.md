@@ -1,48 +1,66 @@
-# Budget (design review R13)
+# Budget
 
-Figures from runs on this machine (x86_64, 8 cores, 24 GiB); two-core figures were taken under
-`taskset -c 0,1`, one-core figures under `taskset -c 0`.
+The figures come from runs on this machine (x86_64, AMD EPYC, 8 cores, 24 GiB). One-core figures
+were taken under `taskset` on one core (6 or 7) while other work ran on other cores, and
+two-core figures under `taskset -c 0,1`.
 
-## One extracted decode transient at ss_m40
+## One extracted decode run
 
-`make budget` extracts the layout (`signoff extract`) and runs `doc/budget/decode_ss_m40.sp`:
-6.6 us of a 200 MHz carrier, on-off keyed with the first 62 bits of PRBS7 at 10 Mb/s after a
-400 ns start, on the extracted netlist (Magic, parasitic capacitance only) at ss devices with the
-high resistor and capacitor corners and -40 C, batch ngspice, one thread. The drive is the tt_27
-schematic's 0.2 V-at-the-plate value, not calibrated at this corner; the run serves timing only.
+`make budget` extracts the layout (`signoff extract`) and runs the rendered decode bench at ss_m40
+on the extracted netlist (Magic, parasitic capacitance only) at 200 mV, through
+`python -m cuasize.benchrun`. The run is the whole deck as signoff runs it: two loads of the
+circuit, the AC point that sizes the coupler for the corner, three carrier-on lead-ins of 120 ns
+and the 6.65 us transient of 64 bits, 7.01 us simulated in all, then `cuasize.measure`.
 
-| commit | maximum step | wall time | memory |
+| commit | largest step | wall time, one core | time points of the 6.65 us run | s per simulated us |
+|---|---|---|---|---|
+| 1268466 | 0.4 ns | 94.6 s (99.8 s through `make budget`'s command) | 17,013 | 13.5 |
+| 1268466, deck edited to 0.25 ns | 0.25 ns | 137.4 s | 26,945 | 19.6 |
+| 1268466, KLU solver (`.option klu`) | 0.4 ns | 145.1 s | 17,013 | 20.7 |
+
+The KLU run was taken while signoff ran on the other cores, so it shows no gain over the default
+solver rather than a loss; it was not adopted. The run through `make budget`'s command gave the
+same figures as signoff's run at ss_m40 (0 wrong bits, 197.964 mV, 12.0781 % UI), which checks the
+header that `cuasize.benchrun` writes against signoff's.
+
+The time step is 0.4 ns, chosen by `tests/test_proof.py::test_time_step` with every peak refined
+by a parabola: the coarsest of 0.25, 0.4, 0.5 and 1 ns whose burst figures at tt_27 lie within
+2 % of a 0.05 ns run. At 0.4 ns the plate reads -0.15 %, the two steps +0.37 % and +0.71 %, the
+decay +0.36 % and DETP's ripple -1.78 %; at 0.5 ns the ripple reads -3.62 %. With the peaks read
+from the samples, as before, the ripple already missed at 0.4 ns (-2.87 %) and the step stayed at
+0.25 ns. The decode bench's own figures at 0.4 ns match 0.05 ns at tt_27 (the same wrong bits, the
+plate within 0.3 %, each edge within 0.1 ns: `tests/test_decode_bench.py`).
+
+Each run starts from the operating point with EN high, saves only RX and WAKE, and sets the
+drive with `alter`, so that the circuit is loaded twice instead of five times as in the first
+version of the deck.
+
+## One `signoff run`
+
+The decode bench runs 11 corners at each of four amplitudes (0.2, 0.55 and 0.1 V, and 0.15 V
+with noise, which stops at once until the noise source is sized) and 30 mismatch samples at
+tt_27: 74 runs, 63 of which simulate. Each decode fault re-runs decode_200mv at 11 corners after
+its own build and extraction: 22 runs. At about 95 s a run on one core that is some 135
+CPU-minutes.
+
+## `.ci/run` by stage
+
+A clean clone beside a copy of shared/, empty HOME, `CI=true bash .ci/run`. The two-core run
+and the six-core run went side by side on separate cores.
+
+| stage | 8 cores, 1268466 | 2 cores (`taskset -c 0,1`), 1268466 | 6 cores (`taskset -c 2-7`), 0d3bde4 |
 |---|---|---|---|
-| 87f1b4b (sized by the equations) | 0.5 ns | 30.7 s (`taskset -c 0`) | 142 MB |
-| 3c6ab33 (hand sizing) | 0.5 ns | 34.9 s (`taskset -c 0`) | 125 MB |
-| f6fba5d | 0.25 ns | 57.1 s (two runs side by side) | 165 MB |
-| f6fba5d | 0.5 ns | 30.5 s (two runs side by side) | 124 MB |
+| setup (`make`: venv, size, netlist and benches, layout) | 25 s | 30 s | 26 s |
+| test (`make test`) | 407 s (221 passed, 10 expected misses) | 409 s | 434 s (224 passed, 10 expected misses) |
+| signoff spec | 1044 s | 3515 s | 1543 s |
+| signoff faults | 408 s | 856 s | 488 s |
+| signoff (`signoff run`, SIGNOFF OPEN) | 1454 s | 4372 s | 2032 s |
+| total | 1886 s (31 min) | 4811 s (80 min) | 2492 s (42 min) |
 
-The 0.25 ns and 0.5 ns runs of f6fba5d gave the same rise and fall delays of WAKE to 0.1 ns
-(19.8 ns and 28.4 ns), read by a scratch script from their waveforms. Since then
-`tests/test_proof.py::test_time_step` fixes the benches' largest step at 0.25 ns: the coarsest
-whose detector figures and plate amplitude lie within 2 % of 0.05 ns at tt_27 (0.5 ns moves the
-plate amplitude by 5 %). At 0.5 ns one run takes 31 to 35 s on one core, at or over the 30 s that
-architecture section 13 allows; at 0.25 ns it takes about twice that. The benches will need a
-shorter run than 6.6 us or a cheaper extraction.
-
-On 87f1b4b the same run, read by the scratch script, gave 0.35 V at the plate (the fixed drive
-meets the high capacitor corner), WAKE rise and fall delays of 10.6 and 19.0 ns (8.4 % DCD), and
-wrong bits only at the first two (the receiver is not ready 400 ns after EN at ss_m40, where the
-sizing predicts a start-up of 780 ns) and the last (cut off at 6.6 us). The decode bench's lead-in
-must therefore be longer than the start-up at the slowest corner.
-
-Counted for one `signoff run` when the benches exist (architecture section 13): about 137 spec
-runs and 44 fault runs; at 35 s each on one of two cores that is about 53 minutes, over the
-40-minute budget. This is the figure the bench lengths and step must be chosen against.
-
-## `.ci/run` by stage, two cores
-
-A clean clone beside a copy of shared/, empty HOME, `CI=true taskset -c 0,1 bash .ci/run`:
-
-| stage | 3c6ab33 (hand sizing, no proofs) | db15ea9 (sized, with the proofs) |
-|---|---|---|
-| setup (`make`: venv, size, netlist, layout) | 16 s | 16 s |
-| test (`make test`) | 16 s (42 passed, 1 expected miss) | 67 s (86 passed, 3 expected misses) |
-| signoff (`signoff run`, SIGNOFF OPEN) | 6 s | 6 s |
-| total | 38 s | 89 s |
+On two cores CI takes 80 minutes, over the 60 minutes that the architecture allows; on this
+machine's eight cores it takes 31. The decode bench alone makes 85 runs that simulate, at some
+95 s each, and `make test` runs serially. The run already starts from the operating point,
+saves two nets, reads its plate from three short lead-ins and loads the circuit twice; a coarser
+step is ruled out by the ripple, and bits, corners and samples are never cut. Most of the time
+is the extracted receiver's own cost per time point, about 5.5 ms at 0.4 ns, which the KLU
+solver did not lower. The two-core budget is a miss until a cheaper run is found.
