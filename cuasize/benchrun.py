@@ -7,9 +7,7 @@ figures of both come back as one dict.
 """
 
 import argparse
-import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -17,9 +15,6 @@ from pathlib import Path
 
 from cuasize import spice
 from cuasize.devices import model_lines
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
 
 class BenchError(Exception):
     """A bench run or its post script that gave no figures; the message names the folder."""
@@ -32,22 +27,6 @@ def header(corner: dict, params: dict, netlist: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def figures(text: str, where: str) -> dict[str, float]:
-    found = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if not m:
-            continue
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            continue
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: {m.group(1)} = {m.group(2)}")
-        found[m.group(1)] = value
-    return found
-
-
 def run(bench: str, out_dir: Path, corner: dict, params: dict, folder: Path,
         netlist: Path | None = None) -> dict[str, float]:
     """Run out_dir/benches/BENCH.sp at corner with params (vdd, fcar, rate and the row's own) on
@@ -55,20 +34,19 @@ def run(bench: str, out_dir: Path, corner: dict, params: dict, folder: Path,
     out_dir, folder = Path(out_dir), Path(folder)
     deck = (out_dir / "benches" / f"{bench}.sp").read_text()
     netlist = netlist or out_dir / "scrfi_rx.spice"
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parent.parent))
     try:
-        log = spice.batch(header(corner, params, netlist) + deck, folder, name="run.sp")
+        got = spice.figures(spice.batch(header(corner, params, netlist) + deck, folder, name="run.sp"), str(folder))
+        r = subprocess.run([sys.executable, "-m", "cuasize.measure", bench, "--wave", str(folder / f"{bench}.txt"),
+                            "--info", str(out_dir / "benches" / f"{bench}.json"), "--vdd", str(params["vdd"]),
+                            "--rate", str(params["rate"]), "--fcar", str(params["fcar"])],
+                           capture_output=True, text=True, env=env, timeout=600)
+        (folder / "post.log").write_text(r.stdout + r.stderr)
+        if r.returncode != 0:
+            raise BenchError(f"{folder}: cuasize.measure {bench} exit {r.returncode}: {r.stderr.strip()[-300:]}")
+        got.update(spice.figures(r.stdout, str(folder)))
     except spice.SpiceError as e:
         raise BenchError(str(e)) from None
-    got = figures(log, str(folder))
-    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parent.parent))
-    r = subprocess.run([sys.executable, "-m", "cuasize.measure", bench, "--wave", str(folder / f"{bench}.txt"),
-                        "--info", str(out_dir / "benches" / f"{bench}.json"), "--vdd", str(params["vdd"]),
-                        "--rate", str(params["rate"]), "--fcar", str(params["fcar"])],
-                       capture_output=True, text=True, env=env, timeout=600)
-    (folder / "post.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise BenchError(f"{folder}: cuasize.measure {bench} exit {r.returncode}: {r.stderr.strip()[-300:]}")
-    got.update(figures(r.stdout, str(folder)))
     return got
 
 

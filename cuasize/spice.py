@@ -52,21 +52,31 @@ def batch(deck: str, folder: Path, name: str = "deck.sp", timeout: int = TIMEOUT
     return log
 
 
-def run(deck: str, folder: Path, figures: list[str]) -> dict[str, float]:
-    """Run a deck in folder and return the figures it prints (`name = number`), all of them."""
-    log = batch(deck, folder)
+def figures(text: str, where: str, names: list[str] | None = None) -> dict[str, float]:
+    """The figures that lines `name = number` of text give. With names, only those, each a number;
+    without, every line whose value reads as a number. A non-finite value raises SpiceError."""
+    wanted = None if names is None else {n.lower() for n in names}
     found = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         m = _FIGURE.match(line)
-        if m and m.group(1) in figures:
-            try:
-                value = float(m.group(2))
-            except ValueError:
-                raise SpiceError(f"{folder}: {m.group(1)} is not a number: {m.group(2)!r}") from None
-            if not math.isfinite(value):
-                raise SpiceError(f"{folder}: {m.group(1)} = {m.group(2)}")
-            found[m.group(1).lower()] = value
-    missing = [f for f in figures if f.lower() not in found]
+        if not m or (wanted is not None and m.group(1).lower() not in wanted):
+            continue
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            if wanted is None:
+                continue
+            raise SpiceError(f"{where}: {m.group(1)} is not a number: {m.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: {m.group(1)} = {m.group(2)}")
+        found[m.group(1).lower() if wanted is not None else m.group(1)] = value
+    return found
+
+
+def run(deck: str, folder: Path, figures_wanted: list[str]) -> dict[str, float]:
+    """Run a deck in folder and return the figures it prints (`name = number`), all of them."""
+    found = figures(batch(deck, folder), str(folder), figures_wanted)
+    missing = [f for f in figures_wanted if f.lower() not in found]
     if missing:
         raise SpiceError(f"{folder}: no figure {', '.join(missing)} in the log")
     return found
