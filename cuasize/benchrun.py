@@ -4,10 +4,17 @@ A bench deck (build/scrfi_rx/benches/NAME.sp) gets the header that signoff would
 kit's models of the corner, its temperature, the row's parameters and the netlist of the cell.
 It runs in batch ngspice in a folder of its own, then its post script reads the waveform. The
 figures of both come back as one dict.
+
+ngspice applies no temperature coefficient to the body of sky130_fd_pr__res_xhigh_po_0p35, whose
+value in the kit's model is an expression of node voltages. A run can therefore ask for every such
+resistor of the netlist with its body stretched to the value that the kit's resbody model card gives
+at the corner's temperature (tc1 = -1.47e-3 - 5e-7 rs /K, tc2 = 2.7e-6 /K2, tnom = 25 C).
 """
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -16,27 +23,120 @@ from pathlib import Path
 from cuasize import spice
 from cuasize.devices import model_lines
 
+# the kit's resbody model card (continuous/models_resistors.spice) and res corner sheets
+XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
+XHIGH_TNOM_C = 25.0
+XHIGH_TC2 = 2.7e-6
+XHIGH_SHEET_OHM = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
+XHIGH_LENGTH_OFFSET_UM = 0.0592  # leff = l - 0.0592 in the kit's subcircuit
+_LENGTH = re.compile(r"^(l)=(.*)$", re.I)
+
+
 class BenchError(Exception):
     """A bench run or its post script that gave no figures; the message names the folder."""
 
 
-def header(corner: dict, params: dict, netlist: Path) -> str:
-    lines = [f"* cuasize own run at {corner['name']}", *model_lines(corner), f".temp {corner['temp']}"]
+def xhigh_tc1(res: str = "typ") -> float:
+    if res not in XHIGH_SHEET_OHM:
+        raise BenchError(f"res corner must be one of {', '.join(XHIGH_SHEET_OHM)}, got {res!r}")
+    return -1.47e-3 - 5e-7 * XHIGH_SHEET_OHM[res]
+
+
+def xhigh_factor(temp: float, res: str = "typ") -> float:
+    """R(temp) / R as simulated, for the body of the xhigh_po resistor at the res corner's sheet."""
+    dt = temp - XHIGH_TNOM_C
+    return 1 + xhigh_tc1(res) * dt + XHIGH_TC2 * dt * dt
+
+
+def resistors_at_temperature(text: str, temp: float, res: str = "typ", where: str = "netlist") -> str:
+    """text with the body of every xhigh_po instance scaled by xhigh_factor(temp, res).
+
+    A netlist without such an instance, or an instance line that is not `X... n1 n2 sub XHIGH ...
+    l=NUMBER ...` on one line, raises BenchError.
+    """
+    factor = xhigh_factor(temp, res)
+    lines = text.split("\n")
+    scaled = 0
+    for k, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*") or XHIGH not in (w.lower() for w in words):
+            continue
+        problem = None
+        if words[0][0] not in "xX" or len(words) < 5 or words[4].lower() != XHIGH:
+            problem = "not an instance X NAME R0 R1 SUB"
+        elif k + 1 < len(lines) and lines[k + 1].lstrip().startswith("+"):
+            problem = "continued on the next line"
+        lengths = [i for i, w in enumerate(words[5:], 5) if _LENGTH.match(w)]
+        if problem is None and len(lengths) != 1:
+            problem = f"{len(lengths)} l= parameters"
+        if problem is None:
+            i = lengths[0]
+            key, value = _LENGTH.match(words[i]).groups()
+            try:
+                length = float(value)
+            except ValueError:
+                length = math.nan
+            if not (math.isfinite(length) and length > XHIGH_LENGTH_OFFSET_UM):
+                problem = f"length {value!r} is not a number above {XHIGH_LENGTH_OFFSET_UM} um"
+        if problem:
+            raise BenchError(f"{where}:{k + 1}: cannot scale {XHIGH}: {problem}: {line.strip()!r}")
+
+        # Stretch the body's length rather than set m, because ngspice-45 drops an X line's m on
+        # this resistor unless another instance of the kit's inner sky130_fd_pr__res_xhigh_po carries
+        # one. The heads, whose tc ngspice does apply, stay as they are. Note that the
+        # poly-to-substrate capacitance grows with the length too (l + 2.08 um in the kit's subcircuit).
+        body = (length - XHIGH_LENGTH_OFFSET_UM) * factor
+        words[i] = f"{key}={XHIGH_LENGTH_OFFSET_UM + body:.9g}"
+        lines[k] = " ".join(words)
+        scaled += 1
+    if not scaled:
+        raise BenchError(f"{where}: no {XHIGH} instance to scale")
+    return "\n".join(lines)
+
+
+def header(corner: dict, params: dict, netlist: Path | None, scaled: bool = False) -> str:
+    """The deck's head; with netlist None the caller appends the cell's netlist itself."""
+    title = f"* cuasize own run at {corner['name']}"
+    if scaled:
+        temp, res = corner["temp"], corner.get("res", "typ")
+        title += f", xhigh_po bodies scaled to {temp:g} C by {xhigh_factor(temp, res):.6f}"
+    lines = [title, *model_lines(corner), f".temp {corner['temp']}"]
     lines += [f".param {k}={v:g}" for k, v in params.items()]
-    lines.append(f".include {Path(netlist).resolve()}")
+    if netlist is not None:
+        lines.append(f".include {Path(netlist).resolve()}")
     return "\n".join(lines) + "\n"
 
 
+def scaled_netlist(corner: dict, netlist: Path) -> str:
+    """The cell's netlist with its xhigh_po bodies at the corner's temperature, headed by a comment."""
+    temp, res = corner["temp"], corner.get("res", "typ")
+    try:
+        text = Path(netlist).read_text()
+    except OSError as e:
+        raise BenchError(f"{netlist}: cannot read: {e}") from None
+    body = resistors_at_temperature(text, temp, res, str(netlist))
+    note = (f"* {netlist} with every {XHIGH} body scaled to {temp:g} C by {xhigh_factor(temp, res):.6f}\n"
+            f"* (tc1 {xhigh_tc1(res):.4g} /K at {XHIGH_SHEET_OHM[res]:g} ohm/sq, tc2 {XHIGH_TC2:g} /K2, "
+            f"tnom {XHIGH_TNOM_C:g} C), as the kit's resbody model gives and ngspice does not apply\n")
+    return note + body + "\n"
+
+
 def run(bench: str, out_dir: Path, corner: dict, params: dict, folder: Path,
-        netlist: Path | None = None) -> dict[str, float]:
+        netlist: Path | None = None, resistor_temperature: bool = False) -> dict[str, float]:
     """Run out_dir/benches/BENCH.sp at corner with params (vdd, fcar, rate and the row's own) on
-    netlist (default: the schematic out_dir/scrfi_rx.spice), then `cuasize.measure BENCH`."""
+    netlist (default: the schematic out_dir/scrfi_rx.spice), then `cuasize.measure BENCH`.
+    With resistor_temperature, the xhigh_po bodies are scaled to the corner's temperature."""
     out_dir, folder = Path(out_dir), Path(folder)
     deck = (out_dir / "benches" / f"{bench}.sp").read_text()
     netlist = netlist or out_dir / "scrfi_rx.spice"
+    # The scaled copy goes into run.sp itself, because spice.batch empties the run folder first.
+    if resistor_temperature:
+        head = header(corner, params, None, scaled=True) + scaled_netlist(corner, netlist)
+    else:
+        head = header(corner, params, netlist)
     env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parent.parent))
     try:
-        got = spice.figures(spice.batch(header(corner, params, netlist) + deck, folder, name="run.sp"), str(folder))
+        got = spice.figures(spice.batch(head + deck, folder, name="run.sp"), str(folder))
         r = subprocess.run([sys.executable, "-m", "cuasize.measure", bench, "--wave", str(folder / f"{bench}.txt"),
                             "--info", str(out_dir / "benches" / f"{bench}.json"), "--vdd", str(params["vdd"]),
                             "--rate", str(params["rate"]), "--fcar", str(params["fcar"])],
@@ -61,6 +161,9 @@ def main(argv=None):
     p.add_argument("--netlist", help="the cell's netlist (default: the schematic in --out)")
     p.add_argument("--out", default="build/scrfi_rx", help="the folder of sizing.json and benches/")
     p.add_argument("--limits", default="signoff/scrfi_rx.limits.toml")
+    p.add_argument("--resistors-at-temperature", action="store_true",
+                   help="scale every xhigh_po body of the netlist to the corner's temperature, as the kit's "
+                        "model card gives and ngspice does not apply")
     args = p.parse_args(argv)
     limits = tomllib.loads(Path(args.limits).read_text())
     corner = next((c for c in limits["corner"] if c["name"] == args.corner), None)
@@ -72,7 +175,7 @@ def main(argv=None):
         params[name] = float(value)
     try:
         got = run(args.bench, Path(args.out), corner, params, Path(args.folder),
-                  Path(args.netlist) if args.netlist else None)
+                  Path(args.netlist) if args.netlist else None, args.resistors_at_temperature)
     except BenchError as e:
         print(f"cuasize.benchrun: error: {e}", file=sys.stderr)
         return 2

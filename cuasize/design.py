@@ -10,7 +10,7 @@ from pathlib import Path
 # inputs.KEY -> type; every number among them must be positive
 INPUTS = {"c_c_fF": float, "c_p_fF": float, "pattern": str, "bits": int, "i_ref_uA": float}
 # targets.KEY -> type; all positive (what each means: designs/scrfi_rx.toml)
-TARGETS = {"thr_share": float, "dcd_share": float, "c_h_fF": float, "f_hp_margin": float,
+TARGETS = {"thr_share": float, "dcd_share": float, "c_h_fF": float, "c_det_wire_fF": float, "v_clamp_mv": float, "c_clamp_fF": float, "f_hp_margin": float,
            "t_comp_ns": float, "c_z_fF": float, "c_rx_wire_fF": float, "c_load_fF": float, "mirror_ic": float,
            "l_mirror_um": float, "follower_ic": float, "l_follower_um": float, "sigma_vt_mv": float,
            "pair_ic": float, "vb_ratio": float, "delay_margin": float, "i_delay_uA": float}

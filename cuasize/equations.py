@@ -75,14 +75,17 @@ def replica_offset(k: float, n_s: float, u_t: float) -> float:
 def threshold_amplitude(k: float, sides: list[tuple[float, float]], u_t: float) -> float:
     """The plate amplitude A at which the summed steps of the detector's halves equal their summed
     replica offsets: sum n_s U_T ln I0(A / (n U_T)) = sum n_s U_T ln k over sides [(n, n_s), ...]."""
-    target = sum(replica_offset(k, ns, u_t) for _, ns in sides)
+    return amplitude_for_step(sum(replica_offset(k, ns, u_t) for _, ns in sides), sides, u_t)
 
+
+def amplitude_for_step(target: float, sides: list[tuple[float, float]], u_t: float) -> float:
+    """The plate amplitude A whose summed detector steps over sides [(n, n_s), ...] equal target."""
     def excess(a):
         return sum(detector_step(a, n, ns, u_t) for n, ns in sides) - target
 
     lo, hi = 0.0, 1.0
     if excess(hi) < 0:
-        raise ValueError(f"no threshold below 1 V for k = {k}")
+        raise ValueError(f"no amplitude below 1 V gives a summed step of {target * 1e3:.1f} mV")
     for _ in range(200):  # bisection to well under a microvolt
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if excess(mid) < 0 else (lo, mid)

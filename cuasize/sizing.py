@@ -27,6 +27,13 @@ MIM_MIN = 2.0      # the kit's least MIM side, um
 A_VT = {"nfet": 8.2e-3, "pfet": 12.0e-3}
 L_PAIR = 1.0       # the comparator pairs' length, um: long enough that their unequal drain
                    # voltages (a diode on one side, a rail on the other) shift them little
+# the comparator's mirrors: 1 um, since at 0.5 um an output mirror at 2.3 V carried some 40 %
+# more than its diode at 1 V and Z rested near the inverter's trip with no carrier (an op at ss_m40)
+L_COMP_MIRROR = 1.0
+# the drain clamp followers' own bleed, as a share of I_b
+CLAMP_BLEED = 0.25
+# the replicas' width and bleed, as a share of the detector's: only their rest level matters
+REPLICA_SHARE = 0.5
 # the share of C_ox W L that a gate in weak to moderate inversion, in saturation, presents
 C_GATE_SHARE = 0.5
 
@@ -42,14 +49,14 @@ RULES = {
     "XMPDVB": ("nfet", 1.0, 0.5, 1, "power-down clamp of VB, and through XRB of RX, to VSS"),
     "XMPDDP": ("nfet", 1.0, 0.5, 1, "clamp of DETP to VSS: its follower recovers it upwards (R4)"),
     "XMPDDN": ("pfet", 1.0, 0.5, 1, "clamp of DETN to VDD until EN2: its follower recovers it downwards"),
-    "XMSW": ("nfet", 4.0, 0.5, 1, "drain switch of the pMOS followers, open until EN2"),
+    "XMSW": ("nfet", 4.0, 0.5, 1, "drain switch of the pMOS clamp follower, open until EN2"),
     "XMPDRP": ("nfet", 1.0, 0.5, 1, "clamp of REFP to VSS"),
     "XMPDRN": ("pfet", 1.0, 0.5, 1, "clamp of REFN to VDD until EN2"),
     "XMPDZ": ("nfet", 1.0, 0.5, 1, "holds Z, and so WAKE, low until EN3B falls"),
-    "XMO1N": ("nfet", 1.0, 1.0, 1, "first inverter small and long: a light load on Z, little crowbar current"),
-    "XMO1P": ("pfet", 2.0, 1.0, 1, "pMOS of the first inverter"),
-    "XMO2N": ("nfet", 2.0, 0.5, 1, "output inverter: some 50 fF on WAKE in about 1 ns"),
-    "XMO2P": ("pfet", 4.0, 0.5, 1, "pMOS of the output inverter"),
+    "XMO1N": ("nfet", 0.5, 0.5, 1, "first inverter as small as drawn: its gate is most of Z's own load"),
+    "XMO1P": ("pfet", 3.0, 0.5, 1, "pMOS of the first inverter, three times the nMOS: its trip nearer mid-supply, where Z swings from both rails"),
+    "XMO2N": ("nfet", 4.0, 0.5, 1, "output inverter: the bench's 50 fF and some 60 fF of wiring on WAKE in about 1 ns"),
+    "XMO2P": ("pfet", 4.0, 0.5, 2, "pMOS of the output inverter"),
     "XMPDDL": ("nfet", 1.0, 0.5, 1, "power-down clamp of the delay node to VSS"),
     "XMD1N": ("nfet", 1.0, 2.0, 1, "long first inverter on the slow delay ramp: crowbar under 1 uA"),
     "XMD1P": ("pfet", 1.0, 2.0, 1, "pMOS of that inverter"),
@@ -197,18 +204,20 @@ class _Sizing:
 
 
 def _threshold(s):
-    """The replica's bleed ratio k puts the hottest corner's threshold at its target."""
+    """The replicas' gates sit v_thr over and under VB, on taps of VB's own resistor, so each half
+    of the detector must step v_thr before the comparator turns: v_thr is a resistor drop, the same
+    at every corner, and puts the hottest corner's threshold amplitude at its target."""
     a_target = s.tgt["thr_share"] * s.thr_max
-    thr_at = {n: (lambda k, n=n: eq.threshold_amplitude(k, s.sides[n], s.ut[n])) for n in s.data}
-    lo, hi = 1.01, 50.0
+    thr_at = {n: (lambda v, n=n: eq.amplitude_for_step(2 * v, s.sides[n], s.ut[n])) for n in s.data}
+    lo, hi = 1e-3, 0.3
     if max(f(hi) for f in thr_at.values()) < a_target:
-        raise SizingError(f"impossible target: no bleed ratio puts the threshold at {a_target * 1e3:.0f} mV: "
+        raise SizingError(f"impossible target: no threshold voltage puts the threshold at {a_target * 1e3:.0f} mV: "
                           f"lower targets.thr_share")
     for _ in range(100):
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if max(f(mid) for f in thr_at.values()) < a_target else (lo, mid)
-    s.k = _r(lo, 0.05)
-    s.thr = {n: thr_at[n](s.k) for n in s.data}
+    s.v_thr = _r(lo, 0.0005)
+    s.thr = {n: thr_at[n](s.v_thr) for n in s.data}
 
 
 def _reference(s):
@@ -250,8 +259,9 @@ def _comparator(s):
                           f"{s.slow_corner}, no shorter than half a bit ({s.ui / 2 * 1e9:.3g} ns at "
                           f"rate = {s.rate:g} b/s): lower targets.t_comp_ns or params.rate")
     s.c_z, s.t_comp = c_z, t_comp
-    s.ratio = 2  # mirror outputs XMCN2, XMCP2 are two fingers of the diode's size
-    i_t = c_z * (s.vdd / 2) / (s.ratio * t_comp) / s.slow
+    # Z's mirrors are 1:2; a full swing of both pairs moves twice both tails into Z
+    s.ratio = 2
+    i_t = c_z * (s.vdd / 2) / (2 * s.ratio * t_comp) / s.slow
     s.i_t = _r(i_t * 1e6, 0.1) * 1e-6
     s.mirrors["XMCTA"] = ("pfet", s.i_t, f"tail {s.i_t * 1e6:.1f} uA: Z slews VDD / 2 in "
                                          f"{s.tgt['t_comp_ns']:g} ns at {s.slow_corner}")
@@ -267,10 +277,15 @@ def _comparator(s):
     s.dev["XMCA2"] = fet("XMCA2", "pfet", s.w_pa, L_PAIR, "the other half of the pMOS pair (REFP)", hint)
     s.dev["XMCB1"] = fet("XMCB1", "nfet", s.w_pb, L_PAIR, f"nMOS pair at IC = {ic_pair:g}, inputs near 2.5 V", hint)
     s.dev["XMCB2"] = fet("XMCB2", "nfet", s.w_pb, L_PAIR, "the other half of the nMOS pair (REFN)", hint)
-    s.dev["XMCN1"] = fet("XMCN1", "nfet", 1.0, 0.5, "mirror diode, small: its pole far above the band")
-    s.dev["XMCN2"] = {**fet("XMCN2", "nfet", 1.0, 0.5, "mirror output 1:2 into Z"), "m": 2}
-    s.dev["XMCP1"] = fet("XMCP1", "pfet", 2.0, 0.5, "mirror diode of the nMOS pair's current")
-    s.dev["XMCP2"] = {**fet("XMCP2", "pfet", 2.0, 0.5, "mirror output 1:2 into Z"), "m": 2}
+    lm = L_COMP_MIRROR
+    s.dev["XMCN1"] = fet("XMCN1", "nfet", 2.0, lm, "diode of the rest side: DETP's and, through XMCP5, DETN's current")
+    s.dev["XMCN2"] = {**fet("XMCN2", "nfet", 2.0, lm, "mirror output 1:2 pulling Z down"), "m": 2}
+    s.dev["XMCN3"] = fet("XMCN3", "nfet", 2.0, lm, "diode of REFP's current")
+    s.dev["XMCN5"] = fet("XMCN5", "nfet", 2.0, lm, "REFP's current 1:1 into CB, the carrier side")
+    s.dev["XMCP1"] = fet("XMCP1", "pfet", 4.0, lm, "diode of the carrier side: REFN's and, through XMCN5, REFP's current")
+    s.dev["XMCP2"] = {**fet("XMCP2", "pfet", 4.0, lm, "mirror output 1:2 pulling Z up"), "m": 2}
+    s.dev["XMCP3"] = fet("XMCP3", "pfet", 4.0, lm, "diode of DETN's current")
+    s.dev["XMCP5"] = fet("XMCP5", "pfet", 4.0, lm, "DETN's current 1:1 into CA, the rest side")
 
 
 def _detector(s):
@@ -284,19 +299,23 @@ def _detector(s):
             # a wider follower only lowers its mismatch, so the least width serves the target
             w, why = W_MIN, f"the kit's least width, for sigma(V_T) <= {s.tgt['sigma_vt_mv']:g} mV; weak inversion"
         s.dev[name] = fet(name, kind, w, l_f, why)
-        s.dev[twin] = fet(twin, kind, w, l_f, f"equal to {name}, its replica on VB")
+        s.dev[twin] = fet(twin, kind, w * REPLICA_SHARE, l_f,
+                          f"{name} at {REPLICA_SHARE:g} of its width and bleed: the same density, so the same V_GS")
 
     s.c_h = s.tgt["c_h_fF"] * 1e-15
+    s.v_clamp = s.tgt["v_clamp_mv"] * 1e-3
     # what the bleed discharges: C_H, the pair's gate, and the follower's own gate capacitance,
     # which its source sees while the plate holds the gate
-    s.c_eff = {"n": s.c_h + s.c_pair["n"] + s.follower_c("XMDN"), "p": s.c_h + s.c_pair["p"] + s.follower_c("XMDP")}
+    c_wire = s.tgt["c_det_wire_fF"] * 1e-15
+    s.c_eff = {"n": s.c_h + c_wire + s.c_pair["n"] + s.follower_c("XMDN"),
+               "p": s.c_h + c_wire + s.c_pair["p"] + s.follower_c("XMDP")}
     budget = s.tgt["dcd_share"] * s.dcd_max * s.ui
     need_ib = {}
     for n in s.data:
         worst_side = 0.0
         for side, (gn, gns) in zip(("n", "p"), s.sides[n]):
             step = eq.detector_step(s.vpk, gn, gns, s.ut[n])
-            off = eq.replica_offset(s.k, gns, s.ut[n])
+            off = s.v_thr
             # fall - rise <= budget; rise ~ tau_a ln(step / (step - off)) is small: solve for I_b
             ce = s.c_eff[side]
             ib = ce * (step - off) / budget
@@ -307,7 +326,7 @@ def _detector(s):
             worst_side = max(worst_side, ib)
             # a single zero at the largest plate amplitude: the fall from its step to the offset,
             # with the comparator's answer, within half a bit
-            step_max = eq.detector_step(s.vpk_max, gn, gns, s.ut[n])
+            step_max = min(eq.detector_step(s.vpk_max, gn, gns, s.ut[n]), s.v_clamp)
             room = s.ui / 2 - s.t_comp / s.scale[n]
             worst_side = max(worst_side, eq.decay_time(step_max, off, 1.0, ce, gns, s.ut[n]) / room)
         need_ib[n] = worst_side / s.scale[n]  # the nominal bleed that gives this at corner n
@@ -331,11 +350,29 @@ def _detector(s):
     s.mirrors["XMBN"] = ("nfet", s.i_b, f"bleed sink I_b = {s.i_b * 1e6:.2f} uA: slew I_b / C_H from the DCD "
                                         f"budget at {s.ib_corner}")
     s.mirrors["XMBP"] = ("pfet", s.i_b, "bleed source I_b, equal to the nMOS half")
-    s.mirrors["XMRBN"] = ("nfet", s.i_b / s.k, f"replica bleed I_b / k, k = {s.k:g}: the threshold")
-    s.mirrors["XMRBP"] = ("pfet", s.i_b / s.k, "replica bleed I_b / k, the pMOS twin")
+    s.mirrors["XMRBN"] = ("nfet", REPLICA_SHARE * s.i_b, f"replica bleed at the detector's density: its gate on "
+                                                          f"VTP sets the threshold, v_thr = {s.v_thr * 1e3:.1f} mV")
+    s.mirrors["XMRBP"] = ("pfet", REPLICA_SHARE * s.i_b, "replica bleed, the pMOS twin, its gate on VTN")
     mim = s.data[s.nominal]["mim"]
     s.dev["XCHP"] = mim_cap("XCHP", s.c_h, mim, "C_H: with I_b it sets slew and ripple")
     s.dev["XCHN"] = mim_cap("XCHN", s.c_h, mim, "C_H of the pMOS half")
+    # every other capacitor is drawn as long as the hold capacitors, so the capacitor row above
+    # the channel is no taller than they are
+    s.cap_row = s.dev["XCHP"]["l"]
+
+    # drain clamps: each follower carries its own bleed of I_b / 4 and the detector's and the
+    # replica's drains, at the density of the detector's follower, so DCP sits v_clamp above
+    # DETP's rest. The detector always draws I_b on average, so a small own bleed serves.
+    share = CLAMP_BLEED + 1 + REPLICA_SHARE
+    for name, twin, bleed, cap, kind in (("XMKN", "XMDN", "XMKBN", "XCKP", "nfet"),
+                                         ("XMKP", "XMDP", "XMKBP", "XCKN", "pfet")):
+        d = s.dev[twin]
+        s.dev[name] = fet(name, kind, d["w"] * d["m"] * share, d["l"],
+                          f"{twin} x {share:.2f}: its own bleed, {twin}'s and its replica's at {twin}'s density")
+        s.mirrors[bleed] = (kind, CLAMP_BLEED * s.i_b, f"the clamp follower's own bleed, I_b / {1 / CLAMP_BLEED:g}")
+        s.dev[cap] = mim_cap(cap, s.tgt["c_clamp_fF"] * 1e-15, mim,
+                             "holds the clamp while the followers draw their charge at the carrier's peaks",
+                             length=s.cap_row)
 
 
 def _bias(s):
@@ -353,7 +390,8 @@ def _bias(s):
     # VB's capacitor: its impedance at fcar a thirtieth of R_B keeps the carrier off the replica
     mim = s.data[s.nominal]["mim"]
     s.c_vb = 30 / (2 * math.pi * s.fcar * s.r_b[s.nominal])
-    s.dev["XCVB"] = mim_cap("XCVB", s.c_vb, mim, "1 / (2 pi fcar C_VB) = R_B / 30: the carrier stays off VB")
+    s.dev["XCVB"] = mim_cap("XCVB", s.c_vb, mim, "1 / (2 pi fcar C_VB) = R_B / 30: the carrier stays off VB",
+                            length=s.cap_row)
 
     # VB: the followers' outputs centred in the supply
     vs_n, vs_p = s.nf["vs_follower"], s.pf["vs_follower"]
@@ -366,7 +404,25 @@ def _bias(s):
     if r_vb <= 0:
         raise SizingError(f"impossible target: VB = {s.vb:.2f} V lies below the diode's V_GS {vgs_vb1:.2f} V: "
                           f"lower targets.vb_ratio")
-    s.vb_len, s.vb_seg = resistor_length(r_vb, s.data[s.nominal]["xhigh_po"])
+    # VB's branch from XMPVB down: VBH, VTP, VB, VTN, VBL, VM. The clamps' gates sit v_clamp over
+    # and under VB, the replicas' gates v_thr.
+    xhigh = s.data[s.nominal]["xhigh_po"]
+    r_clamp, r_thr = s.v_clamp / s.i_vb, s.v_thr / s.i_vb
+    if s.v_clamp <= s.v_thr:
+        raise SizingError(f"impossible target: the clamp's {s.v_clamp * 1e3:.0f} mV lies under the threshold's "
+                          f"{s.v_thr * 1e3:.1f} mV: raise targets.v_clamp_mv")
+    if r_vb - r_clamp <= 0:
+        raise SizingError(f"impossible target: the clamp's {s.v_clamp * 1e3:.0f} mV does not fit in VB's "
+                          f"{s.i_vb * r_vb:.2f} V over its diode: lower targets.v_clamp_mv")
+    s.vb_len, s.vb_seg = resistor_length(r_vb - r_clamp, xhigh)
+    outer, inner = resistor_length(r_clamp - r_thr, xhigh), resistor_length(r_thr, xhigh)
+    for name, (length, seg), why in (
+            ("XRVH", outer, f"VBH over VTP: with XRTP, v_clamp = {s.v_clamp * 1e3:.0f} mV over VB at "
+                            f"{s.i_vb * 1e6:g} uA, the nMOS clamp's gate"),
+            ("XRTP", inner, f"VTP over VB by v_thr = {s.v_thr * 1e3:.1f} mV: the nMOS replica's gate"),
+            ("XRTN", inner, f"VTN under VB by v_thr: the pMOS replica's gate"),
+            ("XRVL", outer, "VTN over VBL: VBL sits v_clamp under VB, the pMOS clamp's gate")):
+        s.dev[name] = {"kind": "res", "w": 0.35, "l": length, "m": 1, "segments": seg, "why": why}
     s.mirrors["XMPVB"] = ("pfet", s.i_vb, f"{s.tgt['vb_ratio']:g} x I_ref into VB, so VB recovers fast after "
                                           f"its clamp")
     s.dev["XMVB1"] = fet("XMVB1", "nfet", 4.0, 2.0, f"diode at {s.i_vb * 1e6:g} uA under XRVB")
@@ -386,13 +442,15 @@ def _delays(s):
     s.mirrors["XMDL"] = ("pfet", s.i_dl, f"{s.tgt['i_delay_uA']:g} uA into the delay capacitor")
     s.dev["XCDL"] = mim_cap("XCDL", s.c_dl, mim,
                             f"EN2 at VDD / 2 after {t_delay * 1e9:.0f} ns = {s.tgt['delay_margin']:g} x "
-                            f"(VB's {t_vb * 1e9:.0f} ns + 5 R_B C {s.t_rx * 1e9:.0f} ns) at {s.slow_corner}")
+                            f"(VB's {t_vb * 1e9:.0f} ns + 5 R_B C {s.t_rx * 1e9:.0f} ns) at {s.slow_corner}",
+                            length=s.cap_row)
     t_delay2 = s.tgt["delay_margin"] * s.t_rx
     s.c_dl2 = t_delay2 * s.i_dl * s.slow / (s.vdd / 2)
     s.mirrors["XMDL2"] = ("pfet", s.i_dl, f"{s.tgt['i_delay_uA']:g} uA into the second delay capacitor")
     s.dev["XCDL2"] = mim_cap("XCDL2", s.c_dl2, mim,
                              f"EN3B falls {t_delay2 * 1e9:.0f} ns after EN2: {s.tgt['delay_margin']:g} x "
-                             f"5 R_B C at {s.slow_corner}")
+                             f"5 R_B C at {s.slow_corner}",
+                             length=s.cap_row)
 
 
 def _mirrors(s):
@@ -434,7 +492,7 @@ def _predictions(s) -> dict:
         rows = {}
         for side, (gn, gns) in zip(("n", "p"), s.sides[n]):
             step = eq.detector_step(s.vpk, gn, gns, s.ut[n])
-            off = eq.replica_offset(s.k, gns, s.ut[n])
+            off = s.v_thr
             tau = eq.attack_tau(s.c_eff[side], ib_n, gns, s.ut[n], s.follower_ic(side, n, ib_n))
             rows[side] = {"step": step, "offset": off, "tau_a": tau,
                           "t_rise": eq.rise_delay(step, off, tau),
@@ -444,10 +502,12 @@ def _predictions(s) -> dict:
         t_rise = max(r["t_rise"] for r in rows.values())
         t_fall = max(r["t_fall"] for r in rows.values())
         # the delay's source stops once DLY reaches VDD, so it draws nothing in the steady state.
-        # With no carrier the offsets hold the pairs off balance: the nMOS pair sends the share
-        # 1 / (1 + k^(n_s / n)) of its tail to the output mirror, which draws twice that through Z
-        share = 1 / (1 + s.k ** (s.sides[n][1][1] / s.data[n]["nfet"]["n"]))
-        branches = [s.i_ref_c[n], s.i_vb * sc, 2 * ib_n, 2 * ib_n / s.k, 2 * s.i_t * sc, s.ratio * share * s.i_t * sc]
+        # With no carrier the threshold holds each pair off balance by v_thr: the carrier side
+        # keeps the share 1 / (1 + exp(v_thr / (n U_T))) of each tail, which Z's pull-up mirror
+        # draws through the pull-down. The re-mirrored halves (XMCN5, XMCP5) draw one tail more.
+        share = 1 / (1 + math.exp(s.v_thr / (s.data[n]["nfet"]["n"] * s.ut[n])))
+        branches = [s.i_ref_c[n], s.i_vb * sc, 2 * ib_n, 2 * REPLICA_SHARE * ib_n, 2 * CLAMP_BLEED * ib_n,
+                    3 * s.i_t * sc, s.ratio * 2 * share * s.i_t * sc]
         # start-up: the reference charges its mirrors' gates, then the slowest clamped node
         # recovers (the delay capacitor behind EN2 is the slowest by design), then RX settles
         d_n, d_p = s.data[n]["nfet"], s.data[n]["pfet"]
@@ -477,8 +537,8 @@ def _predictions(s) -> dict:
             "i_vdd_a": eq.supply_current(s.i_ref_c[n], branches, s.c_z + s.tgt["c_load_fF"] * 1e-15, s.vdd, s.rate),
             "t_delay_s": s.c_dl * (s.vdd / 2) / (s.i_dl * sc),
             "gm_pair_a_v": gm_a, "gm_pair_n_a_v": gm_b,
-            # the comparator integrates the pairs' summed current, through the 1:2 mirrors, on Z
-            "f_comp_hz": s.ratio * (gm_a + gm_b) / 2 / (2 * math.pi * s.c_z),
+            # the comparator integrates both pairs' whole differential current on Z
+            "f_comp_hz": s.ratio * (gm_a + gm_b) / (2 * math.pi * s.c_z),
             "f_t_follower_hz": s.f_t[n],
             "thr_sigma_v": sigma_thr if n == s.nominal else None,
         }
@@ -539,7 +599,7 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
         "inputs": dict(s.inp),
         "targets": dict(s.tgt),
         "benches": dict(design["benches"]),
-        "conditions": {"fcar": s.fcar, "rate": s.rate, "vdd": s.vdd, "vpk": s.vpk, "vpk_max": s.vpk_max, "k": s.k,
+        "conditions": {"fcar": s.fcar, "rate": s.rate, "vdd": s.vdd, "vpk": s.vpk, "vpk_max": s.vpk_max, "v_thr": s.v_thr,
                        "i_b": s.i_b, "i_tail": s.i_t, "vb": s.vb, "c_h": s.c_h, "c_eff_n": s.c_eff["n"],
                        "c_eff_p": s.c_eff["p"], "c_plate_in": s.c_plate[s.nominal], "c_in": c_in,
                        "l_mirror": s.l_m,
@@ -597,14 +657,20 @@ def resistor_length(r: float, xhigh: dict) -> tuple[float, int]:
     return _segments(length)
 
 
-def mim_cap(name: str, c: float, mim: dict, why: str) -> dict:
-    """A square MIM of capacitance c: (s + dw)^2 f_per_um2 = c. A side under the kit's least is
-    refused, since a larger capacitor would change what it was sized for."""
-    side = _r(math.sqrt(c / mim["f_per_um2"]) - mim["dw_um"], 0.05)
-    if side < MIM_MIN:
-        raise SizingError(f"impossible target: {name} would be {c * 1e15:.3g} fF, a side of {side:g} um under "
+def mim_cap(name: str, c: float, mim: dict, why: str, length: float | None = None) -> dict:
+    """A MIM of capacitance c, (w + dw)(l + dw) f_per_um2 = c: square, or of the given length (its
+    height in the layout's capacitor row). A side under the kit's least is refused, since a larger
+    capacitor would change what it was sized for."""
+    area = c / mim["f_per_um2"]
+    if length is None:
+        w = l = _r(math.sqrt(area) - mim["dw_um"], 0.05)
+    else:
+        l = _r(length, 0.05)
+        w = _r(area / (l + mim["dw_um"]) - mim["dw_um"], 0.05)
+    if min(w, l) < MIM_MIN:
+        raise SizingError(f"impossible target: {name} would be {c * 1e15:.3g} fF, a side of {min(w, l):g} um under "
                           f"the kit's least MIM side of {MIM_MIN:g} um ({why})")
-    return {"kind": "cap", "w": side, "l": side, "m": 1, "why": why}
+    return {"kind": "cap", "w": w, "l": l, "m": 1, "why": why}
 
 
 def write_sizing(sizing, out_dir):
@@ -733,6 +799,6 @@ def prediction_table(sizing: dict) -> list[str]:
     for label, key in (("vpk", "a_tx"), ("vpk_max", "a_tx_max")):
         lines.append(f"drive for {label} = {cond[label]:g} V at the plate: "
                      f"{cond[key]:.3g} V peak through C_C (a rail-to-rail driver gives {cond['a_rail']:.3g} V)")
-    lines.append(f"bleed ratio k = {cond['k']:g}, I_b = {cond['i_b'] * 1e6:.3g} uA, tails "
+    lines.append(f"threshold v_thr = {cond['v_thr'] * 1e3:.1f} mV a half, I_b = {cond['i_b'] * 1e6:.3g} uA, tails "
                  f"{cond['i_tail'] * 1e6:.3g} uA, VB = {cond['vb']:.3g} V, mirrors at L = {cond['l_mirror']:g} um")
     return lines

@@ -26,21 +26,27 @@ NETS: dict[str, tuple[str, ...]] = {
     "XMEN": ("RT", "ENB", "VDD"), "XRREF": ("RT", "NB"),
     "XMNB": ("NB", "NB", "VSS"), "XMPDNB": ("NB", "ENB", "VSS"),
     "XMNPB": ("PB", "NB", "VSS"), "XMPB": ("PB", "PB", "VDD"), "XMPDPB": ("PB", "EN", "VDD"),
-    "XMPVB": ("VB", "PB", "VDD"), "XRVB": ("VB", "VM"), "XMVB1": ("VM", "VM", "VSS"),
+    "XMPVB": ("VBH", "PB", "VDD"), "XRVH": ("VBH", "VTP"), "XRTP": ("VTP", "VB"),
+    "XRTN": ("VB", "VTN"), "XRVL": ("VTN", "VBL"), "XRVB": ("VBL", "VM"),
+    "XMVB1": ("VM", "VM", "VSS"),
     "XMPDVB": ("VB", "ENB", "VSS"), "XCVB": ("VB", "VSS"),
     "XRB": ("RX", "VB"),
-    "XMDN": ("VDD", "RX", "DETP"), "XMBN": ("DETP", "NB", "VSS"), "XCHP": ("DETP", "VSS"),
+    "XMDN": ("DCP", "RX", "DETP"), "XMBN": ("DETP", "NB", "VSS"), "XCHP": ("DETP", "VSS"),
     "XMPDDP": ("DETP", "ENB", "VSS"),
-    "XMDP": ("DSW", "RX", "DETN"), "XMBP": ("DETN", "PB", "VDD"), "XCHN": ("DETN", "VSS"),
+    "XMDP": ("DCN", "RX", "DETN"), "XMBP": ("DETN", "PB", "VDD"), "XCHN": ("DETN", "VSS"),
     "XMPDDN": ("DETN", "EN2", "VDD"), "XMSW": ("DSW", "EN2", "VSS"),
-    "XMRN": ("VDD", "VB", "REFP"), "XMRBN": ("REFP", "NB", "VSS"),
+    "XMKN": ("VDD", "VBH", "DCP"), "XMKBN": ("DCP", "NB", "VSS"), "XCKP": ("DCP", "VSS"),
+    "XMKP": ("DSW", "VBL", "DCN"), "XMKBP": ("DCN", "PB", "VDD"), "XCKN": ("DCN", "VSS"),
+    "XMRN": ("DCP", "VTP", "REFP"), "XMRBN": ("REFP", "NB", "VSS"),
     "XMPDRP": ("REFP", "ENB", "VSS"),
-    "XMRP": ("DSW", "VB", "REFN"), "XMRBP": ("REFN", "PB", "VDD"),
+    "XMRP": ("DCN", "VTN", "REFN"), "XMRBP": ("REFN", "PB", "VDD"),
     "XMPDRN": ("REFN", "EN2", "VDD"),
-    "XMCTA": ("TA", "PB", "VDD"), "XMCA1": ("CA", "DETP", "TA"), "XMCA2": ("VSS", "REFP", "TA"),
+    "XMCTA": ("TA", "PB", "VDD"), "XMCA1": ("CA", "DETP", "TA"), "XMCA2": ("CA2", "REFP", "TA"),
     "XMCN1": ("CA", "CA", "VSS"), "XMCN2": ("Z", "CA", "VSS"),
-    "XMCTB": ("TB", "NB", "VSS"), "XMCB1": ("VDD", "DETN", "TB"), "XMCB2": ("CB", "REFN", "TB"),
-    "XMCP1": ("CB", "CB", "VDD"), "XMCP2": ("Z", "CB", "VDD"), "XMPDZ": ("Z", "EN3B", "VSS"),
+    "XMCN3": ("CA2", "CA2", "VSS"), "XMCN5": ("CB", "CA2", "VSS"),
+    "XMCTB": ("TB", "NB", "VSS"), "XMCB1": ("CB2", "DETN", "TB"), "XMCB2": ("CB", "REFN", "TB"),
+    "XMCP1": ("CB", "CB", "VDD"), "XMCP2": ("Z", "CB", "VDD"),
+    "XMCP3": ("CB2", "CB2", "VDD"), "XMCP5": ("CA", "CB2", "VDD"), "XMPDZ": ("Z", "EN3B", "VSS"),
     "XMO1N": ("ZB", "Z", "VSS"), "XMO1P": ("ZB", "Z", "VDD"),
     "XMO2N": ("WAKE", "ZB", "VSS"), "XMO2P": ("WAKE", "ZB", "VDD"),
     "XMDL": ("DLY", "PB", "VDD"), "XCDL": ("DLY", "VSS"), "XMPDDL": ("DLY", "ENB", "VSS"),
@@ -54,23 +60,23 @@ NETS: dict[str, tuple[str, ...]] = {
 # replica beside its detector twin
 GROUPS: list[tuple[str, str, list[str]]] = [
     ("bias_resistor", "res", ["XRB"]),
-    ("detector_n", "p", ["XMPDDP", "XMBN", "XMDN", "~XMRN", "XMRBN", "XMPDRP", "XMSW"]),
-    ("detector_p", "n", ["XMPDRN", "XMRBP", "XMRP", "~XMDP", "XMBP", "XMPDDN"]),
+    ("detector_n", "p", ["XMPDDP", "XMBN", "XMDN", "~XMRN", "XMRBN", "XMPDRP", "XMKN", "XMKBN", "XMSW"]),
+    ("detector_p", "n", ["XMKBP", "XMKP", "XMPDRN", "XMRBP", "XMRP", "~XMDP", "XMBP", "XMPDDN"]),
     ("bias", "p", ["XMIEN", "XMPDNB", "XMNB", "XMNPB", "XMPDVB", "XMVB1"]),
-    ("resistors", "res", ["XRVB", "XRREF"]),
-    ("comparator_n", "p", ["XMCTB", "XMCB1", "XMCB2", "XMCN1", "XMPDDL", "XMD1N", "XMD2N",
-                           "XMPDDL2", "XMD3N", "XMPDZ", "XMO2N", "XMO1N", "XMCN2"]),
-    ("pmos", "n", ["XMCP2", "XMO1P", "XMO2P", "XMCP1", "XMCA1", "XMCA2", "XMCTA", "XMDL",
+    ("resistors", "res", ["XRVH", "XRTP", "XRTN", "XRVL", "XRVB", "XRREF"]),
+    ("comparator_n", "p", ["XMPDDL", "XMD1N", "XMD2N", "XMPDDL2", "XMD3N", "XMCTB", "XMCB1", "XMCB2", "XMCN3",
+                           "XMCN5", "XMCN1", "XMPDZ", "XMO2N", "XMO1N", "XMCN2"]),
+    ("pmos", "n", ["XMCP2", "XMO1P", "XMO2P", "XMCP1", "XMCP5", "XMCP3", "XMCA1", "XMCA2", "XMCTA", "XMDL",
                    "XMD1P", "XMD2P", "XMDL2", "XMD3P", "XMIEP", "XMEN", "XMPB", "XMPDPB", "XMPVB"]),
 ]
 GUARDED = ("detector_n", "detector_p")  # inside the p+ guard ring on VSS
-CAPS = ["XCVB", "XCHP", "XCHN", "XCDL", "XCDL2"]
+CAPS = ["XCVB", "XCHP", "XCHN", "XCDL", "XCDL2", "XCKP", "XCKN"]
 
 # channel: tracks bottom to top; RX between two VSS tracks over the shield; the comparator's
 # output Z lies between quiet nets, away from its inverse ZB
-TRACKS = ["VSS", "RX", "VSS_S", "VB", "VM", "RT", "NB", "EN", "ENB", "DETP", "REFP", "DETN",
-          "REFN", "DSW", "PB", "TA", "TB", "Z", "DLY", "CA", "EN2", "CB", "EN2B", "DLY2", "EN3B",
-          "ZB", "WAKE", "VDD"]
+TRACKS = ["VSS", "RX", "VSS_S", "VB", "VBH", "VTP", "VTN", "VBL", "VM", "RT", "NB", "EN", "ENB", "DETP", "REFP",
+          "DETN", "REFN", "DCP", "DCN", "DSW", "PB", "TA", "TB", "Z", "DLY", "CA", "CA2", "EN2", "CB",
+          "CB2", "EN2B", "DLY2", "EN3B", "ZB", "WAKE", "VDD"]
 PORTS = ["RX", "EN", "WAKE", "VDD", "VSS"]
 
 TRACK_PITCH = 0.6
