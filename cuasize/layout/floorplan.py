@@ -61,7 +61,7 @@ NETS: dict[str, tuple[str, ...]] = {
 GROUPS: list[tuple[str, str, list[str]]] = [
     ("bias_resistor", "res", ["XRB"]),
     ("detector_n", "p", ["XMPDDP", "XMBN", "XMDN", "~XMRN", "XMRBN", "XMPDRP", "XMKN", "XMKBN", "XMSW"]),
-    ("detector_p", "n", ["XMKBP", "XMKP", "XMPDRN", "XMRBP", "XMRP", "~XMDP", "XMBP", "XMPDDN"]),
+    ("detector_p", "n", ["XMPDRN", "XMRBP", "XMRP", "~XMDP", "XMBP", "XMPDDN", "XMKP", "XMKBP"]),
     ("bias", "p", ["XMIEN", "XMPDNB", "XMNB", "XMNPB", "XMPDVB", "XMVB1"]),
     ("resistors", "res", ["XRVH", "XRTP", "XRTN", "XRVL", "XRVB", "XRREF"]),
     ("comparator_n", "p", ["XMPDDL", "XMD1N", "XMD2N", "XMPDDL2", "XMD3N", "XMCTB", "XMCB1", "XMCB2", "XMCN3",
