@@ -20,14 +20,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+from cuasize import equations as eq
 from cuasize import spice
 from cuasize.devices import model_lines
+from cuasize.equations import XHIGH_SHEET_OHM, XHIGH_TC2, XHIGH_TNOM_C
 
-# the kit's resbody model card (continuous/models_resistors.spice) and res corner sheets
 XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
-XHIGH_TNOM_C = 25.0
-XHIGH_TC2 = 2.7e-6
-XHIGH_SHEET_OHM = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
 XHIGH_LENGTH_OFFSET_UM = 0.0592  # leff = l - 0.0592 in the kit's subcircuit
 _LENGTH = re.compile(r"^(l)=(.*)$", re.I)
 
@@ -36,16 +34,20 @@ class BenchError(Exception):
     """A bench run or its post script that gave no figures; the message names the folder."""
 
 
-def xhigh_tc1(res: str = "typ") -> float:
+def sheet(res: str) -> float:
+    """The xhigh_po sheet resistance of the res corner, ohm per square."""
     if res not in XHIGH_SHEET_OHM:
         raise BenchError(f"res corner must be one of {', '.join(XHIGH_SHEET_OHM)}, got {res!r}")
-    return -1.47e-3 - 5e-7 * XHIGH_SHEET_OHM[res]
+    return XHIGH_SHEET_OHM[res]
+
+
+def xhigh_tc1(res: str = "typ") -> float:
+    return eq.xhigh_tc1(sheet(res))
 
 
 def xhigh_factor(temp: float, res: str = "typ") -> float:
     """R(temp) / R as simulated, for the body of the xhigh_po resistor at the res corner's sheet."""
-    dt = temp - XHIGH_TNOM_C
-    return 1 + xhigh_tc1(res) * dt + XHIGH_TC2 * dt * dt
+    return eq.xhigh_factor(temp, sheet(res))
 
 
 def resistors_at_temperature(text: str, temp: float, res: str = "typ", where: str = "netlist") -> str:

@@ -45,6 +45,39 @@ def plate_offset(delta_i_b: float, r_b: float) -> float:
     return delta_i_b * r_b
 
 
+def gate_capacitance(c_per_um2: float, w: float, l: float, c_overlap_per_um: float) -> float:
+    """C_G = C' W L + 2 C_ov W: a gate's area capacitance and its overlaps to source and drain,
+    with W the whole drawn width (fingers times finger width) in um."""
+    return c_per_um2 * w * l + 2 * c_overlap_per_um * w
+
+
+def resistor_plate_capacitance(c_per_um2: float, w_eff: float, length: float, segments: int,
+                               head_um: float) -> float:
+    """C_RB = C' W_eff (L + segments l_head) / 3: the share of the bias resistor's poly-to-substrate
+    capacitance that the plate sees. The carrier falls linearly along R_B to VB, which its capacitor
+    holds, so a piece at the share x of the length from RX counts (1 - x)^2, a third on average."""
+    return c_per_um2 * w_eff * (length + segments * head_um) / 3
+
+
+# -- resistors ----------------------------------------------------------------------------------
+# the kit's resbody model card of sky130_fd_pr__res_xhigh_po, and its sheet at the res corners
+XHIGH_TNOM_C = 25.0
+XHIGH_TC2 = 2.7e-6
+XHIGH_SHEET_OHM = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
+
+
+def xhigh_tc1(sheet_ohm: float) -> float:
+    """tc1 = -1.47e-3 - 5e-7 rs per kelvin, rs the sheet resistance in ohm per square."""
+    return -1.47e-3 - 5e-7 * sheet_ohm
+
+
+def xhigh_factor(temp_c: float, sheet_ohm: float) -> float:
+    """R(T) / R = 1 + tc1 (T - 25) + tc2 (T - 25)^2: the xhigh_po body at temp_c against the value
+    that ngspice simulates at every temperature."""
+    dt = temp_c - XHIGH_TNOM_C
+    return 1 + xhigh_tc1(sheet_ohm) * dt + XHIGH_TC2 * dt * dt
+
+
 # -- detector ---------------------------------------------------------------------------------
 def ln_i0(x: float) -> float:
     """ln I0(x) of the modified Bessel function, by its series (x < 30) or its asymptote."""
@@ -155,6 +188,62 @@ def dcd(t_rise: float, t_fall: float, ui: float) -> float:
     return abs(t_rise - t_fall) / ui
 
 
+def held_level(step: float, clamp: float, ripple_v: float) -> float:
+    """V_held = min(Delta V, V_clamp) - ripple / 2: a half's mean level over the carrier. The follower
+    lifts its source to the step (no further than the drain clamp) at each peak of the carrier, and
+    the bleed pulls it down by the ripple until the next one."""
+    return min(step, clamp) - ripple_v / 2
+
+
+def approach_tau(tau_a: float, step: float, clamp: float) -> float:
+    """tau = tau_a min(Delta V, V_clamp) / Delta V: a half heads for its step at the attack's rate
+    Delta V / tau_a, so a clamped half settles sooner by the share of the step that it reaches."""
+    return tau_a * min(step, clamp) / step
+
+
+def attack_level(t: float, level: float, tau: float) -> float:
+    """V(t) = V_held (1 - exp(-t / tau)) for t > 0, from the half's first carrier peak."""
+    return level * -math.expm1(-t / tau) if t > 0 else 0.0
+
+
+def attack_integral(t: float, level: float, tau: float) -> float:
+    """The integral of attack_level from 0 to t: V_held (t - tau (1 - exp(-t / tau)))."""
+    return level * (t + tau * math.expm1(-t / tau)) if t > 0 else 0.0
+
+
+def decay_level(v1: float, t: float, i_b: float, c: float, n_s: float, u_t: float) -> float:
+    """V(t) = a ln(1 + (exp(v1 / a) - 1) exp(-t / tau)), a = n_s U_T, tau = C a / I_b: the solution
+    of decay_time's C dv/dt = I_b (exp(-v / a) - 1) from v1 at t = 0."""
+    a = n_s * u_t
+    return a * math.log1p(math.expm1(v1 / a) * math.exp(-t / (c * a / i_b)))
+
+
+def decay_integral(v1: float, t: float, i_b: float, c: float, n_s: float, u_t: float) -> float:
+    """The integral of decay_level from 0 to t: a tau (Li2(-B exp(-t / tau)) - Li2(-B)),
+    B = exp(v1 / a) - 1, since d/dx Li2(-B exp(-x)) = ln(1 + B exp(-x))."""
+    a = n_s * u_t
+    tau = c * a / i_b
+    b = math.expm1(v1 / a)
+    return a * tau * (dilog(-b * math.exp(-t / tau)) - dilog(-b))
+
+
+def dilog(z: float) -> float:
+    """The real dilogarithm Li2(z) = sum z^k / k^2 for z <= 1/2, by Li2(z) = -Li2(z / (z - 1))
+    - ln^2(1 - z) / 2 on [-1, 0) and Li2(z) = -pi^2 / 6 - ln^2(-z) / 2 - Li2(1 / z) below -1."""
+    if z > 0.5:
+        raise ValueError(f"dilog takes z <= 1/2, got {z}")
+    if z < -1:
+        return -math.pi ** 2 / 6 - 0.5 * math.log(-z) ** 2 - dilog(1 / z)
+    if z < 0:
+        return -dilog(z / (z - 1)) - 0.5 * math.log1p(-z) ** 2
+    total, power, k = 0.0, z, 1
+    while abs(power) > 1e-17 * k * k:
+        total += power / (k * k)
+        k += 1
+        power *= z
+    return total
+
+
 # -- devices ------------------------------------------------------------------------------------
 def inversion_coefficient(i_d: float, i_spec_sq: float, w_over_l: float) -> float:
     """IC = I_D / (I_spec_sq W / L)."""
@@ -173,6 +262,18 @@ def vgs_ekv(ic: float, vth: float, n: float, u_t: float) -> float:
     return vth + n * u_t * (v - EKV_V_IC1)
 
 
+def drain_current_ekv(vgs: float, vth: float, n: float, u_t: float, i_spec: float) -> float:
+    """I_D = I_spec IC, IC = ln^2(1 + exp(v / 2)), v = (V_GS - vth) / (n U_T) + v(IC = 1): vgs_ekv
+    turned round, in saturation; i_spec is the device's I_spec_sq W / L."""
+    v = (vgs - vth) / (n * u_t) + EKV_V_IC1
+    return i_spec * math.log1p(math.exp(v / 2)) ** 2
+
+
+def saturation_voltage(ic: float, u_t: float) -> float:
+    """V_DSsat = 2 U_T sqrt(IC + 1/4) + 3 U_T: how close to its rail a saturated mirror output can pull."""
+    return 2 * u_t * math.sqrt(ic + 0.25) + 3 * u_t
+
+
 # -- comparator ---------------------------------------------------------------------------------
 def comparator_gm(f_bw: float, c_l: float) -> float:
     """g_m >= 2 pi f_bw C_L: the transconductance that puts the comparator's band at f_bw."""
@@ -182,6 +283,103 @@ def comparator_gm(f_bw: float, c_l: float) -> float:
 def slew_time(c: float, v: float, i: float) -> float:
     """C V / I: how long current i takes to move capacitance c through v."""
     return c * v / i
+
+
+def pair_current(v_in: float, g_m: float, i_tail: float) -> float:
+    """Delta I = g_m v_in, no more than the tail either way: what a pair's input unbalances it by."""
+    return max(-i_tail, min(i_tail, g_m * v_in))
+
+
+def wake_rise(halves: list[tuple[float, float, float, float, float]], ratio: float, c_z: float,
+              swing: float) -> tuple[float, float, float]:
+    """(t_thr, t_trip, I_Z) after the carrier starts: when the comparator's net current turns, when
+    Z has risen through swing to the inverter's trip, and the current it rises on there.
+
+    Each half (start, V_held, tau, V_off, g_m) heads for V_held as attack_level from its first peak
+    at start and drives its pair with v = V - V_off. Z is pinned at its low rail until
+    I_Z = ratio sum g_m (V - V_off) turns positive at t_thr, then C_Z swing = integral of I_Z from
+    t_thr to t_trip."""
+    def current(t):
+        return ratio * sum(g * (attack_level(t - t0, v, tau) - off) for t0, v, tau, off, g in halves)
+
+    def charge(t, t_from):
+        return ratio * sum(g * (attack_integral(t - t0, v, tau) - attack_integral(t_from - t0, v, tau)
+                                - off * (t - t_from)) for t0, v, tau, off, g in halves)
+
+    if ratio * sum(g * (v - off) for _, v, _, off, g in halves) <= 0:
+        return math.inf, math.inf, 0.0
+    t_thr = _first(lambda t: current(t) > 0, max(t0 + tau for t0, _, tau, _, _ in halves))
+    t_trip = _first(lambda t: charge(t, t_thr) >= c_z * swing, t_thr + 1e-9, t_thr)
+    return t_thr, t_trip, current(t_trip)
+
+
+def wake_fall(halves: list[tuple[float, float, float, float, float, float, float, float]], ratio: float,
+              c_z: float, swing: float) -> tuple[float, float, float]:
+    """(t_thr, t_trip, I_Z) after the carrier stops, as wake_rise with Z falling from its high rail.
+
+    Each half (since, V_peak, I_b, C, n_s, U_T, V_off, g_m) decays as decay_level from V_peak at
+    its last carrier peak, since before the stop; I_Z = ratio sum g_m (V_off - V) pulls Z down from
+    t_thr, and C_Z swing = integral of I_Z from t_thr to t_trip."""
+    def level(h, t):
+        since, peak, i_b, c, n_s, u_t, _, _ = h
+        return decay_level(peak, since + t, i_b, c, n_s, u_t)
+
+    def area(h, t):
+        since, peak, i_b, c, n_s, u_t, _, _ = h
+        return decay_integral(peak, since + t, i_b, c, n_s, u_t)
+
+    def current(t):
+        return ratio * sum(h[7] * (h[6] - level(h, t)) for h in halves)
+
+    def charge(t, t_from):
+        return ratio * sum(h[7] * (h[6] * (t - t_from) - area(h, t) + area(h, t_from)) for h in halves)
+
+    if ratio * sum(h[7] * h[6] for h in halves) <= 0:
+        return math.inf, math.inf, 0.0
+    t_thr = 0.0 if current(0.0) > 0 else _first(lambda t: current(t) > 0, 1e-9)
+    t_trip = _first(lambda t: charge(t, t_thr) >= c_z * swing, t_thr + 1e-9, t_thr)
+    return t_thr, t_trip, current(t_trip)
+
+
+def _first(done, t_hi: float, t_lo: float = 0.0) -> float:
+    """The earliest t after t_lo at which done(t) holds, for done false before it and true after:
+    the bracket grows to thrice its width until done holds at its end (at most 40 times), then
+    bisection."""
+    for _ in range(40):
+        if done(t_hi):
+            break
+        t_lo, t_hi = t_hi, t_hi + 2 * (t_hi - t_lo)
+    else:
+        return math.inf
+    for _ in range(60):
+        mid = (t_lo + t_hi) / 2
+        t_lo, t_hi = (t_lo, mid) if done(mid) else (mid, t_hi)
+    return t_hi
+
+
+def inverter_trip(vdd: float, nmos: tuple[float, float, float], pmos: tuple[float, float, float],
+                  u_t: float) -> tuple[float, float]:
+    """(V_M, I_M): the input at which the nMOS and the pMOS (each (vth, n, I_spec W / L)) carry the
+    same current I_M, both in saturation (drain_current_ekv)."""
+    (vth_n, n_n, i_n), (vth_p, n_p, i_p) = nmos, pmos
+
+    def excess(v):
+        return drain_current_ekv(v, vth_n, n_n, u_t, i_n) - drain_current_ekv(vdd - v, vth_p, n_p, u_t, i_p)
+
+    lo, hi = 0.0, vdd
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if excess(mid) < 0 else (lo, mid)
+    v_m = (lo + hi) / 2
+    return v_m, drain_current_ekv(v_m, vth_n, n_n, u_t, i_n)
+
+
+def buffer_delay(c_mid: float, vdd: float, g_trip: float, slope: float, c_out: float, i_out: float) -> float:
+    """t_buf = sqrt(2 C_mid (VDD / 2) / (G_M s_Z)) + C_out (VDD / 2) / I_out. Z crosses the first
+    inverter's trip at the slope s_Z, so that inverter's net current grows as G_M s_Z t and moves its
+    output, of capacitance C_mid, through half the supply; the output inverter then moves C_out
+    through half the supply on I_out, its device's current with half the supply on its gate."""
+    return math.sqrt(2 * c_mid * (vdd / 2) / (g_trip * slope)) + slew_time(c_out, vdd / 2, i_out)
 
 
 # -- start-up and supply ------------------------------------------------------------------------

@@ -42,8 +42,24 @@ def mim_side(c: float, mim: dict) -> float:
     return round(math.sqrt(c / mim["f_per_um2"]) - mim["dw_um"], 3)
 
 
+def with_wiring(sizing: dict, netlist: str) -> str:
+    """The schematic with the wiring that the sizing counts on, as capacitors to VSS inside the
+    cell: targets.c_det_wire_fF on DETP and DETN, targets.c_rx_wire_fF on RX. The hold MIMs are
+    drawn smaller by the wiring that the layout adds, so the bare schematic would ripple and decay
+    twice as fast as the block that signoff extracts."""
+    end = ".ends scrfi_rx"
+    if netlist.count(end) != 1:
+        raise ProofError(f"the netlist has {netlist.count(end)} lines '{end}', not one")
+    t = sizing["targets"]
+    wires = (f"CWIREP DETP VSS {t['c_det_wire_fF']:g}f\nCWIREN DETN VSS {t['c_det_wire_fF']:g}f\n"
+             f"CWIRERX RX VSS {t['c_rx_wire_fF']:g}f\n")
+    return netlist.replace(end, wires + end)
+
+
 def header(sizing: dict, netlist: str, corner: dict, devices: dict) -> str:
-    """Models, temperature, the netlist, the supply and the coupler (C_C in series, C_P to ground)."""
+    """Models, temperature, the netlist with the sizing's wiring, the supply and the coupler (C_C in
+    series, C_P to ground)."""
+    netlist = with_wiring(sizing, netlist)
     inp, mim = sizing["inputs"], devices["mim"]
     cc, cp = mim_side(inp["c_c_fF"] * 1e-15, mim), mim_side(inp["c_p_fF"] * 1e-15, mim)
     return f"""* cuasize proof bench at {corner['name']}
@@ -218,12 +234,22 @@ def burst_figures(w, fcar: float) -> dict:
     return f
 
 
-def predicted_step(a: float, corner_data: dict, temp: float) -> tuple[float, float]:
-    """The summed step of the two halves, and the nMOS half's, at plate amplitude a."""
+def predicted_step(a: float, corner_data: dict, temp: float, sizing: dict | None = None,
+                   corner: str | None = None) -> tuple[float, float]:
+    """The summed mean step of the two halves, and the nMOS half's, at plate amplitude a. Given the
+    sizing and the corner, each half is held under its drain clamp and loses half its ripple
+    (equations.held_level); without, it is the unclamped step of a steady source."""
     ut = eq.thermal_voltage(temp)
-    sn = eq.detector_step(a, corner_data["nfet"]["n_sb"], corner_data["nfet"]["n_s"], ut)
-    sp = eq.detector_step(a, corner_data["pfet"]["n_sb"], corner_data["pfet"]["n_s"], ut)
-    return sn + sp, sn
+    halves = []
+    for kind, side in (("nfet", "n"), ("pfet", "p")):
+        d = corner_data[kind]
+        step = eq.detector_step(a, d["n_sb"], d["n_s"], ut)
+        if sizing is not None:
+            c, p = sizing["conditions"], sizing["predictions"][corner]
+            droop = eq.ripple(p["i_b_a"], c[f"c_eff_{side}"], c["fcar"], a, d["n_sb"], ut)
+            step = eq.held_level(step, sizing["targets"]["v_clamp_mv"] * 1e-3, droop)
+        halves.append(step)
+    return sum(halves), halves[0]
 
 
 def startup_figures(w, tol: float = 0.01) -> dict:

@@ -36,6 +36,18 @@ CLAMP_BLEED = 0.25
 REPLICA_SHARE = 0.5
 # the share of C_ox W L that a gate in weak to moderate inversion, in saturation, presents
 C_GATE_SHARE = 0.5
+# A gate's overlap to its source and to its drain, each, F per um of width: cgso = cgdo of
+# nfet_g5v0d10v5 and pfet_g5v0d10v5 at L = 0.5 um in ngspice's operating point of XMDN and XMDP at
+# tt_27. BSIM4's cgg leaves them out, and so does cin_follower_f_um2, which is taken from it.
+GATE_OVERLAP = {"nfet": 0.320e-15, "pfet": 0.216e-15}
+# xhigh_po's poly-to-substrate capacitance (the kit's cap_p2ps, 1.06e-4 F/m2) over the effective
+# width W - 0.056 um, and the length that each segment's heads add to it
+POLY_CAP_F_PER_UM2 = 1.06e-16
+XHIGH_W_EFF_UM = 0.35 - 0.056
+XHIGH_HEAD_UM = 2.08
+# ZB's and WAKE's wiring, from signoff's extraction of the layout of e14606c
+WIRE_ZB = 21e-15
+WIRE_WAKE = 65e-15
 
 # Switches and logic: sized by rule, not by a figure of the specification. A switch is a
 # least-length device whose on-resistance (some 10 kOhm) empties its node's tens of fF within
@@ -54,7 +66,7 @@ RULES = {
     "XMPDRN": ("pfet", 1.0, 0.5, 1, "clamp of REFN to VDD until EN2"),
     "XMPDZ": ("nfet", 1.0, 0.5, 1, "holds Z, and so WAKE, low until EN3B falls"),
     "XMO1N": ("nfet", 0.5, 0.5, 1, "first inverter as small as drawn: its gate is most of Z's own load"),
-    "XMO1P": ("pfet", 3.0, 0.5, 1, "pMOS of the first inverter, three times the nMOS: its trip nearer mid-supply, where Z swings from both rails"),
+    "XMO1P": ("pfet", 4.5, 0.5, 1, "pMOS of the first inverter, nine times the nMOS: its trip above mid-supply, so Z falls as far as it rises after a zero at 550 mV"),
     "XMO2N": ("nfet", 4.0, 0.5, 1, "output inverter: the bench's 50 fF and some 60 fF of wiring on WAKE in about 1 ns"),
     "XMO2P": ("pfet", 4.0, 0.5, 2, "pMOS of the output inverter"),
     "XMPDDL": ("nfet", 1.0, 0.5, 1, "power-down clamp of the delay node to VSS"),
@@ -189,10 +201,21 @@ class _Sizing:
         self.dev: dict[str, dict] = {}
         # mirror devices, drawn together once every current is known: name -> (kind, current, why)
         self.mirrors: dict[str, tuple[str, float, str]] = {}
+        # the xhigh_po body at each corner's temperature against what ngspice simulates
+        self.r_factor = {}
+        for c in self.corners:
+            res = c.get("res", "typ")
+            if res not in eq.XHIGH_SHEET_OHM:
+                raise SizingError(f"corner {c['name']}: res must be one of {', '.join(eq.XHIGH_SHEET_OHM)}, "
+                                  f"got {res!r}")
+            self.r_factor[c["name"]] = eq.xhigh_factor(self.data[c["name"]]["temp"], eq.XHIGH_SHEET_OHM[res])
 
-    def res_value(self, corner, length, segments):
+    def res_value(self, corner, length, segments, at_temperature=False):
+        """A drawn xhigh_po resistor at the corner: as ngspice simulates it, or with its body at the
+        corner's temperature."""
         r = self.data[corner]["xhigh_po"]
-        return r["ohm_per_um"] * length + r["head_ohm"] * segments
+        body = r["ohm_per_um"] * length * (self.r_factor[corner] if at_temperature else 1.0)
+        return body + r["head_ohm"] * segments
 
     def follower_c(self, name, corner=None):
         d = self.dev[name]
@@ -229,17 +252,7 @@ def _reference(s):
         raise SizingError(f"impossible target: the reference diode's V_GS {s.vgs_nb:.2f} V leaves no headroom "
                           f"under VDD = {s.vdd:g} V: lower targets.mirror_ic")
     s.ref_len, s.ref_seg = resistor_length(s.r_ref, s.data[s.nominal]["xhigh_po"])
-
-    def i_ref_at(corner):
-        # (VDD - V_GS(I)) / R, solved by iteration
-        d = s.data[corner]["nfet"]
-        r = s.res_value(corner, s.ref_len, s.ref_seg)
-        i = s.i_ref
-        for _ in range(50):
-            ic = i / (s.wl_nb * d["i_spec_sq"])
-            i = (s.vdd - eq.vgs_ekv(ic, d["vth"], d["n"], s.ut[corner])) / r
-        return i
-    s.i_ref_c = {n: i_ref_at(n) for n in s.data}
+    s.i_ref_c = {n: reference_current(s, n) for n in s.data}
     s.scale = {n: s.i_ref_c[n] / s.i_ref_c[s.nominal] for n in s.data}
     s.slow_corner, s.slow = eq.worst(s.scale, largest=False)
     s.dev["XRREF"] = {"kind": "res", "w": 0.35, "l": s.ref_len, "m": 1, "segments": s.ref_seg,
@@ -248,6 +261,17 @@ def _reference(s):
                                           f"{s.i_ref * 1e6:g} uA")
     s.mirrors["XMNPB"] = ("nfet", s.i_ref, "mirror 1:1 of the reference into the pMOS diode")
     s.mirrors["XMPB"] = ("pfet", s.i_ref, "pMOS diode at the reference current")
+
+
+def reference_current(s, corner, at_temperature=False):
+    """I_ref = (VDD - V_GS(I_ref)) / R_REF at the corner, solved by iteration."""
+    d = s.data[corner]["nfet"]
+    r = s.res_value(corner, s.ref_len, s.ref_seg, at_temperature)
+    i = s.i_ref
+    for _ in range(50):
+        ic = i / (s.wl_nb * d["i_spec_sq"])
+        i = (s.vdd - eq.vgs_ekv(ic, d["vth"], d["n"], s.ut[corner])) / r
+    return i
 
 
 def _comparator(s):
@@ -338,15 +362,6 @@ def _detector(s):
             raise SizingError(f"impossible target: {name} works at IC = {ic:.3f} at I_b = {s.i_b * 1e6:.2f} uA, "
                               f"above targets.follower_ic = {s.tgt['follower_ic']:g}: lower targets.sigma_vt_mv "
                               f"(wider followers) or raise targets.follower_ic or targets.c_h_fF")
-    # the followers' transit frequency at every corner, which the carrier must lie below
-    s.f_t = {}
-    for n in s.data:
-        for name, side, kind in (("XMDN", "n", "nfet"), ("XMDP", "p", "pfet")):
-            ib_n = s.i_b * s.scale[n]
-            gm = eq.gm_ekv(ib_n, s.data[n][kind]["n_sb"], s.ut[n], s.follower_ic(side, n, ib_n))
-            f_t = gm / (2 * math.pi * s.follower_c(name, n))
-            s.f_t[n] = min(s.f_t.get(n, math.inf), f_t)
-
     s.mirrors["XMBN"] = ("nfet", s.i_b, f"bleed sink I_b = {s.i_b * 1e6:.2f} uA: slew I_b / C_H from the DCD "
                                         f"budget at {s.ib_corner}")
     s.mirrors["XMBP"] = ("pfet", s.i_b, "bleed source I_b, equal to the nMOS half")
@@ -473,73 +488,164 @@ def _mirrors(s):
         s.dev[name] = fet(name, kind, i * s.l_m / (ic * i_spec[kind]), s.l_m, why + note)
 
 
-def _predictions(s) -> dict:
-    """Every predicted figure at every corner."""
-    s.c_plate = {n: s.follower_c("XMDN", n) + s.follower_c("XMDP", n) for n in s.data}
+def _resistors(s, at_temperature: bool) -> dict:
+    """Per corner, what the resistors set: I_ref and the scale of every mirrored current, R_B,
+    XRVB, and the threshold and clamp drops on VB's branch, with every resistor as ngspice
+    simulates it or with its body at the corner's temperature."""
+    rc = {"i_ref": {}, "scale": {}, "r_b": {}, "r_vb": {}, "v_thr": {}, "v_clamp": {}}
+    for n in s.data:
+        rc["i_ref"][n] = s.i_ref_c[n] if not at_temperature else reference_current(s, n, True)
+
+        def r(name, n=n):
+            return s.res_value(n, s.dev[name]["l"], s.dev[name]["segments"], at_temperature)
+        rc["r_b"][n], rc["r_vb"][n] = r("XRB"), r("XRVB")
+        rc["v_thr"][n], rc["v_clamp"][n] = r("XRTP"), r("XRVH") + r("XRTP")
+    for n in s.data:
+        sc = rc["scale"][n] = rc["i_ref"][n] / s.i_ref_c[s.nominal]
+        rc["v_thr"][n] *= s.i_vb * sc
+        rc["v_clamp"][n] *= s.i_vb * sc
+    return rc
+
+
+def wake_delays(s, n: str, rc: dict, vpk: float) -> dict:
+    """WAKE's rise and fall delays after a bit edge at corner n, the plate's carrier at vpk.
+
+    The detector's halves head for their held levels after the carrier's first peaks (a quarter and
+    three quarters of a period after the edge, which falls on a zero) and decay from their clamped
+    steps after its last ones (three quarters and a quarter of a period before). DETP drives the
+    pMOS pair, DETN the nMOS pair, against replicas v_thr n_s / n from rest: the replica's gate moves
+    v_thr, its source that much less. Z swings between the output mirrors' saturation at twice the
+    tail and the first inverter's trip; the buffer follows (equations.wake_rise, wake_fall and
+    buffer_delay)."""
+    d, ut, sc = s.data[n], s.ut[n], rc["scale"][n]
+    ib, i_t, t_car = s.i_b * sc, s.i_t * sc, 1 / s.fcar
+    v_clamp = rc["v_clamp"][n]
+
+    def pair_gm(kind, w):
+        return eq.gm_ekv(i_t / 2, d[kind]["n"], ut, eq.inversion_coefficient(i_t / 2, d[kind]["i_spec_sq"], w / L_PAIR))
+
+    def i_spec(name):
+        x = s.dev[name]
+        return d[x["kind"]]["i_spec_sq"] * x["w"] * x["m"] / x["l"]
+
+    gm = {"n": pair_gm("pfet", s.w_pa), "p": pair_gm("nfet", s.w_pb)}
+    rise, fall = [], []
+    for side, (g_n, g_ns), first, last in (("n", s.sides[n][0], t_car / 4, 3 * t_car / 4),
+                                          ("p", s.sides[n][1], 3 * t_car / 4, t_car / 4)):
+        c = s.c_eff[side]
+        off = rc["v_thr"][n] * g_ns / g_n
+        step = eq.detector_step(vpk, g_n, g_ns, ut)
+        held = eq.held_level(step, v_clamp, eq.ripple(ib, c, s.fcar, vpk, g_n, ut))
+        tau = eq.approach_tau(eq.attack_tau(c, ib, g_ns, ut, s.follower_ic(side, n, ib)), step, v_clamp)
+        g_held = gm[side] if held == off else eq.pair_current(held - off, gm[side], i_t) / (held - off)
+        rise.append((first, held, tau, off, g_held))
+        fall.append((last, min(step, v_clamp), ib, c, g_ns, ut, off, gm[side]))
+
+    low = eq.saturation_voltage(2 * i_t / i_spec("XMCN2"), ut)
+    high = s.vdd - eq.saturation_voltage(2 * i_t / i_spec("XMCP2"), ut)
+    nf, pf = d["nfet"], d["pfet"]
+    v_m, i_m = eq.inverter_trip(s.vdd, (nf["vth"], nf["n"], i_spec("XMO1N")), (pf["vth"], pf["n"], i_spec("XMO1P")), ut)
+    g_trip = (eq.gm_ekv(i_m, nf["n"], ut, i_m / i_spec("XMO1N")) +
+              eq.gm_ekv(i_m, pf["n"], ut, i_m / i_spec("XMO1P")))
+    c_mid = WIRE_ZB + sum(eq.gate_capacitance(d[s.dev[x]["kind"]]["cox_f_um2"], s.dev[x]["w"] * s.dev[x]["m"],
+                                              s.dev[x]["l"], GATE_OVERLAP[s.dev[x]["kind"]]) for x in ("XMO2N", "XMO2P"))
+    c_out = s.tgt["c_load_fF"] * 1e-15 + WIRE_WAKE
+    t_up, z_up, i_up = eq.wake_rise(rise, s.ratio, s.c_z, v_m - low)
+    t_down, z_down, i_down = eq.wake_fall(fall, s.ratio, s.c_z, high - v_m)
+    out = {"thr_rise": t_up, "thr_fall": t_down, "z_rise": z_up, "z_fall": z_down, "v_trip": v_m}
+    if math.isinf(z_up):
+        out["rise"] = math.inf
+    else:
+        out["rise"] = z_up + eq.buffer_delay(c_mid, s.vdd, g_trip, i_up / s.c_z, c_out,
+                                             eq.drain_current_ekv(s.vdd / 2, pf["vth"], pf["n"], ut, i_spec("XMO2P")))
+    out["fall"] = z_down + eq.buffer_delay(c_mid, s.vdd, g_trip, i_down / s.c_z, c_out,
+                                           eq.drain_current_ekv(s.vdd / 2, nf["vth"], nf["n"], ut, i_spec("XMO2N")))
+    return out
+
+
+def plate_load(s, corner: str | None = None) -> dict:
+    """The receiver's capacitance on RX at the corner (the typical one by default): the followers'
+    gates (in weak inversion, with their overlaps), XRB's share of its poly, nothing of the pairs
+    (their gates sit on DETP, DETN and the replicas) and RX's wiring."""
+    d = s.data[corner or s.nominal]
+    gates = sum(eq.gate_capacitance(d[s.dev[x]["kind"]]["cin_follower_f_um2"], s.dev[x]["w"] * s.dev[x]["m"],
+                                    s.dev[x]["l"], GATE_OVERLAP[s.dev[x]["kind"]]) for x in ("XMDN", "XMDP"))
+    rb = s.dev["XRB"]
+    c_rb = eq.resistor_plate_capacitance(POLY_CAP_F_PER_UM2, XHIGH_W_EFF_UM, rb["l"], rb["segments"], XHIGH_HEAD_UM)
+    wire = s.tgt["c_rx_wire_fF"] * 1e-15
+    return {"gates": gates, "bias_resistor": c_rb, "wire": wire, "total": gates + c_rb + wire}
+
+
+def _predictions(s, at_temperature: bool = False) -> dict:
+    """Every predicted figure at every corner, with the resistors as ngspice simulates them or at
+    the corner's temperature."""
+    rc = _resistors(s, at_temperature)
+    # the cell's own load on the plate, without RX's wiring: what the schematic's high-pass sees
+    s.c_plate = {n: plate_load(s, n)["gates"] + plate_load(s, n)["bias_resistor"] for n in s.data}
     # below VB's own corner VB is no AC ground, so the high-pass sees R_B in series with XRVB and
     # the diode's 1 / g_m
-    r_vb_c = {n: s.res_value(n, s.vb_len, s.vb_seg) for n in s.data}
-    gm_vb1 = {n: eq.gm_ekv(s.i_vb * s.scale[n], s.data[n]["nfet"]["n"], s.ut[n],
-                           eq.inversion_coefficient(s.i_vb * s.scale[n], s.data[n]["nfet"]["i_spec_sq"], s.wl_vb1))
+    gm_vb1 = {n: eq.gm_ekv(s.i_vb * rc["scale"][n], s.data[n]["nfet"]["n"], s.ut[n],
+                           eq.inversion_coefficient(s.i_vb * rc["scale"][n], s.data[n]["nfet"]["i_spec_sq"], s.wl_vb1))
               for n in s.data}
-    f_hp = {n: eq.coupler_corner(s.r_b[n] + r_vb_c[n] + 1 / gm_vb1[n], s.c_c, s.c_p + s.c_plate[n])
+    f_hp = {n: eq.coupler_corner(rc["r_b"][n] + rc["r_vb"][n] + 1 / gm_vb1[n], s.c_c, s.c_p + s.c_plate[n])
             for n in s.data}
     sigma_thr = threshold_sigma(s)
     pred = {}
     for n in s.data:
-        sc = s.scale[n]
+        sc = rc["scale"][n]
         ib_n = s.i_b * sc
         rows = {}
         for side, (gn, gns) in zip(("n", "p"), s.sides[n]):
             step = eq.detector_step(s.vpk, gn, gns, s.ut[n])
-            off = s.v_thr
             tau = eq.attack_tau(s.c_eff[side], ib_n, gns, s.ut[n], s.follower_ic(side, n, ib_n))
-            rows[side] = {"step": step, "offset": off, "tau_a": tau,
-                          "t_rise": eq.rise_delay(step, off, tau),
-                          "t_fall": eq.decay_time(step, off, ib_n, s.c_eff[side], gns, s.ut[n]),
-                          "t_fall_max": eq.decay_time(eq.detector_step(s.vpk_max, gn, gns, s.ut[n]), off, ib_n,
-                                                      s.c_eff[side], gns, s.ut[n])}
-        t_rise = max(r["t_rise"] for r in rows.values())
-        t_fall = max(r["t_fall"] for r in rows.values())
+            rows[side] = {"step": step, "offset": s.v_thr, "tau_a": tau}
         # the delay's source stops once DLY reaches VDD, so it draws nothing in the steady state.
         # With no carrier the threshold holds each pair off balance by v_thr: the carrier side
         # keeps the share 1 / (1 + exp(v_thr / (n U_T))) of each tail, which Z's pull-up mirror
         # draws through the pull-down. The re-mirrored halves (XMCN5, XMCP5) draw one tail more.
         share = 1 / (1 + math.exp(s.v_thr / (s.data[n]["nfet"]["n"] * s.ut[n])))
-        branches = [s.i_ref_c[n], s.i_vb * sc, 2 * ib_n, 2 * REPLICA_SHARE * ib_n, 2 * CLAMP_BLEED * ib_n,
+        branches = [rc["i_ref"][n], s.i_vb * sc, 2 * ib_n, 2 * REPLICA_SHARE * ib_n, 2 * CLAMP_BLEED * ib_n,
                     3 * s.i_t * sc, s.ratio * 2 * share * s.i_t * sc]
         # start-up: the reference charges its mirrors' gates, then the slowest clamped node
         # recovers (the delay capacitor behind EN2 is the slowest by design), then RX settles
         d_n, d_p = s.data[n]["nfet"], s.data[n]["pfet"]
         c_nb = d_n["cox_f_um2"] * gate_area(s.dev, NB_GATES)
         c_pb = d_p["cox_f_um2"] * gate_area(s.dev, PB_GATES)
-        t_ref = eq.slew_time(c_nb, s.vgs_nb, s.i_ref_c[n]) + eq.slew_time(c_pb, d_p["vth"], s.i_ref_c[n])
+        t_ref = eq.slew_time(c_nb, s.vgs_nb, rc["i_ref"][n]) + eq.slew_time(c_pb, d_p["vth"], rc["i_ref"][n])
         # the two delays run one after the other: one recovery of (c_dl + c_dl2) at i_dl
         clamped = [(s.c_vb, s.vb, s.i_vb * sc), (s.c_dl + s.c_dl2, s.vdd / 2, s.i_dl * sc)]
-        t_su = eq.startup_time(t_ref, clamped, s.r_b[n], s.c_c, s.c_p, s.t_comp / sc, s.ui)
+        t_su = eq.startup_time(t_ref, clamped, rc["r_b"][n], s.c_c, s.c_p, s.t_comp / sc, s.ui)
 
         def pair_gm(kind, w):
             i = s.i_t * sc / 2
             d = s.data[n][kind]
             return eq.gm_ekv(i, d["n"], s.ut[n], eq.inversion_coefficient(i, d["i_spec_sq"], w / L_PAIR))
         gm_a, gm_b = pair_gm("pfet", s.w_pa), pair_gm("nfet", s.w_pb)
+        # the followers' transit frequency, which the carrier must lie below
+        f_t = min(eq.gm_ekv(ib_n, s.data[n][kind]["n_sb"], s.ut[n], s.follower_ic(side, n, ib_n))
+                  / (2 * math.pi * s.follower_c(name, n))
+                  for name, side, kind in (("XMDN", "n", "nfet"), ("XMDP", "p", "pfet")))
+        low, high = wake_delays(s, n, rc, s.vpk), wake_delays(s, n, rc, s.vpk_max)
         pred[n] = {
             "t_ref_s": t_ref, "t_su_s": t_su, "t_ready_s": t_su - s.t_comp / sc - s.ui,
-            "f_hp_hz": f_hp[n], "i_ref_a": s.i_ref_c[n], "i_b_a": ib_n,
+            "f_hp_hz": f_hp[n], "i_ref_a": rc["i_ref"][n], "i_b_a": ib_n, "i_tail_a": s.i_t * sc,
+            "v_thr_v": rc["v_thr"][n], "v_clamp_v": rc["v_clamp"][n],
             "thr_v": s.thr[n], "step_n_v": rows["n"]["step"], "step_p_v": rows["p"]["step"],
             "offset_n_v": rows["n"]["offset"], "offset_p_v": rows["p"]["offset"],
             "tau_a_s": max(r["tau_a"] for r in rows.values()),
             "tau_a_n_s": rows["n"]["tau_a"], "tau_a_p_s": rows["p"]["tau_a"],
             "slew_v_per_s": eq.decay_slew(ib_n, max(s.c_eff.values())),
             "ripple_v": eq.ripple(ib_n, min(s.c_eff.values()), s.fcar, s.vpk, s.sides[n][0][0], s.ut[n]),
-            "dcd_det": eq.dcd(t_rise, t_fall, s.ui),
-            "t_fall_vpk_max_s": max(r["t_fall_max"] for r in rows.values()) + s.t_comp / sc,
-            "i_vdd_a": eq.supply_current(s.i_ref_c[n], branches, s.c_z + s.tgt["c_load_fF"] * 1e-15, s.vdd, s.rate),
+            "t_rise_vpk_s": low["rise"], "t_fall_vpk_s": low["fall"], "dcd_vpk": eq.dcd(low["rise"], low["fall"], s.ui),
+            "t_rise_vpk_max_s": high["rise"], "t_fall_vpk_max_s": high["fall"],
+            "dcd_vpk_max": eq.dcd(high["rise"], high["fall"], s.ui),
+            "v_trip_z_v": low["v_trip"],
+            "i_vdd_a": eq.supply_current(rc["i_ref"][n], branches, s.c_z + s.tgt["c_load_fF"] * 1e-15, s.vdd, s.rate),
             "t_delay_s": s.c_dl * (s.vdd / 2) / (s.i_dl * sc),
             "gm_pair_a_v": gm_a, "gm_pair_n_a_v": gm_b,
             # the comparator integrates both pairs' whole differential current on Z
             "f_comp_hz": s.ratio * (gm_a + gm_b) / (2 * math.pi * s.c_z),
-            "f_t_follower_hz": s.f_t[n],
+            "f_t_follower_hz": f_t,
             "thr_sigma_v": sigma_thr if n == s.nominal else None,
         }
     return pred
@@ -589,9 +695,11 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
         s.dev[name] = {"kind": kind, "w": w, "l": l, "m": m, "why": why}
     _mirrors(s)
     pred = _predictions(s)
+    pred_hot = _predictions(s, at_temperature=True)
 
     # the drive the benches need on the extracted block: the plate also carries RX's wiring
-    c_in = s.c_plate[s.nominal] + s.tgt["c_rx_wire_fF"] * 1e-15
+    load = plate_load(s)
+    c_in = load["total"]
     sizing = {
         "cell": CELL,
         "generated": f"Generated by cuasize size from {' and '.join(map(str, sources))} and "
@@ -601,17 +709,18 @@ def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/
         "benches": dict(design["benches"]),
         "conditions": {"fcar": s.fcar, "rate": s.rate, "vdd": s.vdd, "vpk": s.vpk, "vpk_max": s.vpk_max, "v_thr": s.v_thr,
                        "i_b": s.i_b, "i_tail": s.i_t, "vb": s.vb, "c_h": s.c_h, "c_eff_n": s.c_eff["n"],
-                       "c_eff_p": s.c_eff["p"], "c_plate_in": s.c_plate[s.nominal], "c_in": c_in,
-                       "l_mirror": s.l_m,
+                       "c_eff_p": s.c_eff["p"], "c_plate_in": load["gates"], "c_rb_in": load["bias_resistor"],
+                       "c_in": c_in, "plate_gain": eq.plate_amplitude(1.0, s.c_c, s.c_p + c_in), "l_mirror": s.l_m,
                        "a_tx": eq.drive_amplitude(s.vpk, s.c_c, s.c_p + c_in),
                        "a_tx_max": eq.drive_amplitude(s.vpk_max, s.c_c, s.c_p + c_in),
                        "a_rail": s.vdd / 2},
         "devices": dict(sorted(s.dev.items())),
         "predictions": pred,
+        "predictions_at_temperature": pred_hot,
         "limits": [{"name": r["name"], "figure": r["figure"], "max": r.get("max"), "min": r.get("min"),
                     "stretch": bool(r.get("stretch", False))} for r in limits["spec"]],
     }
-    sizing["checks"] = checks(pred, sizing["conditions"], limits)
+    sizing["checks"] = checks(pred, sizing["conditions"], limits, pred_hot)
     sizing["drive"] = {"gain": eq.drive_amplitude(1.0, s.c_c, s.c_p + c_in), "aims": plate_aims(limits)}
     return sizing
 
@@ -705,9 +814,11 @@ def scaled(value, factor):
     return None if value is None else value * factor
 
 
-def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
+def checks(pred: dict, cond: dict, limits: dict, pred_hot: dict | None = None) -> list[dict]:
     """Each prediction at the corner where it is worst, held to the bound of the row it serves.
-    A binding check that misses stops the sizing; a stretch one is only marked."""
+    A binding check that misses stops the sizing; a stretch one is only marked. With pred_hot, the
+    predictions with the resistors at temperature, every figure per corner is checked again from
+    it, marked beside the first but not binding."""
     rows = {r["name"]: r for r in limits["spec"]}
     nominal = next(c for c, p in pred.items() if p["thr_sigma_v"] is not None)
     ui = 1 / cond["rate"]
@@ -738,10 +849,18 @@ def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
          "decode_100mv (stretch): below its plate amplitude", False, "lower targets.thr_share"),
         ("overdrive at vpk, summed halves", overdrive, "min", 0.0, 1e3, "mV", "decode_200mv: above 0", True,
          "lower targets.thr_share"),
-        ("detector duty-cycle distortion", lambda p: p["dcd_det"], "max", bound("dcd") / 100, 100, "%",
-         "dcd", True, "lower targets.dcd_share or targets.c_h_fF"),
-        ("fall at vpk_max, with comparator", lambda p: p["t_fall_vpk_max_s"], "max", ui / 2, 1e9, "ns",
+        ("WAKE's rise delay at vpk", lambda p: p["t_rise_vpk_s"], "max", None, 1e9, "ns",
+         "no bound: with the fall, it sets dcd", False, ""),
+        ("WAKE's fall delay at vpk", lambda p: p["t_fall_vpk_s"], "max", None, 1e9, "ns",
+         "no bound: with the rise, it sets dcd", False, ""),
+        ("duty-cycle distortion at vpk", lambda p: p["dcd_vpk"], "max", bound("dcd") / 100, 100, "%",
+         "dcd", True, "lower targets.t_comp_ns (larger tails) or targets.c_h_fF"),
+        ("WAKE's rise delay at vpk_max", lambda p: p["t_rise_vpk_max_s"], "max", None, 1e9, "ns",
+         "no bound: with the fall, it sets dcd_max", False, ""),
+        ("WAKE's fall delay at vpk_max", lambda p: p["t_fall_vpk_max_s"], "max", ui / 2, 1e9, "ns",
          "decode_max: a single zero within half a bit", True, "lower targets.c_h_fF or targets.t_comp_ns"),
+        ("duty-cycle distortion at vpk_max", lambda p: p["dcd_vpk_max"], "max", bound("dcd_max") / 100, 100, "%",
+         "dcd_max", True, "lower targets.t_comp_ns (larger tails) or targets.v_clamp_mv"),
         ("attack time constant tau_a", lambda p: p["tau_a_s"], "max", TAU_A_SHARE * ui, 1e9, "ns",
          f"decode_200mv: under {TAU_A_SHARE:g} UI", True, "lower targets.c_h_fF"),
         ("ripple at fcar", lambda p: p["ripple_v"], "max", None, 1e3, "mV",
@@ -764,15 +883,19 @@ def checks(pred: dict, cond: dict, limits: dict) -> list[dict]:
     for label, get, pick, limit, scale, unit, serves, binding, hint in table:
         if limit is None and serves.split()[0] in OPTIONAL_ROWS:
             continue
-        if get is None:
-            p = pred[nominal]
-            corner, value = nominal, p["thr_v"] + 3 * p["thr_sigma_v"]
-        else:
-            corner, value = eq.worst({c: get(p) for c, p in pred.items()}, largest=pick == "max")
-        ok = limit is None or (value <= limit if pick == "max" else value > limit)
-        out.append({"label": label, "corner": corner, "value": value * scale, "unit": unit,
-                    "bound": None if limit is None else limit * scale, "sense": pick, "serves": serves,
-                    "binding": binding, "ok": ok, "hint": hint})
+        sets = [("ngspice", pred, binding)]
+        if pred_hot is not None and get is not None:
+            sets.append(("at temperature", pred_hot, False))
+        for resistors, figures, hold in sets:
+            if get is None:
+                p = figures[nominal]
+                corner, value = nominal, p["thr_v"] + 3 * p["thr_sigma_v"]
+            else:
+                corner, value = eq.worst({c: get(p) for c, p in figures.items()}, largest=pick == "max")
+            ok = limit is None or (value <= limit if pick == "max" else value > limit)
+            out.append({"label": label, "corner": corner, "value": value * scale, "unit": unit,
+                        "bound": None if limit is None else limit * scale, "sense": pick, "serves": serves,
+                        "binding": hold, "ok": ok, "hint": hint, "resistors": resistors})
     return out
 
 
@@ -782,20 +905,31 @@ def misses(sizing: dict) -> list[dict]:
 
 
 def prediction_table(sizing: dict) -> list[str]:
-    """One line a prediction, at the corner where it is worst, beside the bound it is held to."""
+    """One line a prediction, at the corner where it is worst, beside the bound it is held to: first
+    with the resistors as ngspice simulates them (27 C), then with them at the corner's temperature."""
     cond = sizing["conditions"]
-    lines = [f"{'prediction':32} {'value':>9} {'bound':>11} {'unit':4} {'corner':8} {'':6} serves"]
+    lines = [f"{'prediction':34} {'R 27 C':>9} {'corner':8} {'R at T':>9} {'corner':8} {'bound':>11} {'unit':4} "
+             f"{'':7} serves"]
+    hot = {(c["label"], c["serves"]): c for c in sizing["checks"] if c.get("resistors") == "at temperature"}
     for c in sizing["checks"]:
+        if c.get("resistors") == "at temperature":
+            continue
+        twin = hot.get((c["label"], c["serves"]))
         if c["bound"] is None:
             bound, mark = "-", ""
         else:
             bound = f"{'<=' if c['sense'] == 'max' else '>'} {c['bound']:.4g}"
             mark = "ok" if c["ok"] else ("MISS" if c["binding"] else "miss")
-        lines.append(f"{c['label']:32} {c['value']:9.4g} {bound:>11} {c['unit']:4} {c['corner']:8} {mark:6} "
+            if twin is not None and not twin["ok"]:
+                mark = "miss T" if c["ok"] else mark + "+T"
+        other = f"{twin['value']:9.4g} {twin['corner']:8}" if twin else f"{'':9} {'':8}"
+        lines.append(f"{c['label']:34} {c['value']:9.4g} {c['corner']:8} {other} {bound:>11} {c['unit']:4} {mark:7} "
                      f"{c['serves']}")
-    lines.append(f"plate load: C_P {sizing['inputs']['c_p_fF']:g} fF and the receiver's "
-                 f"{cond['c_in'] * 1e15:.1f} fF (followers' gates {cond['c_plate_in'] * 1e15:.1f} fF, RX's wiring "
-                 f"{sizing['targets']['c_rx_wire_fF']:g} fF) behind C_C {sizing['inputs']['c_c_fF']:g} fF")
+    gain = cond["plate_gain"]
+    lines.append(f"plate load: the receiver's {cond['c_in'] * 1e15:.1f} fF on RX (followers' gates "
+                 f"{cond['c_plate_in'] * 1e15:.1f} fF, XRB {cond['c_rb_in'] * 1e15:.2f} fF, the pairs none, RX's "
+                 f"wiring {sizing['targets']['c_rx_wire_fF']:g} fF) and C_P {sizing['inputs']['c_p_fF']:g} fF "
+                 f"behind C_C {sizing['inputs']['c_c_fF']:g} fF: plate gain {gain:.4f}")
     for label, key in (("vpk", "a_tx"), ("vpk_max", "a_tx_max")):
         lines.append(f"drive for {label} = {cond[label]:g} V at the plate: "
                      f"{cond[key]:.3g} V peak through C_C (a rail-to-rail driver gives {cond['a_rail']:.3g} V)")

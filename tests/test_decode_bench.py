@@ -21,6 +21,10 @@ DRIVE_KEYS = {0.2: "a_tx", 0.55: "a_tx_max"}
 FINE_NS = 0.05
 HARMONICS = 5
 COLUMNS = ["time", "v(rx)", "v(wake)"]
+# WAKE's later edge at tt_27, at both amplitudes: the rise waits for the detector's attack and
+# for the comparator's answer to a small overdrive (rise 12.7 ns and fall 5.1 ns at 200 mV, 8.7
+# and 5.8 ns at 550 mV in this file's runs)
+SLOWER = "rise"
 
 
 class WaveError(Exception):
@@ -136,23 +140,30 @@ def check_plate(plate_mv, fit, tolerance=0.003):
                         f"the harmonics sum to {harmonics:.3f} mV")
 
 
-def check_delays(figures, rise, fall, ui, tolerance=0.1e-9):
+def check_delays(figures, rise, fall, ui, slower, tolerance=0.1e-9):
     """measure.py's latency and DCD against the second reading's mean rise and fall delays.
 
-    measure.py gives the DCD as a magnitude, so its slower edge is taken to be the fall, which is the
-    sense the second reading must show (the hold capacitors discharge slowly). Both readings
-    interpolate the same samples, so 0.1 ns is ample, and a doubled DCD at 200 mV moves each edge by
-    no more than 0.5 ns."""
+    measure.py gives the DCD as a magnitude, so the edge that must come later is given as slower
+    ("rise" or "fall"), and the second reading must show that sense. Both readings interpolate the
+    same samples, so 0.1 ns is ample."""
+    if slower not in ("rise", "fall"):
+        raise ValueError(f"slower must be rise or fall, got {slower!r}")
+    faster = "fall" if slower == "rise" else "rise"
     latency, half = figures["latency_ns"] * 1e-9, figures["dcd_pct"] / 100 * ui / 2
-    print(f"rise {rise * 1e9:.4f} ns against {(latency - half) * 1e9:.4f} ns, fall {fall * 1e9:.4f} ns against "
-          f"{(latency + half) * 1e9:.4f} ns, DCD {100 * (fall - rise) / ui:.4f} % against {figures['dcd_pct']:.4f} %")
-    if fall <= rise:
-        raise DelayMiss(f"WAKE's fall ({fall * 1e9:.3f} ns) is no slower than its rise ({rise * 1e9:.3f} ns)")
-    for name, second, first in (("rise", rise, latency - half), ("fall", fall, latency + half)):
-        if abs(second - first) > tolerance:
-            raise DelayMiss(f"mean {name} delay {second * 1e9:.4f} ns, measure.py's {first * 1e9:.4f} ns")
-    if abs(100 * (fall - rise) / ui - figures["dcd_pct"]) > 100 * tolerance / ui:
-        raise DelayMiss(f"DCD {100 * (fall - rise) / ui:.4f} %, measure.py's {figures['dcd_pct']:.4f} %")
+    second = {"rise": rise, "fall": fall}
+    first = {slower: latency + half, faster: latency - half}
+    print(f"rise {rise * 1e9:.4f} ns against {first['rise'] * 1e9:.4f} ns, fall {fall * 1e9:.4f} ns against "
+          f"{first['fall'] * 1e9:.4f} ns, DCD {100 * (second[slower] - second[faster]) / ui:.4f} % against "
+          f"{figures['dcd_pct']:.4f} %")
+    if second[slower] <= second[faster]:
+        raise DelayMiss(f"WAKE's {slower} ({second[slower] * 1e9:.3f} ns) is no slower than its {faster} "
+                        f"({second[faster] * 1e9:.3f} ns)")
+    for name in ("rise", "fall"):
+        if abs(second[name] - first[name]) > tolerance:
+            raise DelayMiss(f"mean {name} delay {second[name] * 1e9:.4f} ns, measure.py's {first[name] * 1e9:.4f} ns")
+    dcd = 100 * (second[slower] - second[faster]) / ui
+    if abs(dcd - figures["dcd_pct"]) > 100 * tolerance / ui:
+        raise DelayMiss(f"DCD {dcd:.4f} %, measure.py's {figures['dcd_pct']:.4f} %")
 
 
 # runs
@@ -242,7 +253,7 @@ def test_second_reading(runs, vpk):
     run = runs[vpk]
     fit, delays = second_reading(run)
     check_plate(run["figures"]["plate_mv"], fit)
-    check_delays(run["figures"], *delays, run["ui"])
+    check_delays(run["figures"], *delays, run["ui"], SLOWER)
 
 
 @pytest.mark.slow
@@ -337,19 +348,28 @@ def test_delays_of_a_made_up_wake():
     rise, fall = edge_delays(time, made_up_wake(time, 6e-9, 7e-9), BITS, T0, UI, VDD)
     assert rise == pytest.approx(6e-9, abs=1e-12) and fall == pytest.approx(7e-9, abs=1e-12)
     figures = {"latency_ns": 6.5, "dcd_pct": 1.0}
-    check_delays(figures, rise, fall, UI)
+    check_delays(figures, rise, fall, UI, "fall")
+    check_delays(figures, fall, rise, UI, "rise")
 
-    # swapped edges, a doubled DCD, and a reading just past the tolerance on either side
-    with pytest.raises(DelayMiss, match="no slower than its rise"):
-        check_delays(figures, fall, rise, UI)
+    # the other sense, a doubled DCD, and a reading just past the tolerance on either side
+    with pytest.raises(DelayMiss, match="fall .* no slower than its rise"):
+        check_delays(figures, fall, rise, UI, "fall")
+    with pytest.raises(DelayMiss, match="rise .* no slower than its fall"):
+        check_delays(figures, rise, fall, UI, "rise")
     with pytest.raises(DelayMiss, match="mean rise delay"):
-        check_delays({"latency_ns": 6.5, "dcd_pct": 2.0}, rise, fall, UI)
+        check_delays({"latency_ns": 6.5, "dcd_pct": 2.0}, rise, fall, UI, "fall")
     with pytest.raises(DelayMiss, match="mean rise delay"):
-        check_delays(figures, rise + 0.11e-9, fall, UI)
+        check_delays(figures, rise + 0.11e-9, fall, UI, "fall")
     with pytest.raises(DelayMiss, match="mean fall delay"):
-        check_delays(figures, rise, fall - 0.11e-9, UI)
+        check_delays(figures, rise, fall - 0.11e-9, UI, "fall")
+    with pytest.raises(DelayMiss, match="mean fall delay"):
+        check_delays(figures, fall, rise + 0.11e-9, UI, "rise")
     with pytest.raises(DelayMiss, match="DCD 0.88"):
-        check_delays(figures, rise + 0.06e-9, fall - 0.06e-9, UI)
+        check_delays(figures, rise + 0.06e-9, fall - 0.06e-9, UI, "fall")
+    with pytest.raises(DelayMiss, match="DCD 0.88"):
+        check_delays(figures, fall - 0.06e-9, rise + 0.06e-9, UI, "rise")
+    with pytest.raises(ValueError, match="rise or fall"):
+        check_delays(figures, rise, fall, UI, "both")
 
 
 def test_wake_that_misses_an_edge_is_an_error():

@@ -23,7 +23,7 @@ CASES = [
     ("tests/cases/design_pattern_empty.toml", "inputs.pattern must be a non-empty string, got ''"),
     ("tests/cases/design_pattern_unknown.toml", "inputs.pattern must be one of prbs7, got 'prbs9'"),
     ("tests/cases/design_no_benches.toml", "tests/cases/design_no_benches.toml: missing key benches"),
-    ("tests/cases/design_string_number.toml", "targets.c_h_fF must be a number, got '100'"),
+    ("tests/cases/design_string_number.toml", "targets.c_h_fF must be a number, got '50'"),
 ]
 
 @pytest.mark.parametrize("design,message", CASES, ids=[c[0].split("/")[-1] for c in CASES])

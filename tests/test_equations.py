@@ -180,3 +180,133 @@ def test_carrier_below_rate_is_refused():
     with pytest.raises(SizingError, match="impossible target"):
         conditions(limits)
 
+
+
+def test_resistor_factor_hand_points():
+    # tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K; at -40 C: 1 + 2.47e-3 x 65 + 2.7e-6 x 65^2
+    # = 1 + 0.160550 + 0.011408 = 1.171958; at 85 C: 1 - 2.47e-3 x 60 + 2.7e-6 x 60^2 = 0.861520.
+    # At the high sheet (2300 ohm/sq, ss_m40): tc1 = -2.62e-3, so 1 + 0.170300 + 0.011408 = 1.181708
+    assert eq.xhigh_tc1(2000) == pytest.approx(-2.47e-3, rel=1e-12)
+    assert eq.xhigh_factor(-40, 2000) == pytest.approx(1.1719575, rel=1e-9)
+    assert eq.xhigh_factor(85, 2000) == pytest.approx(0.86152, rel=1e-9)
+    assert eq.xhigh_factor(-40, 2300) == pytest.approx(1.1817075, rel=1e-9)
+    assert eq.xhigh_factor(25, 1700) == 1.0
+    # the sheet matters: the high corner's resistor falls faster with temperature
+    assert eq.xhigh_factor(85, 2300) < eq.xhigh_factor(85, 1700) < 1
+
+
+def test_dilog_known_values():
+    # Li2(-1) = -pi^2 / 12, Li2(1/2) = pi^2 / 12 - ln^2 2 / 2, Li2(-2) = -1.4367463668836809 (tables)
+    assert eq.dilog(-1.0) == pytest.approx(-math.pi ** 2 / 12, rel=1e-12)
+    assert eq.dilog(0.5) == pytest.approx(math.pi ** 2 / 12 - math.log(2) ** 2 / 2, rel=1e-12)
+    assert eq.dilog(-2.0) == pytest.approx(-1.4367463668836809, rel=1e-12)
+    assert eq.dilog(0.0) == 0.0
+    with pytest.raises(ValueError):
+        eq.dilog(0.6)
+
+
+def test_decay_level_and_integral():
+    ut = eq.thermal_voltage(27.0)
+    # a = 1.5 x 25.865 mV = 38.80 mV, tau = 100 fF x a / 1 uA = 3.880 ns. Far above rest it is the
+    # slew, 10 mV/ns: 0.5 V falls to 0.4 V in 10 ns, enclosing 4.5 V ns
+    assert eq.decay_level(0.5, 10e-9, 1e-6, 100e-15, 1.5, ut) == pytest.approx(0.4, rel=1e-4)
+    assert eq.decay_integral(0.5, 10e-9, 1e-6, 100e-15, 1.5, ut) == pytest.approx(4.5e-9, rel=1e-4)
+    # it inverts decay_time, and its integral matches a sum of 20000 midpoints near rest
+    t = eq.decay_time(0.1, 0.03, 2.75e-6, 134.6e-15, 1.609, ut)
+    assert eq.decay_level(0.1, t, 2.75e-6, 134.6e-15, 1.609, ut) == pytest.approx(0.03, rel=1e-9)
+    span, n = 20e-9, 20000
+    total = sum(eq.decay_level(0.1, (k + 0.5) * span / n, 2.75e-6, 134.6e-15, 1.609, ut) for k in range(n)) * span / n
+    assert eq.decay_integral(0.1, span, 2.75e-6, 134.6e-15, 1.609, ut) == pytest.approx(total, rel=1e-6)
+
+
+def test_attack_and_held_level_hand_points():
+    # at t = tau the half is at 1 - 1/e of its level and has enclosed level tau / e
+    assert eq.attack_level(2e-9, 0.06, 2e-9) == pytest.approx(0.06 * (1 - math.exp(-1)))
+    assert eq.attack_integral(2e-9, 0.06, 2e-9) == pytest.approx(0.06 * 2e-9 * math.exp(-1))
+    assert eq.attack_level(-1e-9, 0.06, 2e-9) == 0.0 and eq.attack_integral(-1e-9, 0.06, 2e-9) == 0.0
+    # 100 mV less half of an 80 mV ripple; a 300 mV step clamped at 100 mV holds the same
+    assert eq.held_level(0.1, 0.1, 0.08) == pytest.approx(0.06)
+    assert eq.held_level(0.3, 0.1, 0.08) == pytest.approx(0.06)
+    assert eq.approach_tau(2e-9, 0.3, 0.1) == pytest.approx(2e-9 / 3)
+    assert eq.approach_tau(2e-9, 0.08, 0.1) == 2e-9
+
+
+def test_pair_current_saturates_both_ways():
+    # 100 uS x 10 mV = 1 uA; 100 mV would give 10 uA, the 5 uA tail either way
+    assert eq.pair_current(0.01, 1e-4, 5e-6) == pytest.approx(1e-6)
+    assert eq.pair_current(0.1, 1e-4, 5e-6) == 5e-6
+    assert eq.pair_current(-0.1, 1e-4, 5e-6) == -5e-6
+
+
+def test_saturation_voltage_and_drain_current():
+    ut = eq.thermal_voltage(27.0)
+    # 2 U_T sqrt(1/4) + 3 U_T = 4 U_T in weak inversion; 2 U_T 1.5 + 3 U_T = 6 U_T at IC = 2
+    assert eq.saturation_voltage(0.0, ut) == pytest.approx(4 * ut)
+    assert eq.saturation_voltage(2.0, ut) == pytest.approx(6 * ut)
+    # drain_current_ekv turns vgs_ekv round, from weak to strong inversion
+    for ic in (0.01, 1.0, 40.0):
+        vgs = eq.vgs_ekv(ic, 0.95, 2.1, ut)
+        assert eq.drain_current_ekv(vgs, 0.95, 2.1, ut, 3e-6) == pytest.approx(3e-6 * ic, rel=1e-9)
+
+
+def test_inverter_trip_moves_towards_the_weaker_side():
+    ut = eq.thermal_voltage(27.0)
+    twin = (1.0, 2.0, 1e-6)
+    v_m, i_m = eq.inverter_trip(3.3, twin, twin, ut)
+    assert v_m == pytest.approx(1.65, abs=1e-9)
+    assert i_m == pytest.approx(eq.drain_current_ekv(1.65, 1.0, 2.0, ut, 1e-6))
+    strong = (1.0, 2.0, 4e-6)
+    assert eq.inverter_trip(3.3, twin, strong, ut)[0] > 1.65 > eq.inverter_trip(3.3, strong, twin, ut)[0]
+
+
+def test_buffer_delay_hand_point():
+    # sqrt(2 x 40 fF x 1.65 V / (400 uS x 0.15 V/ns)) = sqrt(2.2e-18) s = 1.4832 ns, then
+    # 115 fF x 1.65 V / 300 uA = 0.6325 ns
+    assert eq.buffer_delay(40e-15, 3.3, 400e-6, 0.15e9, 115e-15, 300e-6) == pytest.approx(2.1157e-9, rel=1e-4)
+
+
+def test_plate_load_hand_points():
+    # 1.4642 fF/um2 x 14.94 um x 0.5 um + 2 x 0.32 fF/um x 14.94 um = 10.938 + 9.562 fF
+    assert eq.gate_capacitance(1.4642e-15, 14.94, 0.5, 0.32e-15) == pytest.approx(20.499e-15, rel=1e-4)
+    # 1.06e-4 F/m2 x 0.294 um x (35.28 + 8 x 2.08 um) / 3 = 0.5394 fF
+    assert eq.resistor_plate_capacitance(1.06e-16, 0.294, 35.28, 8, 2.08) == pytest.approx(0.5394e-15, rel=1e-3)
+
+
+def test_wake_rise_hand_point():
+    # a half at its level at once (tau 1 fs): 2 x 100 uS x (100 - 30) mV = 14 uA from the start, so
+    # Z rises 1.5 V on 35 fF in 3.75 ns
+    t_thr, t_trip, i_z = eq.wake_rise([(0.0, 0.1, 1e-15, 0.03, 1e-4)], 2, 35e-15, 1.5)
+    assert t_thr < 1e-12
+    assert t_trip == pytest.approx(3.75e-9, rel=1e-6)
+    assert i_z == pytest.approx(14e-6, rel=1e-6)
+    # two unequal halves give the same in either order; a level under its offset never turns Z
+    halves = [(1.25e-9, 0.06, 2e-9, 0.025, 6e-5), (3.75e-9, 0.05, 2.5e-9, 0.024, 5e-5)]
+    assert eq.wake_rise(halves, 2, 35e-15, 1.5) == eq.wake_rise(halves[::-1], 2, 35e-15, 1.5)
+    assert eq.wake_rise([(0.0, 0.02, 2e-9, 0.03, 1e-4)], 2, 35e-15, 1.5)[1] == math.inf
+
+
+def test_wake_fall_against_a_numerical_integration():
+    # the closed form against Z's charge summed over 1 ps steps of the decay equation
+    ut = eq.thermal_voltage(27.0)
+    halves = [(3.75e-9, 0.1, 2.75e-6, 134.6e-15, 1.609, ut, 0.025, 6e-5),
+              (1.25e-9, 0.1, 2.75e-6, 128.3e-15, 1.465, ut, 0.024, 5.4e-5)]
+    t_thr, t_trip, i_z = eq.wake_fall(halves, 2, 35e-15, 1.3)
+    dt, t, charge, crossed = 1e-12, 0.0, 0.0, None
+    while charge < 35e-15 * 1.3:
+        current = 2 * sum(g * (off - eq.decay_level(v, since + t + dt / 2, i_b, c, n_s, u))
+                          for since, v, i_b, c, n_s, u, off, g in halves)
+        if current > 0:
+            crossed = t if crossed is None else crossed
+            charge += current * dt
+        t += dt
+    assert t_thr == pytest.approx(crossed, abs=2e-12)
+    assert t_trip == pytest.approx(t, abs=2e-12)
+    assert eq.wake_fall(halves[::-1], 2, 35e-15, 1.3) == (t_thr, t_trip, i_z)
+
+
+def test_slow_comparator_is_found_and_a_dead_one_is_infinite():
+    # 2 x 1 uS x 10 mV = 20 nA into 35 fF through 1.5 V takes 2.625 us, far past the first bracket;
+    # offsets that never turn Z leave it at its rail
+    assert eq.wake_rise([(0.0, 0.04, 1e-15, 0.03, 1e-6)], 2, 35e-15, 1.5)[1] == pytest.approx(2.625e-6, rel=1e-6)
+    ut = eq.thermal_voltage(27.0)
+    assert eq.wake_fall([(0.0, 0.1, 2.75e-6, 134.6e-15, 1.609, ut, 0.0, 6e-5)], 2, 35e-15, 1.3)[1] == math.inf

@@ -77,7 +77,8 @@ def test_fet_strips_and_gate_contacts(drawn):
     assert fets
     for name, f in fets:
         m1 = boxes(ly, name, 68)
-        strips = [b for b in m1 if close(b.width(), 0.23) and b.height() > 0.5]
+        # a strip is as tall as its finger, at least the kit's least width of 0.42 um
+        strips = [b for b in m1 if close(b.width(), 0.23) and b.height() > 0.42 - TOL]
         pads = [b for b in m1 if b not in strips]
         assert [round(b.center().x, 3) for b in strips] == pytest.approx(
             [f.strip_x(i) for i in range(f.nf + 1)], abs=TOL), name

@@ -160,14 +160,7 @@ def control(rows, tmp_path_factory):
     return runs
 
 
-# the unpatched receiver's WAKE falls 20.2 ns after a one-zero transition at 0.55 V and rises
-# 3.6 ns after a zero-one: 16.6 % UI of duty-cycle distortion against the 10 % of dcd_max
-DCD_AT_MAX = pytest.mark.xfail(strict=True, raises=RowsFailed,
-                               reason="dcd_max: dcd_pct 16.57 at 0.55 V on the unpatched receiver")
-
-
 @pytest.mark.slow
-@DCD_AT_MAX
 def test_control_passes_every_row(rows, control):
     failed = failures(rows, control)
     if failed:
@@ -175,15 +168,16 @@ def test_control_passes_every_row(rows, control):
 
 
 MUTATIONS = {
+    # caught by dcd_max alone, by a small margin: 10.50 % UI at 0.55 V (2.96 unpatched)
     "xmdp_drain_tb": (),
-    # only dcd_max fails, and the unpatched receiver fails it too
+    # the DCD grows by 1.8 % UI at 0.2 V and by 1.6 % UI at 0.55 V, within the dcd rows
     "xmo2p_narrow": (pytest.mark.xfail(strict=True, raises=MutationMissed,
-                                       reason="errors 0, dcd_pct 0.56 at 0.2 V and 15.01 at 0.55 V "
-                                              "(0.96 and 16.57 unpatched): only dcd_max fails"),),
+                                       reason="errors 0, dcd_pct 9.41 at 0.2 V and 4.61 at 0.55 V "
+                                              "(7.59 and 2.96 unpatched): no row fails"),),
     # the decode bench holds EN high from its start, so ENB is never switched in it
     "xmiep_narrow": (pytest.mark.xfail(strict=True, raises=MutationMissed,
-                                       reason="every figure as unpatched: errors 0, dcd_pct 0.96 at 0.2 V "
-                                              "and 16.57 at 0.55 V"),),
+                                       reason="every figure as unpatched: errors 0, dcd_pct 7.59 at 0.2 V "
+                                              "and 2.96 at 0.55 V"),),
 }
 
 

@@ -7,9 +7,10 @@ import re
 
 import pytest
 
+from cuasize import cli, sizing
 from cuasize import equations as eq
 from cuasize.design import load_design, load_limits
-from cuasize.sizing import L_PAIR, W_MIN, SizingError, amplitudes, size
+from cuasize.sizing import GATE_OVERLAP, L_PAIR, REPLICA_SHARE, W_MIN, SizingError, amplitudes, size
 
 from conftest import ROOT, cuasize
 
@@ -58,9 +59,10 @@ def test_startup_just_inside_is_written(tmp_path):
     r = cuasize("size", "--design", "tests/cases/design_startup_inside.toml", "--out", out)
     assert r.returncode == 0, r.stderr
     line = next(l for l in r.stdout.splitlines() if l.startswith("start-up t_su") and "startup_300ns" not in l)
-    assert re.search(r"\b998\.9\b.*<= 1000.*\bok\b", line), line
+    # with the resistors at temperature it is marked beside, not held
+    assert re.search(r"\b999\.7\b.*<= 1000", line) and "MISS" not in line, line
     sizing = json.loads((out / "sizing.json").read_text())
-    assert max(p["t_su_s"] for p in sizing["predictions"].values()) == pytest.approx(998.9e-9, abs=0.1e-9)
+    assert max(p["t_su_s"] for p in sizing["predictions"].values()) == pytest.approx(999.7e-9, abs=0.1e-9)
 
 
 def test_startup_just_past_is_refused(tmp_path):
@@ -73,7 +75,7 @@ def test_startup_just_past_is_refused(tmp_path):
 
 def test_supply_past_is_refused(tmp_path):
     r = refused(tmp_path, "--design", "tests/cases/design_supply_past.toml")
-    assert "supply current I_VDD 115.2 uA at ff_85, bound <= 100 uA (i_active)" in r.stderr
+    assert "supply current I_VDD 144.1 uA at ff_85, bound <= 100 uA (i_active)" in r.stderr
     assert "inputs.i_ref_uA" in r.stderr
 
 
@@ -81,21 +83,21 @@ def test_stretch_miss_is_marked_but_written(tmp_path):
     out = tmp_path / "out"
     r = cuasize("size", "--out", out)
     assert r.returncode == 0
-    line = next(l for l in r.stdout.splitlines() if "decode_100mv" in l)
+    line = next(l for l in r.stdout.splitlines() if "startup_300ns" in l)
     assert re.search(r"\bmiss\b", line) and "MISS" not in line
     assert (out / "sizing.json").exists()
 
 
 def test_rate_over_comparator_refused(tmp_path):
     r = refused(tmp_path, "--limits", "tests/cases/limits_rate_over_comparator.toml")
-    assert "the comparator answers in 4.79 ns at ss_m40, no shorter than half a bit (4.17 ns" in r.stderr
+    assert "the comparator answers in 2.16 ns at ss_m40, no shorter than half a bit (2.08 ns" in r.stderr
     assert "lower targets.t_comp_ns or params.rate" in r.stderr
 
 
 def test_carrier_over_followers_refused(tmp_path):
     r = refused(tmp_path, "--limits", "tests/cases/limits_carrier_over_followers.toml")
     line = next(l for l in r.stdout.splitlines() if l.startswith("followers' transit frequency"))
-    assert "MISS" in line and "> 1000" in line
+    assert "MISS" in line and "> 600" in line
     assert "lower params.fcar" in r.stderr
 
 
@@ -113,7 +115,7 @@ def test_transit_frequency_hand_point(base):
 
 def test_pair_under_least_width_refused(tmp_path):
     r = refused(tmp_path, "--design", "tests/cases/design_pair_under_least_width.toml")
-    assert "XMCB1 would be 0.346 um wide, under the kit's least width of 0.42 um" in r.stderr
+    assert "XMCB1 would be 0.386 um wide, under the kit's least width of 0.42 um" in r.stderr
     assert "targets.pair_ic" in r.stderr
 
 
@@ -130,7 +132,7 @@ def test_mirror_under_least_width_is_resolved_longer(tmp_path):
         r = cuasize(*step, "--out", out)
         assert r.returncode == 0, r.stderr
     sizing = json.loads((out / "sizing.json").read_text())
-    dev, k = sizing["devices"], sizing["conditions"]["k"]
+    dev, k = sizing["devices"], 1 / REPLICA_SHARE
     mirrors = ("XMNB", "XMNPB", "XMPB", "XMBN", "XMBP", "XMRBN", "XMRBP", "XMCTA", "XMCTB", "XMPVB", "XMDL", "XMDL2")
     assert {dev[n]["l"] for n in mirrors} == {sizing["conditions"]["l_mirror"]} and sizing["conditions"]["l_mirror"] > 1
     for d in dev.values():
@@ -163,24 +165,24 @@ def test_amplitudes_from_the_decode_rows():
         amplitudes(limits)
 
 
-def test_decay_is_sized_for_the_largest_plate_amplitude(base):
-    # a larger amplitude in decode_max needs a faster fall, so more bleed
+def test_fall_at_the_largest_amplitude_starts_from_the_clamp(base):
+    """Above the drain clamp a larger amplitude in decode_max needs no more bleed and falls no later:
+    the detector falls from v_clamp however large the carrier."""
     limits = copy.deepcopy(LIMITS)
     next(r for r in limits["spec"] if r["name"] == "decode_max")["at"]["vpk"] = 1.15
     big = size(DESIGN, limits)
     assert big["conditions"]["vpk_max"] == 1.15
-    assert big["conditions"]["i_b"] > base["conditions"]["i_b"]
-    assert max(p["t_fall_vpk_max_s"] for p in big["predictions"].values()) <= 0.5 / big["conditions"]["rate"]
-    # far larger, the bleed would take the followers out of weak inversion: a clear error
-    next(r for r in limits["spec"] if r["name"] == "decode_max")["at"]["vpk"] = 2.0
-    with pytest.raises(SizingError, match="raise targets.follower_ic"):
-        size(DESIGN, limits)
+    assert big["conditions"]["i_b"] == base["conditions"]["i_b"]
+    for corner, p in big["predictions"].items():
+        assert p["t_fall_vpk_max_s"] == pytest.approx(base["predictions"][corner]["t_fall_vpk_max_s"], rel=1e-9)
+        assert p["t_fall_vpk_max_s"] <= 0.5 / big["conditions"]["rate"]
 
 
 def test_drive_printed_for_both_amplitudes(tmp_path):
     r = cuasize("size", "--out", tmp_path / "out")
     assert re.search(r"drive for vpk = 0\.2 V at the plate: \S+ V peak .* rail-to-rail driver gives 1\.65 V", r.stdout)
     assert re.search(r"drive for vpk_max = 0\.55 V at the plate: \S+ V peak", r.stdout)
+    assert re.search(r"plate load: the receiver's \S+ fF on RX .* plate gain 0\.\d+", r.stdout)
     # hand check of the divider: 0.55 V (C_C + C_P + C_in) / C_C
     sizing = json.loads((tmp_path / "out/sizing.json").read_text())
     c_in = sizing["conditions"]["c_in"]
@@ -211,7 +213,8 @@ def test_tail_sized_at_the_slowest_corner(base):
     i_ref = {n: p["i_ref_a"] for n, p in base["predictions"].items()}
     nominal = LIMITS["corner"][0]["name"]
     c_z, t_comp = DESIGN["targets"]["c_z_fF"] * 1e-15, DESIGN["targets"]["t_comp_ns"] * 1e-9
-    slew = {n: c_z * 1.65 / (2 * t * i / i_ref[nominal]) for n, i in i_ref.items()}
+    # both pairs wholly switched move twice both tails into Z through the 1:2 mirrors
+    slew = {n: c_z * 1.65 / (2 * 2 * t * i / i_ref[nominal]) for n, i in i_ref.items()}
     assert max(slew.values()) <= t_comp * 1.01
     assert max(slew.values()) >= t_comp * 0.98  # the tail is rounded to 0.1 uA
     assert min(i_ref, key=i_ref.get) == max(slew, key=slew.get)
@@ -241,6 +244,21 @@ def test_worst_ties_go_to_the_first_corner():
 def test_every_binding_check_passes_on_the_design(base):
     assert [c["label"] for c in base["checks"] if c["binding"] and not c["ok"]] == []
     assert all(c["bound"] is not None for c in base["checks"] if c["binding"])
+
+
+AT_TEMPERATURE_MISS = pytest.mark.xfail(strict=True, reason=(
+    "with every xhigh_po at its corner's temperature the equations give 14.2 % UI of DCD at ff_85 and "
+    "200 mV (8.0 % with the resistors ngspice simulates); an own run of the extracted netlist with the "
+    "resistors scaled gives 10.85 % against the 10 % of dcd"))
+
+
+@AT_TEMPERATURE_MISS
+def test_every_binding_check_passes_with_resistors_at_temperature(base):
+    binding = {(c["label"], c["serves"]) for c in base["checks"]
+               if c.get("resistors") != "at temperature" and c["binding"]}
+    missed = [f"{c['label']} {c['value']:.4g} {c['unit']} at {c['corner']}" for c in base["checks"]
+              if c.get("resistors") == "at temperature" and (c["label"], c["serves"]) in binding and not c["ok"]]
+    assert not missed, missed
 
 
 def test_threshold_sigma_hand_point(base):
@@ -283,3 +301,70 @@ def test_stretch_rows_the_limits_lack_leave_their_checks_out():
     limits["spec"] = [r for r in limits["spec"] if r["name"] != "startup"]
     with pytest.raises(SizingError, match="no spec row startup"):
         size(DESIGN, limits)
+
+
+def test_plate_load_hand_point(base):
+    """C_in from the followers' areas and widths by hand: cin_follower_f_um2 W L m and both overlaps
+    2 C_ov W m for XMDN and XMDP, a third of XRB's poly (1.06e-4 F/m2 over 0.294 um, its length and
+    2.08 um a segment) and RX's 28 fF of wiring; the plate gain is C_C / (C_C + C_P + C_in)."""
+    d = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]["tt_27"]
+    dev = base["devices"]
+    gates = sum(d[dev[n]["kind"]]["cin_follower_f_um2"] * dev[n]["w"] * dev[n]["l"] * dev[n]["m"]
+                + 2 * GATE_OVERLAP[dev[n]["kind"]] * dev[n]["w"] * dev[n]["m"] for n in ("XMDN", "XMDP"))
+    rb = 1.06e-16 * 0.294 * (dev["XRB"]["l"] + 2.08 * dev["XRB"]["segments"]) / 3
+    c_in = gates + rb + 28e-15
+    cond = base["conditions"]
+    assert cond["c_plate_in"] == pytest.approx(gates, rel=1e-12)
+    assert cond["c_in"] == pytest.approx(c_in, rel=1e-12)
+    assert cond["plate_gain"] == pytest.approx(15e-15 / (45e-15 + c_in), rel=1e-12)
+    assert base["drive"]["gain"] == pytest.approx(1 / cond["plate_gain"], rel=1e-12)
+
+
+def test_resistors_at_temperature_at_ss_m40(base):
+    """At -40 C the high sheet's body is 1 + 2.62e-3 x 65 + 2.7e-6 x 65^2 = 1.1817 times what ngspice
+    simulates, so I_ref = (VDD - V_GS) / R and every mirrored current fall, by a little less than R
+    rises since V_GS falls with them; at 85 C on the low sheet they rise."""
+    hot, cold = base["predictions_at_temperature"], base["predictions"]
+    ratio = hot["ss_m40"]["i_ref_a"] / cold["ss_m40"]["i_ref_a"]
+    assert 1 / 1.1817075 < ratio < 1 / 1.1817075 * 1.01
+    for key in ("i_b_a", "i_tail_a"):
+        assert hot["ss_m40"][key] == pytest.approx(cold["ss_m40"][key] * ratio, rel=1e-12)
+    assert hot["ff_85"]["i_ref_a"] > cold["ff_85"]["i_ref_a"]
+    # the threshold is a drop on VB's branch, whose current falls as its resistors rise
+    assert hot["ss_m40"]["v_thr_v"] == pytest.approx(cold["ss_m40"]["v_thr_v"], rel=0.03)
+
+
+WAKE_DELAYS = sizing.wake_delays
+
+
+def pin_dcd(monkeypatch, amplitude, share):
+    """wake_delays with the fall share of a UI before the rise at one amplitude ("vpk" or "vpk_max")."""
+    def wake_delays(s, n, rc, vpk):
+        out = WAKE_DELAYS(s, n, rc, vpk)
+        if vpk == getattr(s, amplitude):
+            out["fall"] = out["rise"] - share * s.ui
+        return out
+    monkeypatch.setattr(sizing, "wake_delays", wake_delays)
+
+
+DCD_ROWS = [("vpk", "dcd", "duty-cycle distortion at vpk"), ("vpk_max", "dcd_max", "duty-cycle distortion at vpk_max")]
+
+
+@pytest.mark.parametrize("amplitude,row,label", DCD_ROWS, ids=[r[1] for r in DCD_ROWS])
+def test_dcd_at_the_limit(monkeypatch, capsys, tmp_path, amplitude, row, label):
+    """A DCD just past 10 % UI stops the sizing, nothing written; just inside, it is written."""
+    monkeypatch.chdir(ROOT)
+    past, inside = tmp_path / "past", tmp_path / "inside"
+    pin_dcd(monkeypatch, amplitude, 0.1001)
+    assert cli.main(["size", "--out", str(past)]) == 2
+    err = capsys.readouterr().err
+    assert f"{label} 10.01 % at tt_27, bound <= 10 % ({row})" in err, err
+    assert "1 binding prediction(s) miss" in err
+    assert not past.exists()
+
+    pin_dcd(monkeypatch, amplitude, 0.0999)
+    assert cli.main(["size", "--out", str(inside)]) == 0
+    line = next(l for l in capsys.readouterr().out.splitlines() if l.startswith(label + " "))
+    assert re.search(r"\b9\.99 tt_27 .*<= 10 %\s+ok\s", line), line
+    assert json.loads((inside / "sizing.json").read_text())["predictions"]["tt_27"][f"dcd_{amplitude}"] == \
+        pytest.approx(0.0999, rel=1e-9)

@@ -14,18 +14,28 @@ i_ref_uA = 2.0    # the reference current that every mirror scales: some 10 % of
 
 [targets]
 # the mean threshold at the hottest corner, as a share of the threshold limit: the rest is for
-# mismatch (3 sigma at tt_27, where the threshold is lower) and for the overdrive of the 200 mV decode
-thr_share = 0.7
+# mismatch (3 sigma at tt_27) and for the overdrive of the 200 mV decode. The threshold is a
+# resistor drop, so it is least at the cold corners, where the 200 mV step is largest; at 0.6 the
+# comparator answered the 200 mV step late at 85 C (schematic runs at ff_85 and fs_85)
+thr_share = 0.5
 # the share of the DCD limit that the detector's slow fall may take at its worst corner; the
-# comparator's slower answer to a slow ramp takes most of the rest
-dcd_share = 0.4
-# the hold capacitor: ten times the comparator pair's input in weak inversion, so the detector
-# is not loaded; I_b follows from the slew
-c_h_fF = 100.0
+# comparator, which now swings Z from rail to rail on both edges, takes the rest
+dcd_share = 0.5
+# the drain clamps: DETP may rise this far above its rest and DETN fall this far below, more
+# than the 200 mV step with the followers' drain saturation, under half the 550 mV step
+v_clamp_mv = 100.0
+# the clamp node's capacitor: its sag as the followers draw their charge at each carrier peak
+# stays small beside the clamp (at 70 fF the 200 mV DCD rose by some 2 % UI at the hot corners)
+c_clamp_fF = 200.0
+# the hold capacitor (the MIM alone), and DETP's and DETN's wiring beside it: the tracks to the
+# comparator's pairs carried 50 fF (DETN) and 77 fF (DETP) in signoff's extraction
+c_h_fF = 50.0
+c_det_wire_fF = 60.0
 # R_B above its least value (f_hp = fcar / 10 at the low resistor corner) by this factor
 f_hp_margin = 1.25
-# the comparator's output swings VDD / 2 on Z in this time at the slowest corner
-t_comp_ns = 4.0
+# Z swings VDD / 2 in this time at the slowest corner with both pairs wholly switched into the
+# 1:2 mirrors: a small overdrive, a threshold's worth, takes several times as long
+t_comp_ns = 1.8
 # Z's capacitance: its devices' drains, the inverter's gates and some 18 fF of wiring (extracted)
 c_z_fF = 35.0
 # RX's wiring: its track over the VSS shield between VSS tracks (28 fF in signoff's extraction
@@ -40,7 +50,7 @@ c_load_fF = 50.0
 mirror_ic = 0.4
 l_mirror_um = 1.0
 # the followers stay in weak inversion, where the step is n_s U_T ln I0(A / (n U_T))
-follower_ic = 0.1
+follower_ic = 0.12
 l_follower_um = 0.5
 # each follower's sigma(V_T): the four followers put some sqrt(4) x this into the threshold
 sigma_vt_mv = 3.0
@@ -54,7 +64,8 @@ delay_margin = 2.0
 i_delay_uA = 1.0
 
 [benches]
-# the largest time step of the transient benches: the coarsest of 0.1, 0.2, 0.25, 0.4 and 0.5 ns
-# whose detector steps, decay time, ripple and plate amplitude at tt_27 lie within 2 % of a
-# 0.05 ns run (tests/test_proof.py holds it there, and 0.5 ns outside)
-tmax_ns = 0.25
+# the largest time step of the transient benches: the coarsest of 0.25, 0.4, 0.5 and 1 ns whose
+# detector steps, decay time, ripple and plate amplitude at tt_27 lie within 2 % of a 0.05 ns run,
+# every peak refined by a parabola (tests/test_proof.py holds it there, and 0.5 ns outside, where
+# DETP's ripple reads 3.6 % low)
+tmax_ns = 0.4

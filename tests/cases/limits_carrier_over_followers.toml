@@ -1,4 +1,4 @@
-# Test case: signoff/scrfi_rx.limits.toml at fcar = 1 GHz: above the followers' transit frequency.
+# Test case: signoff/scrfi_rx.limits.toml at fcar = 600 MHz: above the followers' transit frequency (466 MHz at ss_85).
 # SCRFI wake receiver (scrfi_rx): the specification's conditions and rows.
 # The scheme is the self-synchronised single-carrier RF interconnect of "Advanced RF/Baseband
 # Interconnect Schemes for Inter- and Intra-ULSI Communications" (section IV), used as an
@@ -17,21 +17,21 @@ name = "tt_27"
 process = "tt"
 vdd = 3.3
 temp = 27
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "tt_m40"
 process = "tt"
 vdd = 3.3
 temp = -40
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "tt_85"
 process = "tt"
 vdd = 3.3
 temp = 85
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "ss_m40"
@@ -40,7 +40,7 @@ vdd = 3.3
 temp = -40
 res = "high"
 cap = "high"
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "ss_85"
@@ -49,7 +49,7 @@ vdd = 3.3
 temp = 85
 res = "high"
 cap = "high"
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "ff_m40"
@@ -58,7 +58,7 @@ vdd = 3.3
 temp = -40
 res = "low"
 cap = "low"
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "ff_85"
@@ -67,35 +67,35 @@ vdd = 3.3
 temp = 85
 res = "low"
 cap = "low"
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "sf_m40"
 process = "sf"
 vdd = 3.3
 temp = -40
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "sf_85"
 process = "sf"
 vdd = 3.3
 temp = 85
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "fs_m40"
 process = "fs"
 vdd = 3.3
 temp = -40
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 [[corner]]
 name = "fs_85"
 process = "fs"
 vdd = 3.3
 temp = 85
-params = {fcar = 1e9, rate = 10e6}
+params = {fcar = 600e6, rate = 10e6}
 
 
 # Binding rows
