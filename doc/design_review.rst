@@ -24,10 +24,10 @@ First review of the plan
        carrier never crosses the threshold.
      - serious
      - A balanced complementary pair: ``XMDN`` onto DETP, ``XMDP`` onto DETN, both followers
-       (no plate current); a replica pair on VB gives REFP and REFN; the comparator sums
-       (DETP − REFP) and (REFN − DETN) at Z.
+       (no plate current); a replica pair, its gates v_thr over and under VB, gives REFP and
+       REFN; the comparator sums (DETP − REFP) and (REFN − DETN) at Z.
      - signoff ``lvs``; ``tests/test_proof.py::test_detector_step_and_sign`` and its planted
-       polarity swap; decode at sf and fs: pending ``scrfi_rx:spec:decode_200mv``
+       polarity swap; signoff ``spec`` decode_200mv at the sf and fs corners
    * - R2
      - PRBS7 opens with six zeros, so a receiver that holds WAKE low is credited early.
      - serious
@@ -130,12 +130,15 @@ Second review of the plan
      - A rail-to-rail driver puts 0.55 V on the plate; at the plan's bleed the step takes
        longer than a bit to fall and a single zero between ones is lost.
      - serious
-     - The largest plate amplitude is read from the binding row decode_max; the sizing holds
-       the fall from its step, with the comparator's answer, under half a bit at every corner.
+     - The largest plate amplitude is read from the binding row decode_max. The followers'
+       drains are clamped v_clamp beyond their rest, so the 550 mV step falls from about the
+       clamp, not from some 300 mV a half; the sizing predicts WAKE's fall at 550 mV, with the
+       comparator and buffer, and holds it under half a bit and the DCD under dcd_max.
      - ``tests/test_proof.py::test_single_zero_at_vpk_max`` at the slowest corner;
-       ``tests/test_sizing.py`` (both amplitudes from the limits file); signoff ``spec`` rows
-       decode_max, plate_max and dcd_max at every corner (dcd_max is open:
-       ``scrfi_rx:spec:dcd_max``)
+       ``tests/test_sizing.py`` (both amplitudes from the limits file, the DCD just past and
+       inside its limit); ``tests/test_delays.py`` (the predicted delays against the extracted
+       runs at tt_27 and ss_m40); signoff ``spec`` rows decode_max, plate_max and dcd_max at
+       every corner
    * - V1
      - 96 decode runs at 0.25 ns take some 91 CPU-minutes, CI near 65 minutes on two cores.
      - serious
@@ -168,7 +171,119 @@ Second review of the plan
      - ngspice holds xhigh_po at 27 °C; in silicon at −40 °C the mirrored bleeds and tails are
        some 14 % lower and the DCD at ss_m40 grows.
      - serious
-     - Not built yet: the equations at each corner's resistance and own runs with the
-       resistors scaled.
-     - ``tests:tests/test_devices.py:test_hand_calculation_resistor_temperature_coefficient``;
-       pending ``scrfi_rx:spec:dcd``
+     - The sizing predicts every figure twice, with the resistors as ngspice simulates them
+       (held to the limits) and with each resistor at its corner's temperature from the kit's
+       tc1 and tc2 (printed and marked). ``python -m cuasize.benchrun
+       --resistors-at-temperature`` scales every xhigh_po of a netlist the same way for own
+       runs.
+     - ``tests/test_benchrun.py`` (the factor by hand, and a plain resistor at −40 °C against
+       ngspice); ``tests/test_sizing.py::test_resistors_at_temperature_at_ss_m40``; the own
+       runs in ``doc/budget.md``, where ff_85 at 200 mV misses dcd (10.85 %), listed as
+       ``tests:tests/test_sizing.py:test_every_binding_check_passes_with_resistors_at_temperature``
+
+Reviews of the detector and comparator change
+---------------------------------------------
+
+The receiver of the first release missed dcd and dcd_max by its architecture: a linear bleed
+falls from a 550 mV step (about 300 mV a half) for some 30 ns. The new receiver clamps the
+followers' drains v_clamp beyond their rest (DCP and DCN, from VBH and VBL in VB's own branch),
+takes its threshold from a resistor drop in the same branch (the replicas' gates on VTP and VTN,
+v_thr over and under VB), and sums all four branch currents of the comparator's two pairs at Z
+through 1:2 mirrors. Two reviewers, each fresh, read the change against the specification
+before it was signed off. The first read an intermediate version (threshold from the replica's
+bleed ratio k, v_clamp 150 mV, mirrors 1:1 into CB and CA); the second read the version at
+e14606c with v_clamp 100 mV and XMO1P at 3/0.5, and said for each earlier finding whether it
+still stands. Their own decks (threshold ramp, steady carrier, start-up, op, the kit's mismatch
+section with their own seeds) are not part of the project; the figures below name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 30 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - Intermediate version, ff_85, 198 mV: WAKE never rises. The clamped followers go into
+       triode at the carrier's peaks and the step shrinks; the threshold without clamps was
+       182 mV, with them 199 mV.
+     - serious
+     - The threshold is a resistor drop, v_thr = 30 mV a half at every corner, no longer
+       n_s U_T ln k, which grew at 85 °C while the step shrank. The second reviewer measured
+       140 mV at ff_85 on the extracted netlist.
+     - signoff ``spec`` decode_200mv at all 11 corners (0 wrong bits in the lead's own runs of
+       the extracted netlist); the threshold bench: pending ``scrfi_rx:spec:threshold_mc``
+   * - W2
+     - Intermediate version, 198 mV: dcd 10.1 % UI at tt_85 and 13.4 % at fs_85.
+     - serious
+     - The same threshold change; Z's output mirrors back to 1:2; the first inverter's trip
+       raised (XMO1P 4.5/0.5 beside a 0.5/0.5 nMOS).
+     - signoff ``spec`` dcd at every corner; the own runs in ``doc/budget.md``
+   * - W3
+     - tt_27, 30 mismatch samples of the intermediate version: threshold 152 ± 30 mV, mean
+       plus 3σ 243 mV; the comparator's offset (σ 23.6 mV) outweighs the detector's (6.6 mV).
+     - serious
+     - The lower, resistor-defined threshold; the second reviewer's draws give mean plus 3σ
+       of 182.5 mV. The comparator's mirrors were not enlarged.
+     - signoff ``spec`` decode_200mv_mc; pending ``scrfi_rx:spec:threshold_mc``,
+       ``unbuilt:mc300``
+   * - W4
+     - ff_85, a carrier near the threshold leaves Z between the rails: the output inverters
+       conduct through, 159 to 218 µA a one-bit, and WAKE chattered in one mismatch sample.
+     - serious
+     - Not fixed. The second reviewer saw no chatter in 32 slow ramps (X3) and 82 µA at and
+       above 195 mV, so the rows at 200 mV hold; the crowbar near the threshold stands.
+     - pending ``scrfi_rx:spec:i_active`` (the supply bench); a steady-carrier sweep through
+       the threshold is not written
+   * - W5
+     - ff_85, no carrier: the comparator draws 51 of 73 µA, 20 µA of it a fight at Z, where
+       both output mirrors always conduct.
+     - minor
+     - The replicas run at half the detector's width and bleed. The fight at Z stands; the
+       i_active_50ua stretch row is not met.
+     - pending ``scrfi_rx:spec:i_active``
+   * - W6
+     - The netlist in ``build/`` changed while the first review ran.
+     - minor
+     - The second review read copies frozen at e14606c.
+     - the second review's runs
+   * - X1
+     - e14606c, ss_m40, 555 mV, resistors at −40 °C (V5): dcd 10.62 % UI; every fall lags its
+       bit edge by 23.2 ns, every rise by 12.4 ns.
+     - serious
+     - XMO1P from 3/0.5 to 4.5/0.5: Z falls less far to the trip after a zero. The own V5 run
+       then gives 9.65 %.
+     - the own V5 runs in ``doc/budget.md``; signoff holds resistors at 27 °C and cannot see it
+   * - X2
+     - tt_27, the reviewer's 30 mismatch draws on the extracted netlist: the margin before WAKE
+       rises with no carrier is 46.7 ± 21.3 mV; one sample rests with Z at 1.35 V and wakes at
+       a 54 mV plate. A normal fit puts some 1.4 % of samples stuck high.
+     - serious (a risk)
+     - The higher trip of the first inverter moves the trip away from Z's resting level. The
+       comparator's mirrors were not enlarged.
+     - signoff ``spec`` decode_200mv_mc (30 samples, signoff's seeds); pending
+       ``unbuilt:mc300``
+   * - X3
+     - ff_85: the comparator's gain is some 43 V/V, so Z crosses the rails over plates of 78 to
+       182 mV; a carrier held between 123 and 154 mV draws 106 to 195 µA in 100 ns windows.
+     - minor against the rows
+     - Not fixed (W4's current part).
+     - pending ``scrfi_rx:spec:i_active``
+   * - X4
+     - ff_85, no carrier: 81 µA, 19 µA under the limit; a mismatch sample at tt_27 draws 95 µA.
+     - minor
+     - Not fixed.
+     - pending ``scrfi_rx:spec:i_active``
+   * - X5
+     - The sizing predicts a threshold of 92 mV at tt_27 and 99 mV at ff_85 with σ 10.4 mV; the
+       extracted runs give 118 and 140 mV with σ 24.9 mV. The σ equation leaves the comparator
+       out, and the clamped followers step less than the unclamped law.
+     - minor
+     - Not fixed.
+     - pending ``scrfi_rx:spec:threshold_mc`` (its tests compare both with the bench)
+
+Both reviewers found no fault in start-up from the power-down clamps at all 11 corners (WAKE
+stays low; DCP and DCN settle within 40 ns of VB; DCN and DSW sit at VDD with no path while DSW
+is open), in re-enabling after 50 ns low, or in the single zero at 550 mV at ss_m40.

@@ -3,8 +3,10 @@
 `cuasize` sizes `scrfi_rx`, an always-on wake receiver for the SKY130 process, and builds it.
 The receiver takes on-off keyed carrier bursts from a face-to-face capacitive coupler (the
 self-synchronised single-carrier RF interconnect, SCRFI) and turns them into a 3.3 V logic
-signal WAKE: a bias resistor, a complementary peak detector, a comparator against a replica and
-an output buffer, all built from the kit's 3.3 V thick-oxide devices.
+signal WAKE: a bias resistor, a complementary peak detector whose followers' drains are clamped
+a little beyond their rest, a comparator that sums both halves against replicas set off by a
+resistor-defined threshold, and an output buffer, all built from the kit's 3.3 V thick-oxide
+devices.
 
 From the design inputs (`designs/scrfi_rx.toml`) and the specification
 (`signoff/scrfi_rx.limits.toml`) the tool sizes the receiver through its equation layer,
@@ -85,17 +87,29 @@ comes back; `tests/test_pending.py` checks the file's history (and fails on a sh
 
 `cuasize size` sizes every device from the specification, the targets of
 `designs/scrfi_rx.toml` and the device data (`cuasize/data/devices.json`), prints each
-prediction at its worst corner beside the bound it is held to, and refuses (exit 2, nothing
-written) when a binding one misses. The receiver is drawn: 57 devices (26 nMOS, 23 pMOS,
-3 resistors drawn as 44 segments, 5 MIM capacitors) in 294.5 by 39.2 um, 11,572 um2 by
+prediction at its worst corner beside the bound it is held to, once with the resistors as ngspice
+simulates them and once at each corner's temperature, and refuses (exit 2, nothing written) when
+a binding one misses. It predicts WAKE's rise and fall delays and the DCD at 200 mV and 550 mV,
+and the receiver's load on the plate. The receiver is drawn: 71 devices (30 nMOS, 27 pMOS,
+7 resistors drawn as 52 segments, 7 MIM capacitors) in 349.7 by 41.5 um, 14,564 um2 by
 signoff's figure.
 
-`signoff run` on 1268466 (CI, 8 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
-(detector_nmos_tenth and bias_res_shorted are caught by decode_200mv) and ends SIGNOFF OPEN.
-The decode bench holds decode_200mv, plate_200mv, decode_max and plate_max at all 11 corners
-after extraction (0 wrong bits; the plate at 197.96 to 198.02 mV and 555.38 to 555.53 mV). It
-misses dcd at ss_m40 (12.1 % UI) and fs_m40 (10.3 %), dcd_max at every corner (20.0 to
-41.3 % UI), and decode_200mv_mc in one of 30 samples, which holds WAKE high. The threshold,
-start-up, supply and noise benches are not written yet; `signoff/pending` lists all that is
-open. `doc/budget.md` gives the time of one extracted run and of CI by stage, and
-`doc/design_review.rst` says which test or run answers each finding of the design reviews.
+The detector's followers work into drain clamps 100 mV beyond their rest, so a 550 mV carrier
+leaves them no further to fall than a small one; the threshold is a 30 mV resistor drop on each
+half, the same at every corner; the comparator sums both branches of both pairs at Z. Own decode
+runs of the extracted layout hold every decode row at all 11 corners: 0 wrong bits, the DCD at
+0.4 to 8.8 % UI at 200 mV (ff_85 worst) and 1.4 to 7.4 % at 550 mV (ss_m40 worst), and 0 wrong
+bits in all 30 mismatch samples at tt_27 (`signoff sim`). With every resistor scaled to its
+corner's temperature the DCD at ff_85 and 200 mV is 10.85 %, a listed miss (`doc/budget.md`).
+The plate gets 0.121 of the drive (0.127 before the clamps): 200 mV needs 1.64 to 1.65 V
+through C_C, about what a rail-to-rail transmitter gives.
+
+`signoff run` on 158017e (4 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
+(detector_nmos_tenth and bias_res_shorted are caught) and ends SIGNOFF OPEN, with every row it
+can measure met: dcd at most 8.79 % UI (ff_85), dcd_max at most 7.42 % (ss_m40), decode_200mv_mc
+without error in all 30 samples. The threshold, start-up, supply and noise benches are not
+written yet, so their rows are open; `signoff/pending` lists
+all that is open. `doc/budget.md` gives the time of one extracted run, the runs with the
+resistors at temperature and CI by stage, and `doc/design_review.rst` says which test or run
+answers each finding of the design reviews.
+

@@ -17,6 +17,7 @@ and the 6.65 us transient of 64 bits, 7.01 us simulated in all, then `cuasize.me
 | 1268466 | 0.4 ns | 94.6 s (99.8 s through `make budget`'s command) | 17,013 | 13.5 |
 | 1268466, deck edited to 0.25 ns | 0.25 ns | 137.4 s | 26,945 | 19.6 |
 | 1268466, KLU solver (`.option klu`) | 0.4 ns | 145.1 s | 17,013 | 20.7 |
+| 158017e (clamped detector, four-branch comparator) | 0.4 ns | 86.9 s | 17,041 | 12.4 |
 
 The KLU run was taken while signoff ran on the other cores, so it shows no gain over the default
 solver rather than a loss; it was not adopted. The run through `make budget`'s command gave the
@@ -34,6 +35,40 @@ plate within 0.3 %, each edge within 0.1 ns: `tests/test_decode_bench.py`).
 Each run starts from the operating point with EN high, saves only RX and WAKE, and sets the
 drive with `alter`, so that the circuit is loaded twice instead of five times as in the first
 version of the deck.
+
+## Resistors at temperature
+
+ngspice applies no temperature coefficient to the xhigh_po body, so every corner of `signoff run`
+simulates the resistors at the model's nominal value. In silicon at -40 C they carry some 17 %
+more (18 % at the high-resistance corner), so I_ref and every mirrored bleed and tail are some
+14 % lower; at 85 C they carry some 14 % less. `python -m cuasize.benchrun decode CORNER FOLDER
+--resistors-at-temperature` scales the body of every xhigh_po instance of the netlist by
+1 + tc1 (T - 25) + tc2 (T - 25)^2 (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, from the kit's
+resbody model) and runs the bench as signoff would. The runs below are of the extracted netlist
+of the design committed with this table (signoff's extraction, 0.4 ns step), one core each,
+beside the same runs with the resistors as ngspice simulates them.
+
+| corner | plate | wrong bits | DCD, resistors at temperature | DCD, as simulated | supply, at temperature | supply, as simulated |
+|---|---|---|---|---|---|---|
+| ss_m40 | 200 mV | 0 | 5.55 % | 3.64 % | 45.5 uA | 53.2 uA |
+| ss_m40 | 550 mV | 0 | 9.65 % | 7.42 % | 44.5 uA | 52.1 uA |
+| fs_m40 | 200 mV | 0 | 1.86 % | 0.36 % | 52.0 uA | 60.4 uA |
+| fs_m40 | 550 mV | 0 | 5.86 % | 4.17 % | 50.8 uA | 59.1 uA |
+| tt_m40 | 200 mV | 0 | 2.83 % | 1.29 % | 53.6 uA | 62.3 uA |
+| tt_m40 | 550 mV | 0 | 6.81 % | 4.99 % | 52.4 uA | 60.9 uA |
+| ff_85 | 200 mV | 0 | 10.85 % | 8.79 % | 97.5 uA | 85.8 uA |
+| ff_85 | 550 mV | 0 | 0.04 % | 1.41 % | 94.5 uA | 83.0 uA |
+
+The supply is the mean of the bench's VDD current from 100 ns on, carrier on and off as the
+pattern gives; it is not the supply bench's i_active, which is not written yet.
+
+At ff_85 and 200 mV the DCD with the resistors at temperature, 10.85 % UI, is over the 10 % of
+dcd: a listed miss (`tests/test_sizing.py::test_every_binding_check_passes_with_resistors_at_temperature`,
+whose equations give 14.2 % there). At 85 C the lower resistors raise every current, the larger
+bleed ripples more on the 200 mV step, and WAKE rises later. At ss_m40 and 550 mV the lower
+currents slow the fall, and the first inverter's trip was raised (XMO1P from 3/0.5 to
+4.5/0.5) to bring that run from 10.62 % under the limit; a higher trip again would move the
+ff_85 run further over. The supply at ff_85 comes within 2.5 uA of i_active's 100 uA.
 
 ## One `signoff run`
 
