@@ -92,6 +92,12 @@ and the six-core run went side by side on separate cores.
 | signoff (`signoff run`, SIGNOFF OPEN) | 1454 s | 4372 s | 2032 s |
 | total | 1886 s (31 min) | 4811 s (80 min) | 2492 s (42 min) |
 
+The clamped receiver of 158017e was timed by stage on four cores (`taskset -c 4-7` for the sign-off
+of a copy of the tree, `taskset -c 0-3` for the tests), side by side: `make test` took 848 s
+(263 passed, 12 expected misses), `signoff run` 1896 s (spec 1422 s, faults 473 s, SIGNOFF OPEN).
+An extracted run costs about the same as before (86.9 s against 94.6 s), so the two-core figures
+above still stand for it: some 80 minutes. A two-core run of this commit was not made.
+
 On two cores CI takes 80 minutes, over the 60 minutes that the architecture allows; on this
 machine's eight cores it takes 31. The decode bench alone makes 85 runs that simulate, at some
 95 s each, and `make test` runs serially. The run already starts from the operating point,
