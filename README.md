@@ -104,7 +104,7 @@ corner's temperature the DCD at ff_85 and 200 mV is 10.85 %, a listed miss (`doc
 The plate gets 0.121 of the drive (0.127 before the clamps): 200 mV needs 1.64 to 1.65 V
 through C_C, about what a rail-to-rail transmitter gives.
 
-`signoff run` on 158017e (4 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
+`signoff run` in CI on c63f32d (8 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
 (detector_nmos_tenth and bias_res_shorted are caught) and ends SIGNOFF OPEN, with every row it
 can measure met: dcd at most 8.79 % UI (ff_85), dcd_max at most 7.42 % (ss_m40), decode_200mv_mc
 without error in all 30 samples. The threshold, start-up, supply and noise benches are not

@@ -95,8 +95,11 @@ and the six-core run went side by side on separate cores.
 The clamped receiver of 158017e was timed by stage on four cores (`taskset -c 4-7` for the sign-off
 of a copy of the tree, `taskset -c 0-3` for the tests), side by side: `make test` took 848 s
 (263 passed, 12 expected misses), `signoff run` 1896 s (spec 1422 s, faults 473 s, SIGNOFF OPEN).
-An extracted run costs about the same as before (86.9 s against 94.6 s), so the two-core figures
-above still stand for it: some 80 minutes. A two-core run of this commit was not made.
+CI on a clean clone of c63f32d, 8 cores, took 1872 s: setup 26 s, test 727 s (263 passed, 12
+expected misses), signoff 1119 s (spec 836 s, faults 283 s). An extracted run costs about the same
+as before (86.9 s against 94.6 s), but the tests take some five minutes more (the delay tests run
+the extracted netlist four times), so on two cores CI would take some 85 minutes. A two-core run
+of this change was not made.
 
 On two cores CI takes 80 minutes, over the 60 minutes that the architecture allows; on this
 machine's eight cores it takes 31. The decode bench alone makes 85 runs that simulate, at some
