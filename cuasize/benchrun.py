@@ -96,13 +96,21 @@ def resistors_at_temperature(text: str, temp: float, res: str = "typ", where: st
     return "\n".join(lines)
 
 
-def header(corner: dict, params: dict, netlist: Path | None, scaled: bool = False) -> str:
-    """The deck's head; with netlist None the caller appends the cell's netlist itself."""
+def header(corner: dict, params: dict, netlist: Path | None, scaled: bool = False, seed: int | None = None) -> str:
+    """The deck's head; with netlist None the caller appends the cell's netlist itself. A seed turns
+    on the kit's device mismatch (MC_MM_SWITCH) and draws it with that seed."""
     title = f"* cuasize own run at {corner['name']}"
     if scaled:
         temp, res = corner["temp"], corner.get("res", "typ")
         title += f", xhigh_po bodies scaled to {temp:g} C by {xhigh_factor(temp, res):.6f}"
-    lines = [title, *model_lines(corner), f".temp {corner['temp']}"]
+    models = model_lines(corner)
+    if seed is not None:
+        switch = ".param MC_MM_SWITCH=0"
+        if models.count(switch) != 1:
+            raise BenchError(f"the kit's library section of {corner['name']} does not set {switch} once")
+        models = [".param MC_MM_SWITCH=1" if line == switch else line for line in models] + [f".option seed={seed}"]
+        title += f", mismatch seed {seed}"
+    lines = [title, *models, f".temp {corner['temp']}"]
     lines += [f".param {k}={v:g}" for k, v in params.items()]
     if netlist is not None:
         lines.append(f".include {Path(netlist).resolve()}")
@@ -124,18 +132,19 @@ def scaled_netlist(corner: dict, netlist: Path) -> str:
 
 
 def run(bench: str, out_dir: Path, corner: dict, params: dict, folder: Path,
-        netlist: Path | None = None, resistor_temperature: bool = False) -> dict[str, float]:
+        netlist: Path | None = None, resistor_temperature: bool = False, seed: int | None = None) -> dict[str, float]:
     """Run out_dir/benches/BENCH.sp at corner with params (vdd, fcar, rate and the row's own) on
     netlist (default: the schematic out_dir/scrfi_rx.spice), then `cuasize.measure BENCH`.
-    With resistor_temperature, the xhigh_po bodies are scaled to the corner's temperature."""
+    With resistor_temperature, the xhigh_po bodies are scaled to the corner's temperature; with a
+    seed, the devices carry the kit's mismatch drawn with it."""
     out_dir, folder = Path(out_dir), Path(folder)
     deck = (out_dir / "benches" / f"{bench}.sp").read_text()
     netlist = netlist or out_dir / "scrfi_rx.spice"
     # The scaled copy goes into run.sp itself, because spice.batch empties the run folder first.
     if resistor_temperature:
-        head = header(corner, params, None, scaled=True) + scaled_netlist(corner, netlist)
+        head = header(corner, params, None, scaled=True, seed=seed) + scaled_netlist(corner, netlist)
     else:
-        head = header(corner, params, netlist)
+        head = header(corner, params, netlist, seed=seed)
     env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parent.parent))
     try:
         got = spice.figures(spice.batch(head + deck, folder, name="run.sp"), str(folder))
@@ -166,6 +175,7 @@ def main(argv=None):
     p.add_argument("--resistors-at-temperature", action="store_true",
                    help="scale every xhigh_po body of the netlist to the corner's temperature, as the kit's "
                         "model card gives and ngspice does not apply")
+    p.add_argument("--seed", type=int, metavar="N", help="the kit's device mismatch, drawn with this seed")
     args = p.parse_args(argv)
     limits = tomllib.loads(Path(args.limits).read_text())
     corner = next((c for c in limits["corner"] if c["name"] == args.corner), None)
@@ -177,7 +187,7 @@ def main(argv=None):
         params[name] = float(value)
     try:
         got = run(args.bench, Path(args.out), corner, params, Path(args.folder),
-                  Path(args.netlist) if args.netlist else None, args.resistors_at_temperature)
+                  Path(args.netlist) if args.netlist else None, args.resistors_at_temperature, args.seed)
     except BenchError as e:
         print(f"cuasize.benchrun: error: {e}", file=sys.stderr)
         return 2

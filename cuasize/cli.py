@@ -1,4 +1,4 @@
-"""cuasize size | netlist | layout."""
+"""cuasize size | netlist | layout | characterise | mc-corners | mc-summary."""
 
 import argparse
 import importlib
@@ -35,7 +35,8 @@ def cmd_size(args):
 
 def cmd_netlist(args):
     print(f"wrote {render_netlist(args.out)}")
-    print(f"wrote {render_benches(args.out)}")
+    for deck in render_benches(args.out):
+        print(f"wrote {deck}")
 
 
 def cmd_layout(args):
@@ -62,6 +63,35 @@ def cmd_characterise(args):
     except CharacteriseError as e:
         print(f"cuasize: error: {e}", file=sys.stderr)
         raise SystemExit(2) from None
+
+
+def _threshold_limit(limits_path):
+    """threshold_mc's limit in mV, and the corners of the specification, the typical one first."""
+    limits = load_limits(limits_path)
+    row = next((r for r in limits.get("spec", []) if r.get("name") == "threshold_mc"), None)
+    if row is None or isinstance(row.get("max"), bool) or not isinstance(row.get("max"), (int, float)):
+        raise DesignError(f"{limits_path}: no spec row threshold_mc with a numeric max")
+    return float(row["max"]), [c["name"] for c in limits["corner"]]
+
+
+def cmd_mc_corners(args):
+    from cuasize import mc
+
+    _, corners = _threshold_limit(args.limits)
+    try:
+        print(",".join(mc.choose_corners(mc.read_corner_figures(args.folder), corners[0], corners=corners)))
+    except mc.MonteCarloError as e:
+        raise DesignError(str(e)) from None
+
+
+def cmd_mc_summary(args):
+    from cuasize import mc
+
+    limit, _ = _threshold_limit(args.limits)
+    try:
+        print(f"wrote {mc.summarise(args.corners, args.samples, args.out, limit)}")
+    except mc.MonteCarloError as e:
+        raise DesignError(str(e)) from None
 
 
 def parser():
@@ -100,6 +130,24 @@ def parser():
     ch.add_argument("--corner", action="extend", nargs="+", default=[], metavar="NAME", help="only these corners")
     ch.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time")
     ch.set_defaults(func=cmd_characterise)
+    mcc = sub.add_parser("mc-corners", help="print the corners of make mc from a run of the threshold bench",
+                         description="Read the threshold_corners figures of a `signoff sim ... threshold --samples 0` "
+                                     "run folder and print the typical corner and the two corners of greatest "
+                                     "threshold, joined by commas.")
+    mcc.add_argument("folder", help="the --out folder of that signoff sim")
+    mcc.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
+                     help="the specification; its first corner is the typical one (default: %(default)s)")
+    mcc.set_defaults(func=cmd_mc_corners)
+    mcs = sub.add_parser("mc-summary", help="write doc/mc.md and its histogram from the runs of make mc",
+                         description="Read the threshold of every mismatch sample of a signoff sim run folder and "
+                                     "write mean, sigma, least, greatest and the yield against threshold_mc's limit "
+                                     "at each corner, with a histogram beside the report.")
+    mcs.add_argument("--corners", required=True, metavar="DIR", help="the run folder of the corners without mismatch")
+    mcs.add_argument("--samples", required=True, metavar="DIR", help="the run folder of the samples")
+    mcs.add_argument("--out", default="doc/mc.md", metavar="FILE", help="the report (default: %(default)s)")
+    mcs.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
+                     help="the specification, for threshold_mc's limit (default: %(default)s)")
+    mcs.set_defaults(func=cmd_mc_summary)
     return p
 
 

@@ -1,10 +1,12 @@
-"""Figures of the decode bench, read from its wrdata waveform and printed as `name = number`.
+"""Figures of the decode and threshold benches, read from their wrdata waveforms and printed as
+`name = number`.
 
 WAKE's crossings of VDD / 2 are paired with the pattern's transitions, and the mean of the rise
 and fall delays sets where each bit is sampled. A bit is wrong when its sample is, or when the
 edges in a bit-wide window around its delayed start differ from what the pattern gives there. The
-plate amplitude is half the peak-to-peak of RX over each settled carrier cycle, each peak refined
-by a parabola.
+plate amplitude is half the peak-to-peak of RX over a carrier cycle, each peak refined by a
+parabola: averaged over the settled one-bits for the decode, and taken over the cycle in which
+WAKE first rises on the last run of the threshold's search.
 """
 
 import argparse
@@ -16,6 +18,7 @@ from bisect import bisect_left, bisect_right
 from pathlib import Path
 
 INFO = "build/scrfi_rx/benches/decode.json"
+THRESHOLD_INFO = "build/scrfi_rx/benches/threshold.json"
 COLUMNS = ("time", "v(rx)", "v(wake)")
 
 
@@ -91,6 +94,35 @@ def read_info(path):
     if isinstance(t0, bool) or not isinstance(t0, (int, float)) or not math.isfinite(t0) or t0 < 0:
         raise MeasureError(f"{path}: t0_s must be a finite number of seconds, not negative, got {t0!r}")
     return bits, float(t0)
+
+
+def read_search(path):
+    """(t0, t_hold, lowest) from the renderer's threshold.json: the carrier starts at t0 and is held
+    for t_hold, and a threshold at or under lowest (the search's lower end and two of its steps)
+    cannot be told from one under the search's range."""
+    path = Path(path)
+    try:
+        info = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"{path}: cannot be read ({e})") from None
+    except json.JSONDecodeError as e:
+        raise MeasureError(f"{path}: not valid JSON ({e})") from None
+    if not isinstance(info, dict):
+        raise MeasureError(f"{path}: not a JSON object")
+    values = {}
+    for key in ("t0_s", "t_hold_s", "from_v", "resolution_v"):
+        if key not in info:
+            raise MeasureError(f"{path}: missing key {key}")
+        value = info[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}: {key} must be a finite number, not negative, got {value!r}")
+        values[key] = float(value)
+    for key in ("t_hold_s", "resolution_v"):
+        if values[key] == 0:
+            raise MeasureError(f"{path}: {key} must be positive")
+    return values["t0_s"], values["t_hold_s"], values["from_v"] + 2 * values["resolution_v"]
 
 
 # waveform helpers
@@ -214,6 +246,17 @@ def refined(time, values, i, sense):
     return yb - slope * slope / (4 * curvature)
 
 
+def cycle_amplitude(time, rx, start, tc):
+    """Half the peak-to-peak of RX over the carrier cycle from start, in volts."""
+    first, last = bisect_left(time, start), bisect_left(time, start + tc)
+    if last - first < 3:
+        raise MeasureError(f"the carrier cycle at {start:.9g} s holds {last - first} samples, at least 3 are needed")
+    window = range(first, last)
+    top = max(window, key=rx.__getitem__)
+    bottom = min(window, key=rx.__getitem__)
+    return (refined(time, rx, top, 1) - refined(time, rx, bottom, -1)) / 2
+
+
 def plate_cycles(time, rx, bits, t0, ui, tc):
     """Half the peak-to-peak of RX over each settled carrier cycle, in volts, in time order.
 
@@ -226,15 +269,7 @@ def plate_cycles(time, rx, bits, t0, ui, tc):
         if bits[k - 1:k + 1] != "11":
             continue
         for j in range(per_bit - 1):
-            start = t0 + k * ui + j * tc
-            first, last = bisect_left(time, start), bisect_left(time, start + tc)
-            if last - first < 3:
-                raise MeasureError(f"the carrier cycle at {start:.9g} s holds {last - first} samples, "
-                                   f"at least 3 are needed")
-            window = range(first, last)
-            top = max(window, key=rx.__getitem__)
-            bottom = min(window, key=rx.__getitem__)
-            figures.append((refined(time, rx, top, 1) - refined(time, rx, bottom, -1)) / 2)
+            figures.append(cycle_amplitude(time, rx, t0 + k * ui + j * tc, tc))
     return figures
 
 
@@ -245,6 +280,36 @@ def plate_mv(time, rx, bits, t0, ui, tc):
         raise MeasureError(f"no settled one-bit cycle, so plate_mv cannot be read ({ui / tc:.3g} carrier "
                            f"cycles a bit, bits {bits})")
     return sum(figures) / len(figures) * 1000
+
+
+# threshold
+
+def threshold_mv(time, rx, wake, t0, t_hold, tc, vdd, lowest):
+    """The plate amplitude over the carrier cycle in which WAKE first rises through VDD / 2, in mV.
+
+    The carrier starts at t0 and lasts t_hold. WAKE must stay low until then: a receiver that is
+    high before the carrier starts has no threshold to read. A figure at or under lowest (V) lies
+    at the search's lower end, which a threshold under the range reads as well.
+    """
+    if time[0] > t0:
+        raise MeasureError(f"the waveform starts at {time[0]:.9g} s, after the carrier at {t0:.9g} s")
+    if time[-1] < t0 + t_hold:
+        raise MeasureError(f"truncated: the waveform ends at {time[-1]:.9g} s, before the carrier's end at "
+                           f"{t0 + t_hold:.9g} s")
+    level = vdd / 2
+    early = [t for t, v in zip(time, wake) if t < t0 and v > level]
+    if early:
+        raise MeasureError(f"WAKE is high at {early[0]:.9g} s, before the carrier starts at {t0:.9g} s: "
+                           f"the receiver is stuck high and has no threshold")
+    rises = [t for t, sense in crossings(time, wake, level) if sense > 0]
+    if not rises:
+        raise MeasureError(f"WAKE never rises through {level:g} V up to the waveform's end at {time[-1]:.9g} s")
+    cycle = int((rises[0] - t0) / tc)
+    figure = cycle_amplitude(time, rx, t0 + cycle * tc, tc)
+    if figure <= lowest:
+        raise MeasureError(f"WAKE rises on a carrier of {figure * 1e3:.2f} mV, at the search's lower end "
+                           f"({lowest * 1e3:.2f} mV or less): the threshold may lie under it and cannot be read")
+    return figure * 1000
 
 
 # command line
@@ -267,17 +332,22 @@ def condition(value, variable, option):
     return number
 
 
+def wave_path(args):
+    if args.wave is not None:
+        return args.wave
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no --wave given and SIGNOFF_DIR is not set")
+    return Path(folder) / f"{args.bench}.txt"
+
+
 def measure_decode(args):
     """The decode figures as (name, text) in print order."""
     vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
     rate = condition(args.rate, "SIGNOFF_RATE", "--rate")
     fcar = condition(args.fcar, "SIGNOFF_FCAR", "--fcar")
-    if args.wave is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no --wave given and SIGNOFF_DIR is not set")
-        args.wave = Path(folder) / "decode.txt"
-    bits, t0 = read_info(args.info)
+    args.wave = wave_path(args)
+    bits, t0 = read_info(args.info or INFO)
     time, rx, wake = read_wave(args.wave)
 
     ui, tc = 1 / rate, 1 / fcar
@@ -295,13 +365,31 @@ def measure_decode(args):
     return lines
 
 
+def measure_threshold(args):
+    """The threshold figure as [(name, text)]."""
+    vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
+    fcar = condition(args.fcar, "SIGNOFF_FCAR", "--fcar")
+    args.wave = wave_path(args)
+    t0, t_hold, lowest = read_search(args.info or THRESHOLD_INFO)
+    time, rx, wake = read_wave(args.wave)
+    try:
+        figure = threshold_mv(time, rx, wake, t0, t_hold, 1 / fcar, vdd, lowest)
+    except MeasureError as e:
+        raise MeasureError(f"{args.wave}: {e}") from None
+    return [("thr_mv", f"{figure:.4f}")]
+
+
+MEASURES = {"decode": measure_decode, "threshold": measure_threshold}
+
+
 def parser():
     p = argparse.ArgumentParser(prog="python3 -m cuasize.measure", description=__doc__.splitlines()[0])
-    p.add_argument("bench", choices=["decode"], help="the bench whose waveform is read")
-    p.add_argument("--wave", metavar="FILE", help="the waveform (default: $SIGNOFF_DIR/decode.txt)")
-    p.add_argument("--info", default=INFO, metavar="FILE", help="the bits and t0 (default: %(default)s)")
+    p.add_argument("bench", choices=sorted(MEASURES), help="the bench whose waveform is read")
+    p.add_argument("--wave", metavar="FILE", help="the waveform (default: $SIGNOFF_DIR/BENCH.txt)")
+    p.add_argument("--info", metavar="FILE",
+                   help=f"the bench's timing from the renderer (default: {INFO} or {THRESHOLD_INFO})")
     p.add_argument("--vdd", metavar="V", help="supply, V (default: $SIGNOFF_VDD)")
-    p.add_argument("--rate", metavar="R", help="bit rate, bit/s (default: $SIGNOFF_RATE)")
+    p.add_argument("--rate", metavar="R", help="bit rate, bit/s, for the decode (default: $SIGNOFF_RATE)")
     p.add_argument("--fcar", metavar="F", help="carrier, Hz (default: $SIGNOFF_FCAR)")
     return p
 
@@ -309,7 +397,7 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        lines = measure_decode(args)
+        lines = MEASURES[args.bench](args)
     except MeasureError as e:
         print(f"cuasize.measure: error: {e}", file=sys.stderr)
         return 2

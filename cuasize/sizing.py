@@ -25,6 +25,8 @@ MIM_MIN = 2.0      # the kit's least MIM side, um
 # Pelgrom's threshold mismatch, sigma(V_T) = A_VT / sqrt(W L), V um: the kit's
 # sw_mm_vth0 of nfet_g5v0d10v5 and pfet_g5v0d10v5 (libs.tech/combined/continuous/models_global.spice)
 A_VT = {"nfet": 8.2e-3, "pfet": 12.0e-3}
+# the xhigh_po body's mismatch, sigma(R) / R = this / sqrt(W L), um: the kit's sw_mm_sky130_fd_pr__res_xhigh_po
+XHIGH_MISMATCH = 4.64e-2
 L_PAIR = 1.0       # the comparator pairs' length, um: long enough that their unequal drain
                    # voltages (a diode on one side, a rail on the other) shift them little
 # the comparator's mirrors: 1 um, since at 0.5 um an output mirror at 2.3 V carried some 40 %
@@ -652,30 +654,71 @@ def _predictions(s, at_temperature: bool = False) -> dict:
 
 
 def threshold_sigma(s) -> float:
-    """The threshold's sigma at the typical corner, in plate amplitude: the offsets of the four
-    followers (V_T through n_s / n), of the four bleeds against their shared diodes (dI / I through
-    n_s U_T) and of the comparator's two pairs, added in power, over the summed steps' slope at the
-    threshold."""
+    """The threshold's sigma at the typical corner, in plate amplitude.
+
+    Every device's V_T error is taken to Z as a current: a pair's through its g_m, a follower's and
+    a bleed's through the level it moves at the pair's gate, a mirror's through its own g_m at the
+    current it carries, and the chain that sets v_thr (XMNB, XMNPB, XMPB, XMPVB, XRTP, XRTN) through
+    the replicas' gates. The errors add in power, and the carrier turns them into amplitude at
+    2 sum g_m,pair d(step)/dA, each pair on its own half's step.
+    """
     n0 = s.nominal
-    ut = s.ut[n0]
-    var = 0.0
-    for name in ("XMDN", "XMRN", "XMDP", "XMRP"):
+    ut, data = s.ut[n0], s.data[n0]
+    i_u = s.i_t / 2
+    ic_pair = s.tgt["pair_ic"]
+
+    def sigma_vt(name):
         d = s.dev[name]
-        kind = s.data[n0][d["kind"]]
-        var += (A_VT[d["kind"]] / math.sqrt(d["w"] * d["l"] * d["m"]) * kind["n_s"] / kind["n_sb"]) ** 2
-    for name in ("XMBN", "XMRBN", "XMBP", "XMRBP"):
+        return A_VT[d["kind"]] / math.sqrt(d["w"] * d["l"] * d["m"])
+
+    def gm_per_a(name, current):
+        """g_m / I of the device at the current it carries."""
         d = s.dev[name]
-        kind = s.data[n0][d["kind"]]
-        gm_id = 1 / (kind["n"] * ut * (0.5 + math.sqrt(0.25 + s.tgt["mirror_ic"])))
-        var += (A_VT[d["kind"]] / math.sqrt(d["w"] * d["l"] * d["m"]) * gm_id * kind["n_s"] * ut) ** 2
+        kind = data[d["kind"]]
+        return eq.gm_ekv(1.0, kind["n"], ut, eq.inversion_coefficient(current, kind["i_spec_sq"], d["w"] * d["m"] / d["l"]))
+
+    gm = {"pfet": i_u * eq.gm_ekv(1.0, data["pfet"]["n"], ut, ic_pair),
+          "nfet": i_u * eq.gm_ekv(1.0, data["nfet"]["n"], ut, ic_pair)}
+    # pair A (pMOS) reads DETP and REFP from the nMOS followers, pair B (nMOS) DETN and REFN
+    pair_of = {"nfet": "pfet", "pfet": "nfet"}
+    errors = []
     for name in ("XMCA1", "XMCA2", "XMCB1", "XMCB2"):
+        errors.append(2 * gm[s.dev[name]["kind"]] * sigma_vt(name))
+    for name in ("XMDN", "XMRN", "XMDP", "XMRP"):
+        kind = s.dev[name]["kind"]
+        errors.append(2 * gm[pair_of[kind]] * sigma_vt(name) * data[kind]["n_s"] / data[kind]["n_sb"])
+    for name in ("XMBN", "XMRBN", "XMBP", "XMRBP"):
+        kind = s.dev[name]["kind"]
+        current = s.mirrors[name][1]
+        errors.append(2 * gm[pair_of[kind]] * data[kind]["n_s"] * ut * sigma_vt(name) * gm_per_a(name, current))
+    # Z's mirrors: the diodes XMCN1 and XMCP1 carry two branches into 1:2 outputs; XMCN3 and XMCP3
+    # one, re-mirrored 1:1 into the other side's diode and from there 1:2
+    for diode, output in (("XMCN1", "XMCN2"), ("XMCP1", "XMCP2")):
+        for name in (diode, output):
+            errors.append(4 * i_u * gm_per_a(diode, 2 * i_u) * sigma_vt(name))
+    for diode, output in (("XMCN3", "XMCN5"), ("XMCP3", "XMCP5")):
+        for name in (diode, output):
+            errors.append(2 * i_u * gm_per_a(diode, i_u) * sigma_vt(name))
+    # v_thr = I_vb R_TP: the chain's current error moves both replicas' gates alike; each tap its own
+    chain = math.sqrt(sum((sigma_vt(name) * gm_per_a(name, current)) ** 2
+                          for name, current in (("XMNB", s.i_ref), ("XMNPB", s.i_ref), ("XMPB", s.i_ref),
+                                                ("XMPVB", s.i_vb))))
+    follow = {kind: data[kind]["n_s"] / data[kind]["n"] for kind in ("nfet", "pfet")}
+    errors.append(2 * s.v_thr * chain * (gm["pfet"] * follow["nfet"] + gm["nfet"] * follow["pfet"]))
+    for name, kind in (("XRTP", "nfet"), ("XRTN", "pfet")):
         d = s.dev[name]
-        var += (A_VT[d["kind"]] / math.sqrt(d["w"] * d["l"] * d["m"])) ** 2
+        body = data["xhigh_po"]["ohm_per_um"] * d["l"]
+        share = body / s.res_value(n0, d["l"], d["segments"])
+        sigma_r = XHIGH_MISMATCH / math.sqrt(d["w"] * d["l"]) * share
+        errors.append(2 * gm[pair_of[kind]] * s.v_thr * sigma_r * follow[kind])
+
     a = s.thr[n0]
     da = 1e-4
-    slope = sum(eq.detector_step(a + da, g, gs, ut) - eq.detector_step(a - da, g, gs, ut)
-                for g, gs in s.sides[n0]) / (2 * da)
-    return math.sqrt(var) / slope
+    slope = 0.0
+    for (g, gs), pair in zip(s.sides[n0], ("pfet", "nfet")):
+        step = (eq.detector_step(a + da, g, gs, ut) - eq.detector_step(a - da, g, gs, ut)) / (2 * da)
+        slope += 2 * gm[pair] * step
+    return math.sqrt(sum(e * e for e in errors)) / slope
 
 
 def size(design: dict, limits: dict, sources=("designs/scrfi_rx.toml", "signoff/scrfi_rx.limits.toml"),

@@ -69,8 +69,11 @@ First review of the plan
      - signoff runs mismatch samples at the typical corner only, so the threshold plus 3σ at
        85 °C is never simulated.
      - serious
-     - Not built yet: the threshold bench and ``make mc``.
-     - pending ``unbuilt:mc300``, ``scrfi_rx:spec:threshold_mc``
+     - The threshold bench holds the carrier at each step of a bisection and reads the plate
+       where WAKE first rises. threshold_mc takes 30 samples at tt_27 in every CI run, the
+       stretch row threshold_corners every corner without mismatch, and ``make mc`` 300 samples
+       at tt_27 and at the two corners of greatest threshold, chosen from threshold_corners.
+     - signoff ``spec`` threshold_mc and threshold_corners; ``doc/mc.md`` from ``make mc``
    * - R8
      - A met row is re-added to the open list and CI stays green.
      - serious
@@ -189,8 +192,8 @@ falls from a 550 mV step (about 300 mV a half) for some 30 ns. The new receiver 
 followers' drains v_clamp beyond their rest (DCP and DCN, from VBH and VBL in VB's own branch),
 takes its threshold from a resistor drop in the same branch (the replicas' gates on VTP and VTN,
 v_thr over and under VB), and sums all four branch currents of the comparator's two pairs at Z
-through 1:2 mirrors. Two reviewers, each fresh, read the change against the specification
-before it was signed off. The first read an intermediate version (threshold from the replica's
+through 1:2 mirrors. Two fresh reviews read the change against the specification before it was
+signed off. The first read an intermediate version (threshold from the replica's
 bleed ratio k, v_clamp 150 mV, mirrors 1:1 into CB and CA); the second read the version at
 e14606c with v_clamp 100 mV and XMO1P at 3/0.5, and said for each earlier finding whether it
 still stands. Their own decks (threshold ramp, steady carrier, start-up, op, the kit's mismatch
@@ -211,10 +214,10 @@ section with their own seeds) are not part of the project; the figures below nam
        182 mV, with them 199 mV.
      - serious
      - The threshold is a resistor drop, v_thr = 30 mV a half at every corner, no longer
-       n_s U_T ln k, which grew at 85 °C while the step shrank. The second reviewer measured
+       n_s U_T ln k, which grew at 85 °C while the step shrank. The second review measured
        140 mV at ff_85 on the extracted netlist.
-     - signoff ``spec`` decode_200mv at all 11 corners (0 wrong bits in the lead's own runs of
-       the extracted netlist); the threshold bench: pending ``scrfi_rx:spec:threshold_mc``
+     - signoff ``spec`` decode_200mv at all 11 corners (0 wrong bits in own runs of the
+       extracted netlist); signoff ``spec`` threshold_corners (142.4 mV at ff_85)
    * - W2
      - Intermediate version, 198 mV: dcd 10.1 % UI at tt_85 and 13.4 % at fs_85.
      - serious
@@ -225,15 +228,15 @@ section with their own seeds) are not part of the project; the figures below nam
      - tt_27, 30 mismatch samples of the intermediate version: threshold 152 ± 30 mV, mean
        plus 3σ 243 mV; the comparator's offset (σ 23.6 mV) outweighs the detector's (6.6 mV).
      - serious
-     - The lower, resistor-defined threshold; the second reviewer's draws give mean plus 3σ
+     - The lower, resistor-defined threshold; the second review's draws give mean plus 3σ
        of 182.5 mV. The comparator's mirrors were not enlarged.
-     - signoff ``spec`` decode_200mv_mc; pending ``scrfi_rx:spec:threshold_mc``,
-       ``unbuilt:mc300``
+     - signoff ``spec`` decode_200mv_mc and threshold_mc (198.4 mV, 30 samples);
+       ``doc/mc.md``
    * - W4
      - ff_85, a carrier near the threshold leaves Z between the rails: the output inverters
        conduct through, 159 to 218 µA a one-bit, and WAKE chattered in one mismatch sample.
      - serious
-     - Not fixed. The second reviewer saw no chatter in 32 slow ramps (X3) and 82 µA at and
+     - Not fixed. The second review saw no chatter in 32 slow ramps (X3) and 82 µA at and
        above 195 mV, so the rows at 200 mV hold; the crowbar near the threshold stands.
      - pending ``scrfi_rx:spec:i_active`` (the supply bench); a steady-carrier sweep through
        the threshold is not written
@@ -257,14 +260,14 @@ section with their own seeds) are not part of the project; the figures below nam
        then gives 9.65 %.
      - the own V5 runs in ``doc/budget.md``; signoff holds resistors at 27 °C and cannot see it
    * - X2
-     - tt_27, the reviewer's 30 mismatch draws on the extracted netlist: the margin before WAKE
+     - tt_27, the second review's 30 mismatch draws on the extracted netlist: the margin before WAKE
        rises with no carrier is 46.7 ± 21.3 mV; one sample rests with Z at 1.35 V and wakes at
        a 54 mV plate. A normal fit puts some 1.4 % of samples stuck high.
      - serious (a risk)
      - The higher trip of the first inverter moves the trip away from Z's resting level. The
        comparator's mirrors were not enlarged.
-     - signoff ``spec`` decode_200mv_mc (30 samples, signoff's seeds); pending
-       ``unbuilt:mc300``
+     - signoff ``spec`` decode_200mv_mc (30 samples, signoff's seeds); the least threshold of
+       the samples in ``doc/mc.md``
    * - X3
      - ff_85: the comparator's gain is some 43 V/V, so Z crosses the rails over plates of 78 to
        182 mV; a carrier held between 123 and 154 mV draws 106 to 195 µA in 100 ns windows.
@@ -281,9 +284,13 @@ section with their own seeds) are not part of the project; the figures below nam
        extracted runs give 118 and 140 mV with σ 24.9 mV. The σ equation leaves the comparator
        out, and the clamped followers step less than the unclamped law.
      - minor
-     - Not fixed.
-     - pending ``scrfi_rx:spec:threshold_mc`` (its tests compare both with the bench)
+     - The σ equation now takes every device to Z as a current: the pairs, followers and
+       bleeds, Z's mirrors, the chain behind v_thr and its taps. It predicts 18.6 mV against
+       25.4 mV from signoff's 30 samples, and 92.4 mV against the bench's 119.4 mV at tt_27;
+       both still read low.
+     - ``tests/test_threshold_bench.py`` (the threshold within 30 %, σ within a factor 1.5 of
+       30 own samples)
 
-Both reviewers found no fault in start-up from the power-down clamps at all 11 corners (WAKE
+Neither review found a fault in start-up from the power-down clamps at all 11 corners (WAKE
 stays low; DCP and DCN settle within 40 ns of VB; DCN and DSW sit at VDD with no path while DSW
 is open), in re-enabling after 50 ns low, or in the single zero at 550 mV at ss_m40.

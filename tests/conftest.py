@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -7,6 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+EXTRACTED = ROOT / "build/extracted/scrfi_rx.spice"
+GDS = ROOT / "build/scrfi_rx/scrfi_rx.gds"
+LAYOUT_SIZING = ROOT / "build/scrfi_rx/sizing.json"
 
 
 def cuasize(*args, cwd=ROOT):
@@ -24,3 +28,20 @@ def built(tmp_path_factory):
         r = cuasize(*step)
         assert r.returncode == 0, f"cuasize {step[0]} failed:\n{r.stdout}{r.stderr}"
     return out
+
+
+@pytest.fixture(scope="session")
+def extracted(built):
+    """The extracted netlist of the layout that the sizing under test draws, extracted anew when
+    it is missing or older than the GDS."""
+    assert LAYOUT_SIZING.exists() and GDS.exists(), "no layout in build/scrfi_rx: run make"
+    drawn = json.loads(LAYOUT_SIZING.read_text())["devices"]
+    sized = json.loads((built / "sizing.json").read_text())["devices"]
+    assert drawn == sized, "build/scrfi_rx was drawn from another sizing than the design's: run make"
+    if not EXTRACTED.exists() or EXTRACTED.stat().st_mtime < GDS.stat().st_mtime:
+        r = subprocess.run(["signoff", "extract", "signoff/scrfi_rx.toml"], cwd=ROOT, capture_output=True,
+                           text=True, timeout=900)
+        assert r.returncode == 0, f"signoff extract failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
+        assert EXTRACTED.exists() and EXTRACTED.stat().st_mtime >= GDS.stat().st_mtime, \
+            f"signoff extract did not write {EXTRACTED}"
+    return EXTRACTED

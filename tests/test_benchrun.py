@@ -88,3 +88,27 @@ def test_scaled_resistor_current_at_m40(tmp_path):
     assert at_m40["i_scaled"] == pytest.approx(1 / (r_27 * factor), rel=0.01)
     assert at_m40["i_plain"] == pytest.approx(1 / r_27, rel=0.01)
     assert at_m40["i_plain"] != pytest.approx(1 / (r_27 * factor), rel=0.01)
+
+
+def test_seed_turns_the_kits_mismatch_on():
+    corner = next(c for c in devices.load_corners(LIMITS) if c["name"] == "tt_27")
+    plain = benchrun.header(corner, {"vdd": 3.3}, None)
+    drawn = benchrun.header(corner, {"vdd": 3.3}, None, seed=7)
+    assert ".param MC_MM_SWITCH=0" in plain.splitlines() and ".option" not in plain
+    assert ".param MC_MM_SWITCH=1" in drawn.splitlines() and ".param MC_MM_SWITCH=0" not in drawn
+    assert drawn.splitlines()[-3:] == [".option seed=7", ".temp 27", ".param vdd=3.3"]
+
+
+def test_seeded_runs_repeat_and_differ(tmp_path):
+    """An nMOS of 1/0.5 um in weak inversion: its sigma(V_T) of 11.6 mV moves the current by some
+    20 %, the same for one seed twice and otherwise for another."""
+    corner = next(c for c in devices.load_corners(LIMITS) if c["name"] == "tt_27")
+    body = ("V1 d 0 1.0\nV2 g 0 0.8\nXM1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 mult=1 m=1\n"
+            ".control\nset num_threads=1\nop\nlet id = -i(V1)\nprint id\n.endc\n.end\n")
+    current = {}
+    for name, seed in (("nominal", None), ("first", 3), ("again", 3), ("other", 4)):
+        deck = benchrun.header(corner, {}, None, seed=seed) + body
+        current[name] = spice.run(deck, tmp_path / name, ["id"])["id"]
+    assert current["first"] == current["again"]
+    assert current["first"] != pytest.approx(current["other"], rel=0.01)
+    assert current["first"] != pytest.approx(current["nominal"], rel=0.01)

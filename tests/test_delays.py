@@ -4,7 +4,6 @@ the tests fail, they do not skip."""
 
 import json
 import math
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -20,9 +19,6 @@ TOL = 0.30
 # 10 % UI, so a factor of 2 on either delay moves the DCD by more than twice this bound.
 DCD_TOL = 5.0
 C_IN_TOL = 0.15
-EXTRACTED = ROOT / "build/extracted/scrfi_rx.spice"
-GDS = ROOT / "build/scrfi_rx/scrfi_rx.gds"
-LAYOUT_SIZING = ROOT / "build/scrfi_rx/sizing.json"
 
 
 def edge_delays(wave, info, vdd, rate):
@@ -41,23 +37,6 @@ def edge_delays(wave, info, vdd, rate):
         assert found, f"{wave}: no {'rise' if sense > 0 else 'fall'} of WAKE within the bit at {start:.4g} s"
         delays[sense].append(found[0])
     return sum(delays[1]) / len(delays[1]), sum(delays[-1]) / len(delays[-1])
-
-
-@pytest.fixture(scope="module")
-def extracted(built):
-    """The extracted netlist of the layout that the sizing under test draws, extracted anew when
-    it is missing or older than the GDS."""
-    assert LAYOUT_SIZING.exists() and GDS.exists(), "no layout in build/scrfi_rx: run make"
-    drawn = json.loads(LAYOUT_SIZING.read_text())["devices"]
-    sized = json.loads((built / "sizing.json").read_text())["devices"]
-    assert drawn == sized, "build/scrfi_rx was drawn from another sizing than the design's: run make"
-    if not EXTRACTED.exists() or EXTRACTED.stat().st_mtime < GDS.stat().st_mtime:
-        r = subprocess.run(["signoff", "extract", "signoff/scrfi_rx.toml"], cwd=ROOT, capture_output=True,
-                           text=True, timeout=900)
-        assert r.returncode == 0, f"signoff extract failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
-        assert EXTRACTED.exists() and EXTRACTED.stat().st_mtime >= GDS.stat().st_mtime, \
-            f"signoff extract did not write {EXTRACTED}"
-    return EXTRACTED
 
 
 @pytest.fixture(scope="module")

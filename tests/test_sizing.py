@@ -262,9 +262,11 @@ def test_every_binding_check_passes_with_resistors_at_temperature(base):
 
 
 def test_threshold_sigma_hand_point(base):
-    """The threshold's 3 sigma at tt_27 from the devices' areas, worked out apart from the code for
-    the four followers alone, lies below the sizing's figure (which adds the bleeds and pairs) and
-    above a third of it."""
+    """The threshold's sigma at tt_27 from the devices' areas, worked out apart from the code for the
+    four followers alone, against the sizing's figure, which adds five more groups: the pairs, the
+    bleeds, Z's mirrors, the chain behind v_thr and its taps. With none of them over twice the
+    followers, the whole lies under sqrt(1 + 5 x 4) = 4.6 times the followers' part. The figure is
+    held to 30 mismatch samples in tests/test_threshold_bench.py."""
     d = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]["tt_27"]
     dev = base["devices"]
     var = 0.0
@@ -275,7 +277,7 @@ def test_threshold_sigma_hand_point(base):
     sigma = base["predictions"]["tt_27"]["thr_sigma_v"]
     # the summed steps' slope at the threshold lies between 1 and 2 (two halves, each under 1)
     assert math.sqrt(var) / 2 < sigma
-    assert sigma < 3 * math.sqrt(var)
+    assert sigma < 4.6 * math.sqrt(var)
 
 
 def test_help_explains_every_option():

@@ -1,0 +1,142 @@
+"""The threshold bench at tt_27: the equations' threshold against it on the extracted netlist, a
+second reading of its waveform, its hold against one four times as long, and the predicted sigma
+against 30 mismatch samples of the schematic with the sizing's wiring. The runs need ngspice, the
+kit and signoff's extraction; without them the tests fail, they do not skip."""
+
+import json
+import math
+import shutil
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from cuasize import benchrun, proof
+
+CORNER = "tt_27"
+TOL = 0.30
+# the predicted sigma within this factor of the 30 samples' either way: a factor of 2 fails
+SIGMA_FACTOR = 1.5
+SAMPLES = 30
+WORKERS = 4
+LONG_HOLD = 4
+
+
+@pytest.fixture(scope="module")
+def corner():
+    limits = tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())
+    c = next(c for c in limits["corner"] if c["name"] == CORNER)
+    return c, {"vdd": c["vdd"], **c["params"]}
+
+
+@pytest.fixture(scope="module")
+def sizing(built):
+    return json.loads((built / "sizing.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def extracted_run(built, extracted, corner, tmp_path_factory):
+    c, params = corner
+    folder = tmp_path_factory.mktemp("threshold") / "extracted"
+    figures = benchrun.run("threshold", built, c, params, folder, extracted)
+    return figures, folder
+
+
+@pytest.fixture(scope="module")
+def wired(built, sizing, tmp_path_factory):
+    """The schematic with the wiring that the sizing counts on."""
+    path = tmp_path_factory.mktemp("wired") / "scrfi_rx.spice"
+    path.write_text(proof.with_wiring(sizing, (built / "scrfi_rx.spice").read_text()))
+    return path
+
+
+def test_rendered_search(built):
+    """The deck's search and its timing file agree: eight steps over 40 to 250 mV, each run as long
+    as the carrier's idle lead plus its hold, and no carrier before t0."""
+    deck = (built / "benches/threshold.sp").read_text()
+    info = json.loads((built / "benches/threshold.json").read_text())
+    assert info["resolution_v"] == pytest.approx((info["to_v"] - info["from_v"]) / 2 ** 8)
+    assert "repeat 8\n" in deck and f"set lo = {info['from_v']:g}\n" in deck and f"set hi = {info['to_v']:g}\n" in deck
+    assert deck.count(f"tran 1e-10 {info['t0_s'] + info['t_hold_s']:.6g} 0 ") == 2
+    assert f"VON on 0 PWL(0 0 {{tb}} 0 " in deck and f".param tb={info['t0_s']:.9g}" in deck
+    assert "wrdata threshold.txt v(rx) v(wake)" in deck
+
+
+def test_predicted_threshold(extracted_run, sizing):
+    figures, _ = extracted_run
+    predicted = sizing["predictions"][CORNER]["thr_v"] * 1e3
+    assert abs(predicted / figures["thr_mv"] - 1) <= TOL, (predicted, figures["thr_mv"])
+
+
+def sine_amplitude(t, v, fcar):
+    """The amplitude of the least-squares fit a + b sin + c cos at fcar."""
+    w = 2 * math.pi * fcar * t
+    basis = np.column_stack([np.ones_like(t), np.sin(w), np.cos(w)])
+    (_, b, c), *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return math.hypot(b, c)
+
+
+def test_second_reading(extracted_run, built, corner):
+    """numpy on threshold.txt: the first sample of WAKE over VDD / 2, its carrier cycle, and the
+    amplitude of a sine fitted there."""
+    figures, folder = extracted_run
+    _, params = corner
+    info = json.loads((built / "benches/threshold.json").read_text())
+    data = np.loadtxt(folder / "threshold.txt", skiprows=1)
+    t, rx, wake = data[:, 0], data[:, 1], data[:, 2]
+    high = np.nonzero(wake > params["vdd"] / 2)[0]
+    assert high.size and t[high[0]] > info["t0_s"]
+    tc = 1 / params["fcar"]
+    start = info["t0_s"] + math.floor((t[high[0]] - info["t0_s"]) / tc) * tc
+    cycle = (t >= start) & (t < start + tc)
+    fitted = sine_amplitude(t[cycle], rx[cycle], params["fcar"]) * 1e3
+    assert figures["thr_mv"] == pytest.approx(fitted, rel=0.005)
+    # the plate at the search's last step against what the calibration aimed at
+    assert figures["thr_mv"] == pytest.approx(figures["aimed_mv"], rel=0.02)
+    assert info["resolution_v"] * 1e3 < 0.01 * figures["thr_mv"]
+
+
+def test_hold_against_one_four_times_as_long(built, wired, corner, tmp_path):
+    """The comparator answers a small overdrive late; a hold four times as long moves the figure
+    by under 2 %, so the 200 ns hold biases it by less than that."""
+    c, params = corner
+    long_out = tmp_path / "long"
+    (long_out / "benches").mkdir(parents=True)
+    shutil.copy(built / "sizing.json", long_out)
+    info = json.loads((built / "benches/threshold.json").read_text())
+    hold = info["t_hold_s"]
+    deck = (built / "benches/threshold.sp").read_text()
+    stop = f"{info['t0_s'] + hold:.6g}"
+    longer = f"{info['t0_s'] + LONG_HOLD * hold:.6g}"
+    assert deck.count(f"tran 1e-10 {stop} ") == 2
+    (long_out / "benches/threshold.sp").write_text(deck.replace(f"tran 1e-10 {stop} ", f"tran 1e-10 {longer} "))
+    (long_out / "benches/threshold.json").write_text(json.dumps({**info, "t_hold_s": LONG_HOLD * hold}))
+    short = benchrun.run("threshold", built, c, params, tmp_path / "short_run", wired)["thr_mv"]
+    long = benchrun.run("threshold", long_out, c, params, tmp_path / "long_run", wired)["thr_mv"]
+    assert abs(short / long - 1) < 0.02, (short, long)
+
+
+@pytest.fixture(scope="module")
+def samples(built, wired, corner, tmp_path_factory):
+    c, params = corner
+    folder = tmp_path_factory.mktemp("samples")
+
+    def one(seed):
+        return benchrun.run("threshold", built, c, params, folder / f"seed_{seed}", wired, seed=seed)["thr_mv"]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(one, range(1, SAMPLES + 1)))
+
+
+def test_predicted_sigma(samples, sizing):
+    simulated = float(np.std(samples, ddof=1))
+    predicted = sizing["predictions"][CORNER]["thr_sigma_v"] * 1e3
+    assert 1 / SIGMA_FACTOR <= predicted / simulated <= SIGMA_FACTOR, (predicted, simulated)
+
+
+def test_samples_differ_and_none_is_stuck(samples):
+    # a seed that drew no mismatch would repeat the nominal figure
+    assert len(set(round(v, 3) for v in samples)) == SAMPLES
+    assert min(samples) > 40
