@@ -70,16 +70,23 @@ clean:
 
 # The threshold's Monte Carlo: every corner without mismatch, then 300 samples at the typical
 # corner and at the two whose threshold leaves the least margin; doc/mc.md and doc/mc.png
-# are written from those runs. Some 900 extracted runs: about an hour on eight cores.
+# are written from those runs: some 900 extracted runs, 98 minutes on six cores (doc/budget.md).
 # MC_JOBS sets the cores that signoff sim uses (default: all).
 MC_SAMPLES ?= 300
 MC_JOBS ?=
 MC_SIM = signoff sim signoff/scrfi_rx.toml threshold $(if $(MC_JOBS),-j $(MC_JOBS))
+# signoff sim exits 1 where a sample gives no threshold; the report counts such a sample as a
+# failure of the yield and names it, and make mc then exits with signoff sim's status.
 mc: all
+	$(CUASIZE) mc-record --out build/mc/record.json
 	$(MC_SIM) --samples 0 --out build/mc/corners
 	$(CUASIZE) mc-corners build/mc/corners > build/mc/corners.txt
-	$(MC_SIM) --samples $(MC_SAMPLES) --corner $$(cat build/mc/corners.txt) --out build/mc/samples
-	$(CUASIZE) mc-summary --corners build/mc/corners --samples build/mc/samples --out doc/mc.md
+	$(MC_SIM) --samples $(MC_SAMPLES) --corner $$(cat build/mc/corners.txt) --out build/mc/samples; \
+		echo $$? > build/mc/samples.status
+	$(CUASIZE) mc-summary --corners build/mc/corners --samples build/mc/samples --record build/mc/record.json \
+		--out doc/mc.md
+	@status=$$(cat build/mc/samples.status); if [ "$$status" != 0 ]; then \
+		echo "make mc: signoff sim exit $$status: a sample gave no threshold (see doc/mc.md)" >&2; exit "$$status"; fi
 
 # time one extracted decode run at ss_m40 on one core (doc/budget.md)
 budget: all

@@ -1,7 +1,8 @@
-"""cuasize size | netlist | layout | characterise | mc-corners | mc-summary."""
+"""cuasize size | netlist | layout | characterise | mc-record | mc-corners | mc-summary."""
 
 import argparse
 import importlib
+import json
 import sys
 from pathlib import Path
 
@@ -84,12 +85,25 @@ def cmd_mc_corners(args):
         raise DesignError(str(e)) from None
 
 
+def cmd_mc_record(args):
+    from cuasize import mc
+
+    try:
+        record = mc.run_record(".")
+    except mc.MonteCarloError as e:
+        raise DesignError(str(e)) from None
+    path = Path(args.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"wrote {path}")
+
+
 def cmd_mc_summary(args):
     from cuasize import mc
 
-    limit, _ = _threshold_limit(args.limits)
+    limit, corners = _threshold_limit(args.limits)
     try:
-        print(f"wrote {mc.summarise(args.corners, args.samples, args.out, limit)}")
+        print(f"wrote {mc.summarise(args.corners, args.samples, args.record, args.out, limit, corners[0])}")
     except mc.MonteCarloError as e:
         raise DesignError(str(e)) from None
 
@@ -138,12 +152,19 @@ def parser():
     mcc.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
                      help="the specification; its first corner is the typical one (default: %(default)s)")
     mcc.set_defaults(func=cmd_mc_corners)
+    mcr = sub.add_parser("mc-record", help="write the commit, date and signoff version before make mc's runs",
+                         description="Write the commit (marked where the tracked files differ from it), the date "
+                                     "and signoff's version as JSON, for mc-summary to name the runs by.")
+    mcr.add_argument("--out", default="build/mc/record.json", metavar="FILE", help="(default: %(default)s)")
+    mcr.set_defaults(func=cmd_mc_record)
     mcs = sub.add_parser("mc-summary", help="write doc/mc.md and its histogram from the runs of make mc",
                          description="Read the threshold of every mismatch sample of a signoff sim run folder and "
                                      "write mean, sigma, least, greatest and the yield against threshold_mc's limit "
                                      "at each corner, with a histogram beside the report.")
     mcs.add_argument("--corners", required=True, metavar="DIR", help="the run folder of the corners without mismatch")
     mcs.add_argument("--samples", required=True, metavar="DIR", help="the run folder of the samples")
+    mcs.add_argument("--record", default="build/mc/record.json", metavar="FILE",
+                     help="what mc-record wrote before the runs (default: %(default)s)")
     mcs.add_argument("--out", default="doc/mc.md", metavar="FILE", help="the report (default: %(default)s)")
     mcs.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
                      help="the specification, for threshold_mc's limit (default: %(default)s)")

@@ -69,8 +69,8 @@ def read_wave(path):
     return columns
 
 
-def read_info(path):
-    """(bits, t0) from the renderer's decode.json."""
+def read_timing(path, keys):
+    """The renderer's JSON object of a bench's timing, with every one of keys."""
     path = Path(path)
     try:
         info = json.loads(path.read_text())
@@ -82,9 +82,15 @@ def read_info(path):
         raise MeasureError(f"{path}: not valid JSON ({e})") from None
     if not isinstance(info, dict):
         raise MeasureError(f"{path}: not a JSON object")
-    for key in ("bits", "t0_s"):
+    for key in keys:
         if key not in info:
             raise MeasureError(f"{path}: missing key {key}")
+    return info
+
+
+def read_info(path):
+    """(bits, t0) from the renderer's decode.json."""
+    info = read_timing(path, ("bits", "t0_s"))
 
     bits, t0 = info["bits"], info["t0_s"]
     if not isinstance(bits, str) or not bits:
@@ -100,21 +106,10 @@ def read_search(path):
     """(t0, t_hold, lowest) from the renderer's threshold.json: the carrier starts at t0 and is held
     for t_hold, and a threshold at or under lowest (the search's lower end and two of its steps)
     cannot be told from one under the search's range."""
-    path = Path(path)
-    try:
-        info = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as e:
-        raise MeasureError(f"{path}: cannot be read ({e})") from None
-    except json.JSONDecodeError as e:
-        raise MeasureError(f"{path}: not valid JSON ({e})") from None
-    if not isinstance(info, dict):
-        raise MeasureError(f"{path}: not a JSON object")
+    keys = ("t0_s", "t_hold_s", "from_v", "resolution_v")
+    info = read_timing(path, keys)
     values = {}
-    for key in ("t0_s", "t_hold_s", "from_v", "resolution_v"):
-        if key not in info:
-            raise MeasureError(f"{path}: missing key {key}")
+    for key in keys:
         value = info[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise MeasureError(f"{path}: {key} must be a finite number, not negative, got {value!r}")

@@ -73,7 +73,9 @@ First review of the plan
        where WAKE first rises. threshold_mc takes 30 samples at tt_27 in every CI run, the
        stretch row threshold_corners every corner without mismatch, and ``make mc`` 300 samples
        at tt_27 and at the two corners of greatest threshold, chosen from threshold_corners.
-     - signoff ``spec`` threshold_mc and threshold_corners; ``doc/mc.md`` from ``make mc``
+     - signoff ``spec`` threshold_mc (198.4 mV in CI of b9e9e0a) and threshold_corners
+       (97.1 to 142.4 mV); ``doc/mc.md`` from ``make mc`` of b9e9e0a: mean plus 3σ 192.6 mV at
+       tt_27, 223.8 mV at ff_85 and 210.4 mV at fs_85, yields of 99.7, 97.3 and 99.7 %
    * - R8
      - A met row is re-added to the open list and CI stays green.
      - serious
@@ -230,8 +232,8 @@ section with their own seeds) are not part of the project; the figures below nam
      - serious
      - The lower, resistor-defined threshold; the second review's draws give mean plus 3σ
        of 182.5 mV. The comparator's mirrors were not enlarged.
-     - signoff ``spec`` decode_200mv_mc and threshold_mc (198.4 mV, 30 samples);
-       ``doc/mc.md``
+     - signoff ``spec`` decode_200mv_mc and threshold_mc (198.4 mV, 30 samples, CI of
+       b9e9e0a); ``doc/mc.md``
    * - W4
      - ff_85, a carrier near the threshold leaves Z between the rails: the output inverters
        conduct through, 159 to 218 µA a one-bit, and WAKE chattered in one mismatch sample.
@@ -266,8 +268,10 @@ section with their own seeds) are not part of the project; the figures below nam
      - serious (a risk)
      - The higher trip of the first inverter moves the trip away from Z's resting level. The
        comparator's mirrors were not enlarged.
-     - signoff ``spec`` decode_200mv_mc (30 samples, signoff's seeds); the least threshold of
-       the samples in ``doc/mc.md``
+     - signoff ``spec`` decode_200mv_mc (30 samples, signoff's seeds). ``make mc`` of b9e9e0a
+       shows the risk: sample 42 of 300 at tt_27 wakes on a 40.8 mV carrier, the search's lowest
+       step, and an own decode run with its seed gives 0 wrong bits at 200 mV but a DCD of
+       34.1 % UI (``doc/mc.md``, ``doc/threshold.md``)
    * - X3
      - ff_85: the comparator's gain is some 43 V/V, so Z crosses the rails over plates of 78 to
        182 mV; a carrier held between 123 and 154 mV draws 106 to 195 µA in 100 ns windows.
@@ -286,7 +290,8 @@ section with their own seeds) are not part of the project; the figures below nam
      - minor
      - The σ equation now takes every device to Z as a current: the pairs, followers and
        bleeds, Z's mirrors, the chain behind v_thr and its taps. It predicts 18.6 mV against
-       25.4 mV from signoff's 30 samples, and 92.4 mV against the bench's 119.4 mV at tt_27;
+       25.4 mV from signoff's 30 samples (CI of b9e9e0a) and 24.8 mV from 30 own samples of the
+       schematic with the sizing's wiring, and 92.4 mV against the bench's 119.4 mV at tt_27;
        both still read low.
      - ``tests/test_threshold_bench.py`` (the threshold within 30 %, σ within a factor 1.5 of
        30 own samples)

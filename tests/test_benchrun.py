@@ -1,5 +1,4 @@
-"""The xhigh_po resistors of a bench at the corner's temperature: the factor, the rewrite and one
-ngspice run. The run needs ngspice and the kit; without them it fails, it does not skip."""
+"""Own bench runs: resistors at temperature and the mismatch seed. Needs ngspice and the kit (no skip)."""
 
 import pytest
 

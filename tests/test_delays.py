@@ -1,6 +1,4 @@
-"""WAKE's rise and fall delays, the DCD and the plate's load, predicted against the decode bench on
-the extracted netlist at tt_27 and ss_m40. The runs need signoff, ngspice and the kit; without them
-the tests fail, they do not skip."""
+"""Predicted delays against the extracted decode bench. Needs signoff, ngspice and the kit (no skip)."""
 
 import json
 import math

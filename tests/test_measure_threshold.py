@@ -1,4 +1,4 @@
-"""cuasize.measure threshold on synthetic waveforms: the cycle read, the limit, stuck and dead receivers, bad inputs."""
+"""The threshold reading of cuasize.measure on synthetic waveforms."""
 
 import json
 import math

@@ -1,4 +1,4 @@
-"""cuasize size: predictions held to their bounds, refusals, and the corners it picks."""
+"""cuasize size and its predictions."""
 
 import copy
 import json

@@ -1,7 +1,4 @@
-"""The threshold bench at tt_27: the equations' threshold against it on the extracted netlist, a
-second reading of its waveform, its hold against one four times as long, and the predicted sigma
-against 30 mismatch samples of the schematic with the sizing's wiring. The runs need ngspice, the
-kit and signoff's extraction; without them the tests fail, they do not skip."""
+"""The threshold bench at tt_27 against the equations. Needs ngspice, the kit and signoff (no skip)."""
 
 import json
 import math

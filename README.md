@@ -19,7 +19,7 @@ The machine's `signoff` command judges the result.
 make          # creates .venv, installs cuasize there, builds build/scrfi_rx/ (netlist, benches, layout)
 make test     # the project's own tests (pytest)
 make signoff  # signoff run signoff/scrfi_rx.toml on what make built
-make mc       # 300 mismatch samples of the threshold at three corners; writes doc/mc.md (about an hour)
+make mc       # 300 mismatch samples of the threshold at three corners; writes doc/mc.md (98 min on 6 cores)
 ```
 
 `make` needs Python 3.11 or later with `venv`; it installs Jinja2, numpy, klayout, matplotlib and pytest from PyPI
@@ -117,12 +117,17 @@ corner's temperature the DCD at ff_85 and 200 mV is 10.85 %, a listed miss (`doc
 The plate gets 0.121 of the drive (0.127 before the clamps): 200 mV needs 1.64 to 1.65 V
 through C_C, about what a rail-to-rail transmitter gives.
 
-`signoff run` in CI on c63f32d (8 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
+`signoff run` in CI on b9e9e0a (2 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
 (detector_nmos_tenth and bias_res_shorted are caught) and ends SIGNOFF OPEN, with every row it
 can measure met: dcd at most 8.79 % UI (ff_85), dcd_max at most 7.42 % (ss_m40), decode_200mv_mc
-without error in all 30 samples. The threshold, start-up, supply and noise benches are not
-written yet, so their rows are open; `signoff/pending` lists
-all that is open. `doc/budget.md` gives the time of one extracted run, the runs with the
-resistors at temperature and CI by stage, and `doc/design_review.rst` says which test or run
-answers each finding of the design reviews.
+without error in all 30 samples, and threshold_mc at 198.4 mV (mean 122.4 mV, sigma 25.4 mV over
+30 samples at tt_27) against its 200 mV. Without mismatch the threshold lies between 97.1 mV
+(ss_m40) and 142.4 mV (ff_85). `make mc` puts the mean plus three sigma of 300 samples at
+192.6 mV at tt_27 and 223.8 mV at ff_85, where 8 samples in 300 lie over 200 mV, and one sample at
+tt_27 wakes on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's
+mirrors carry most of that spread, and larger ones slowed the comparator past the DCD limit. The
+start-up, supply and noise benches are not written yet, so their rows are open;
+`signoff/pending` lists all that is open. `doc/budget.md` gives the time of one extracted run,
+the runs with the resistors at temperature, CI by stage and `make mc`, and
+`doc/design_review.rst` says which test or run answers each finding of the design reviews.
 

@@ -70,41 +70,59 @@ currents slow the fall, and the first inverter's trip was raised (XMO1P from 3/0
 4.5/0.5) to bring that run from 10.62 % under the limit; a higher trip again would move the
 ff_85 run further over. The supply at ff_85 comes within 2.5 uA of i_active's 100 uA.
 
+## One extracted threshold run
+
+The threshold bench calibrates the drive like the decode bench, then runs nine transients of
+220 ns each (eight steps of the bisection and the run at its upper end): 2.34 us simulated in all.
+On the extracted netlist it takes some 40 s on one core (`python -m cuasize.benchrun threshold`,
+four runs side by side: 40.1 s at tt_27 and 39.0 s at ss_m40, against 32.5 s for the 2 us ramp
+that it replaced). Eleven corners
+and 30 samples in `signoff run` add 41 runs, some 27 CPU-minutes; `make mc` makes 11 runs and
+then 903 (300 samples and one run without mismatch at each of three corners), some 10
+CPU-hours.
+
 ## One `signoff run`
 
 The decode bench runs 11 corners at each of four amplitudes (0.2, 0.55 and 0.1 V, and 0.15 V
 with noise, which stops at once until the noise source is sized) and 30 mismatch samples at
-tt_27: 74 runs, 63 of which simulate. Each decode fault re-runs decode_200mv at 11 corners after
-its own build and extraction: 22 runs. At about 95 s a run on one core that is some 135
+tt_27: 74 runs, 63 of which simulate. The threshold bench runs 11 corners and 30 samples: 41
+runs. Each decode fault re-runs decode_200mv at 11 corners after its own build and extraction:
+22 runs. At about 95 s a decode run and 40 s a threshold run on one core, that is some 160
 CPU-minutes.
 
 ## `.ci/run` by stage
 
-A clean clone beside a copy of shared/, empty HOME, `CI=true bash .ci/run`. The two-core run
-and the six-core run went side by side on separate cores.
+A clean clone beside a copy of shared/, empty HOME, `CI=true bash .ci/run`. The two-core run of
+b9e9e0a went under `taskset -c 0,1` while `make mc` ran on the other six cores (`taskset -c 2-7`,
+`MC_JOBS=6`); the two runs of 1268466 and 0d3bde4 went side by side in the same way.
 
-| stage | 8 cores, 1268466 | 2 cores (`taskset -c 0,1`), 1268466 | 6 cores (`taskset -c 2-7`), 0d3bde4 |
-|---|---|---|---|
-| setup (`make`: venv, size, netlist and benches, layout) | 25 s | 30 s | 26 s |
-| test (`make test`) | 407 s (221 passed, 10 expected misses) | 409 s | 434 s (224 passed, 10 expected misses) |
-| signoff spec | 1044 s | 3515 s | 1543 s |
-| signoff faults | 408 s | 856 s | 488 s |
-| signoff (`signoff run`, SIGNOFF OPEN) | 1454 s | 4372 s | 2032 s |
-| total | 1886 s (31 min) | 4811 s (80 min) | 2492 s (42 min) |
+| stage | 2 cores, b9e9e0a | 8 cores, c63f32d | 2 cores, 1268466 | 8 cores, 1268466 | 6 cores, 0d3bde4 |
+|---|---|---|---|---|---|
+| setup (`make`: venv, size, netlist and benches, layout) | 31 s | 26 s | 30 s | 25 s | 26 s |
+| test (`make test`) | 903 s (330 passed, 12 expected misses) | 727 s (263 passed, 12) | 409 s | 407 s (221 passed, 10) | 434 s (224 passed, 10) |
+| signoff spec | 3896 s | 836 s | 3515 s | 1044 s | 1543 s |
+| signoff faults | 1172 s | 283 s | 856 s | 408 s | 488 s |
+| signoff (`signoff run`, SIGNOFF OPEN) | 5069 s | 1119 s | 4372 s | 1454 s | 2032 s |
+| total | 6003 s (100 min) | 1872 s (31 min) | 4811 s (80 min) | 1886 s (31 min) | 2492 s (42 min) |
 
-The clamped receiver of 158017e was timed by stage on four cores (`taskset -c 4-7` for the sign-off
-of a copy of the tree, `taskset -c 0-3` for the tests), side by side: `make test` took 848 s
-(263 passed, 12 expected misses), `signoff run` 1896 s (spec 1422 s, faults 473 s, SIGNOFF OPEN).
-CI on a clean clone of c63f32d, 8 cores, took 1872 s: setup 26 s, test 727 s (263 passed, 12
-expected misses), signoff 1119 s (spec 836 s, faults 283 s). An extracted run costs about the same
-as before (86.9 s against 94.6 s), but the tests take some five minutes more (the delay tests run
-the extracted netlist four times), so on two cores CI would take some 85 minutes. A two-core run
-of this change was not made.
+The clamped receiver of 158017e was also timed by stage on four cores (`taskset -c 4-7` for the
+sign-off of a copy of the tree, `taskset -c 0-3` for the tests), side by side: `make test` took
+848 s (263 passed, 12 expected misses), `signoff run` 1896 s (spec 1422 s, faults 473 s).
 
-On two cores CI takes 80 minutes, over the 60 minutes that the architecture allows; on this
-machine's eight cores it takes 31. The decode bench alone makes 85 runs that simulate, at some
-95 s each, and `make test` runs serially. The run already starts from the operating point,
-saves two nets, reads its plate from three short lead-ins and loads the circuit twice; a coarser
-step is ruled out by the ripple, and bits, corners and samples are never cut. Most of the time
-is the extracted receiver's own cost per time point, about 5.5 ms at 0.4 ns, which the KLU
-solver did not lower. The two-core budget is a miss until a cheaper run is found.
+On two cores CI takes 100 minutes, over the 60 minutes that the architecture allows; on this
+machine's eight cores it took 31 before the threshold bench. Against 1268466 the tests take
+eight minutes more (the delay tests run the extracted netlist four times, the threshold tests a
+30-sample Monte Carlo of the schematic), and the sign-off's threshold rows add 41 runs of some
+40 s. The decode bench still makes 85 runs that simulate, at some 90 s each, and `make test`
+runs serially. The run already starts from the operating point, saves two nets, reads its plate
+from three short lead-ins and loads the circuit twice; a coarser step is ruled out by the
+ripple, and bits, corners and samples are never cut. Most of the time is the extracted
+receiver's own cost per time point, about 5.5 ms at 0.4 ns, which the KLU solver did not lower.
+The two-core budget is a miss until a cheaper run is found.
+
+## `make mc`
+
+`make mc` on a clean clone of b9e9e0a, `taskset -c 2-7` with `MC_JOBS=6`, beside the two-core CI
+above: 5885 s (98 min) for the 11 corner runs, the two extractions and the 903 sample runs. The
+sample run ended with signoff sim's exit 1, since sample 42 at tt_27 gave no threshold, and
+`doc/mc.md` was written from its run folders by `cuasize mc-summary` afterwards.

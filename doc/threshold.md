@@ -41,7 +41,8 @@ A gate offset source of three sigma (the kit's V_T mismatch over the square root
 area) was put on each device in turn, and each resistor's body was lengthened by three of its
 sigma. The runs used the schematic with the sizing's wiring at tt_27 and a bisection of 12 steps
 (0.05 mV); the study's script is not part of the project. The shifts, divided by three and added
-in power, give 23.9 mV, against the 25.4 mV sigma of signoff's 30 samples on the extracted netlist.
+in power, give 23.9 mV, against the 25.4 mV sigma of signoff's 30 samples on the extracted netlist
+in CI of b9e9e0a.
 
 | group | devices | share of sigma |
 |---|---|---|
@@ -70,11 +71,19 @@ The last variant, with strong-inversion nMOS mirrors, moved the DCD at ss_m40 an
 3.6 to 7.0 % UI and at tt_27 and 550 mV to 8.4 %; its remaining runs were stopped. At the same
 tail current a more exact mirror is a slower one: its larger gate or its larger gate swing slows
 the nodes that carry the pairs' current to Z, and the DCD at ff_85, 8.79 % UI against 10 %, leaves
-no room for that. The mirrors therefore stay as they are, and threshold_mc is met by 1.6 mV. A
-comparator with less offset needs more current or a topology that cancels its offset, and the
-supply's 100 uA limit bounds the former.
+no room for that. The mirrors therefore stay as they are, and threshold_mc is met by 1.6 mV
+(198.4 mV in CI of b9e9e0a; 30 samples, mean 122.4 mV, sigma 25.4 mV). A comparator with less
+offset needs more current or a topology that cancels its offset, and the supply's 100 uA limit
+bounds the former.
+
+`make mc` of b9e9e0a (`doc/mc.md`) puts the mean plus three sigma of 300 samples at 192.6 mV at
+tt_27, 223.8 mV at ff_85 and 210.4 mV at fs_85; 8 of the 300 samples at ff_85 lie over 200 mV.
+Sample 42 at tt_27 rises on the search's lowest step, 40.8 mV. An own decode run with its seed
+(`python -m cuasize.benchrun decode tt_27 ... --seed 42`, which draws as signoff's sample 42 does:
+seed 7 reads 105.432 mV in both) receives all 64 bits at 200 mV, but its mean fall delay exceeds
+its mean rise delay by 34.1 % UI.
 
 An estimate from these figures puts the receiver's margin against waking with no carrier at some
 2.5 sigma: the detector's summed step at the mean threshold is about 80 mV by the step equation,
-and the threshold's 25 mV of sigma is about 32 mV at the comparator's inputs. The least of the 30
-samples wakes at 65.3 mV.
+and the threshold's 25 mV of sigma is about 32 mV at the comparator's inputs. The least of
+signoff's 30 samples wakes at 65.3 mV, and one of the 300 of `make mc` at tt_27 under 41 mV.
