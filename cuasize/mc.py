@@ -18,7 +18,6 @@ from pathlib import Path
 BENCH = "threshold"
 FIGURE = "thr_mv"
 CORNERS_ROW = "threshold_corners"
-SAMPLES_ROW = "threshold_mc"
 _SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<index>\d+)$")
 _LINE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
 MEASURE_ERROR = "cuasize.measure: error: "
