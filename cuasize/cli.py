@@ -22,7 +22,7 @@ def cmd_size(args):
     except SizingError as e:
         raise DesignError(str(e)) from None
     for name, d in sizing["devices"].items():
-        seg = f" segments={d['segments']}" if "segments" in d else ""
+        seg = f" legs={d['legs']} leg={d['leg']}" if "legs" in d else ""
         print(f"{name:8} {d['kind']:4} w={d['w']} l={d['l']} m={d['m']}{seg}")
     print("\n".join(prediction_table(sizing)))
     missed = misses(sizing)

@@ -51,12 +51,12 @@ def gate_capacitance(c_per_um2: float, w: float, l: float, c_overlap_per_um: flo
     return c_per_um2 * w * l + 2 * c_overlap_per_um * w
 
 
-def resistor_plate_capacitance(c_per_um2: float, w_eff: float, length: float, segments: int,
+def resistor_plate_capacitance(c_per_um2: float, w_eff: float, length: float, devices: int,
                                head_um: float) -> float:
-    """C_RB = C' W_eff (L + segments l_head) / 3: the share of the bias resistor's poly-to-substrate
+    """C_RB = C' W_eff (L + devices l_head) / 3: the share of the bias resistor's poly-to-substrate
     capacitance that the plate sees. The carrier falls linearly along R_B to VB, which its capacitor
     holds, so a piece at the share x of the length from RX counts (1 - x)^2, a third on average."""
-    return c_per_um2 * w_eff * (length + segments * head_um) / 3
+    return c_per_um2 * w_eff * (length + devices * head_um) / 3
 
 
 # -- resistors ----------------------------------------------------------------------------------

@@ -5,8 +5,9 @@ WAKE's crossings of VDD / 2 are paired with the pattern's transitions, and the m
 and fall delays sets where each bit is sampled. A bit is wrong when its sample is, or when the
 edges in a bit-wide window around its delayed start differ from what the pattern gives there. The
 plate amplitude is half the peak-to-peak of RX over a carrier cycle, each peak refined by a
-parabola: averaged over the settled one-bits for the decode, and taken over the cycle in which
-WAKE first rises on the last run of the threshold's search.
+sinusoid of the carrier's frequency through it and its two neighbours: averaged over the settled
+one-bits for the decode, and taken over the cycle in which WAKE first rises on the last run of the
+threshold's search.
 """
 
 import argparse
@@ -162,8 +163,9 @@ def decode(time, wake, bits, t0, ui, vdd):
     """(figures, wrong bits) of a WAKE waveform against the bits sent from t0.
 
     The line is idle (no carrier, a zero) before bit 0, so a leading one-bit is a rise at t0.
-    figures holds errors always; latency_ns once an edge is paired, dcd_pct once a rise and a
-    fall are, and pwd_pct once a pulse lies between two paired edges.
+    figures holds errors always; latency_ns once an edge is paired, rise_ns and fall_ns (the mean
+    delays) once an edge of that direction is, dcd_pct once a rise and a fall are, and pwd_pct
+    once a pulse lies between two paired edges.
     """
     threshold = vdd / 2
     edges = crossings(time, wake, threshold)
@@ -204,6 +206,10 @@ def decode(time, wake, bits, t0, ui, vdd):
         figures["latency_ns"] = d * 1e9
     if rises and falls:
         figures["dcd_pct"] = abs(sum(rises) / len(rises) - sum(falls) / len(falls)) / ui * 100
+    if rises:
+        figures["rise_ns"] = sum(rises) / len(rises) * 1e9
+    if falls:
+        figures["fall_ns"] = sum(falls) / len(falls) * 1e9
 
     # pulses between the edges of consecutive transitions, with no other edge in between
     order = sorted(transitions)
@@ -241,6 +247,36 @@ def refined(time, values, i, sense):
     return yb - slope * slope / (4 * curvature)
 
 
+def carrier_peak(time, values, i, sense, omega):
+    """values[i] refined by the sinusoid of angular frequency omega, with an offset, through i and its
+    neighbours; sense +1 for a max, -1 for a min.
+
+    Unlike refined's parabola, which reads a carrier's peak low by a share that grows with the time
+    step, this fit is exact for a steady carrier at any step under half its period. The sample
+    value is kept at either end of the waveform and where the fitted peak lies outside the three
+    points.
+    """
+    if i == 0 or i == len(values) - 1:
+        return values[i]
+    (ta, tb, tc), (ya, yb, yc) = time[i - 1:i + 2], values[i - 1:i + 2]
+    x1, x2 = omega * (tb - ta), omega * (tc - tb)
+    if not (x1 < math.pi and x2 < math.pi):
+        raise MeasureError(f"the time steps around {tb:.9g} s ({tb - ta:.3g} and {tc - tb:.3g} s) are not under "
+                           f"half the carrier's period, {math.pi / omega:.3g} s")
+
+    # y = yb - a + a cos(omega u) + b sin(omega u) with u = t - tb; 1 - cos x as 2 sin^2(x / 2)
+    c1, c2 = 2 * math.sin(x1 / 2) ** 2, 2 * math.sin(x2 / 2) ** 2
+    s1, s2 = math.sin(x1), math.sin(x2)
+    d1, d2 = ya - yb, yc - yb
+    det = -(c1 * s2 + s1 * c2)
+    a = (d1 * s2 + s1 * d2) / det
+    b = (c2 * d1 - c1 * d2) / det
+    offset = math.atan2(sense * b, sense * a) / omega
+    if not -(tb - ta) <= offset <= tc - tb:
+        return yb
+    return yb - a + sense * math.hypot(a, b)
+
+
 def cycle_amplitude(time, rx, start, tc):
     """Half the peak-to-peak of RX over the carrier cycle from start, in volts."""
     first, last = bisect_left(time, start), bisect_left(time, start + tc)
@@ -249,7 +285,8 @@ def cycle_amplitude(time, rx, start, tc):
     window = range(first, last)
     top = max(window, key=rx.__getitem__)
     bottom = min(window, key=rx.__getitem__)
-    return (refined(time, rx, top, 1) - refined(time, rx, bottom, -1)) / 2
+    omega = 2 * math.pi / tc
+    return (carrier_peak(time, rx, top, 1, omega) - carrier_peak(time, rx, bottom, -1, omega)) / 2
 
 
 def plate_cycles(time, rx, bits, t0, ui, tc):
@@ -354,7 +391,7 @@ def measure_decode(args):
         raise MeasureError(f"{args.wave}: {e}") from None
 
     lines = [("errors", str(figures["errors"]))]
-    for name in ("plate_mv", "dcd_pct", "pwd_pct", "latency_ns"):
+    for name in ("plate_mv", "dcd_pct", "pwd_pct", "latency_ns", "rise_ns", "fall_ns"):
         if name in figures:
             lines.append((name, f"{figures[name]:.4f}"))
     return lines

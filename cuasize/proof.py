@@ -23,7 +23,7 @@ import numpy as np
 from cuasize import equations as eq
 from cuasize import spice
 from cuasize.devices import model_lines
-from cuasize.measure import refined
+from cuasize.measure import carrier_peak, refined
 
 T_EN = 10e-9
 T_BURST1, T_BURST2, T_ON = 1.0e-6, 2.2e-6, 0.6e-6
@@ -185,26 +185,30 @@ ON2 = (T_BURST2 + T_ON - WINDOW, T_BURST2 + T_ON)
 
 
 def swing(w, key, m) -> float:
-    """The peak-to-peak of w[key] where m holds, each peak refined as cuasize.measure does. The
-    largest sample alone can lie half a step of phase from the crest, up to 5 % low at 0.5 ns."""
+    """The peak-to-peak of w[key] where m holds, each peak refined by a parabola. The largest
+    sample alone can lie half a step of phase from the crest, up to 5 % low at 0.5 ns."""
     where = np.nonzero(m)[0]
     top, bottom = where[np.argmax(w[key][m])], where[np.argmin(w[key][m])]
     return float(refined(w["t"], w[key], top, 1) - refined(w["t"], w[key], bottom, -1))
 
 
-def plate(w, m) -> float:
-    """Half the refined peak-to-peak of RX where m holds."""
-    return swing(w, "rx", m) / 2
+def plate(w, m, fcar: float) -> float:
+    """Half the peak-to-peak of RX where m holds, each peak refined by the carrier's sinusoid as
+    cuasize.measure reads it."""
+    where = np.nonzero(m)[0]
+    top, bottom = where[np.argmax(w["rx"][m])], where[np.argmin(w["rx"][m])]
+    omega = 2 * np.pi * fcar
+    return float(carrier_peak(w["t"], w["rx"], top, 1, omega) - carrier_peak(w["t"], w["rx"], bottom, -1, omega)) / 2
 
 
-def step_figures(w) -> dict:
+def step_figures(w, fcar: float) -> dict:
     """The plate amplitude and the settled DETP - DETN and REFP - REFN of each burst against rest.
     They need no crossing, so a detector whose output moves the wrong way still gives them."""
     rest = {k: mean(w, k, T_BURST1 - WINDOW, T_BURST1) for k in ("detp", "detn", "refp", "refn")}
     f = {}
     for name, (a, b) in (("1", ON1), ("2", ON2)):
         m = (w["t"] >= a) & (w["t"] <= b)
-        f[f"plate{name}"] = plate(w, m)
+        f[f"plate{name}"] = plate(w, m, fcar)
         on = {k: mean(w, k, a, b) for k in ("detp", "detn", "refp", "refn")}
         f[f"step{name}"] = (on["detp"] - on["detn"]) - (rest["detp"] - rest["detn"])
         f[f"ref{name}"] = (on["refp"] - on["refn"]) - (rest["refp"] - rest["refn"])
@@ -214,7 +218,7 @@ def step_figures(w) -> dict:
 
 def burst_figures(w, fcar: float) -> dict:
     """The figures of a burst run (see the module's docstring)."""
-    f = step_figures(w)
+    f = step_figures(w, fcar)
     rest = mean(w, "detp", T_BURST1 - WINDOW, T_BURST1)
     span = mean(w, "detp", *ON1) - rest
     # decay after burst 1: the time DETP takes from half its step to a quarter of it above rest

@@ -90,7 +90,7 @@ def drive_context(sizing):
         "c_c": f"{inp['c_c_fF'] * 1e-15:.6g}", "c_p": f"{inp['c_p_fF'] * 1e-15:.6g}",
         "tstep": f"{min(tmax, 0.1e-9):.3g}", "tmax": f"{tmax:.3g}",
         "t_lead": f"{LEAD_CYCLES * t_car:.6g}", "t_read": f"{READ_FROM_CYCLE * t_car:.6g}",
-        "tb": f"{START_CYCLES * t_car:.9g}",
+        "tb": f"{START_CYCLES * t_car:.9g}", "fcar": f"{cond['fcar']:.9g}",
     }
 
 

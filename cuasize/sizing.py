@@ -19,7 +19,11 @@ DEVICES = Path(__file__).resolve().parent / "data" / "devices.json"
 L_MIN = 0.5        # the thick-oxide devices' least drawn length, um
 W_MIN = 0.42       # and least width
 W_FINGER = 5.0     # the widest finger drawn; wider devices get more fingers
-RES_SEGMENT = 5.5  # the longest resistor segment drawn, um (keeps the row low)
+RES_LEG = 5.5      # the longest resistor leg drawn, um (keeps the row low)
+# Magic's extraction of an xhigh_po 0.35 serpentine of nx legs of length l: one device of
+# nx l + SNAKE_BASE_UM + SNAKE_LEG_UM nx, the turns counted as body
+SNAKE_BASE_UM = 1.07
+SNAKE_LEG_UM = 0.13
 GRID = 0.01        # sizes are rounded to this, um
 MIM_MIN = 2.0      # the kit's least MIM side, um
 # Pelgrom's threshold mismatch, sigma(V_T) = A_VT / sqrt(W L), V um: the kit's
@@ -43,7 +47,7 @@ C_GATE_SHARE = 0.5
 # tt_27. BSIM4's cgg leaves them out, and so does cin_follower_f_um2, which is taken from it.
 GATE_OVERLAP = {"nfet": 0.320e-15, "pfet": 0.216e-15}
 # xhigh_po's poly-to-substrate capacitance (the kit's cap_p2ps, 1.06e-4 F/m2) over the effective
-# width W - 0.056 um, and the length that each segment's heads add to it
+# width W - 0.056 um, and the length that a device's heads add to it
 POLY_CAP_F_PER_UM2 = 1.06e-16
 XHIGH_W_EFF_UM = 0.35 - 0.056
 XHIGH_HEAD_UM = 2.08
@@ -212,12 +216,12 @@ class _Sizing:
                                   f"got {res!r}")
             self.r_factor[c["name"]] = eq.xhigh_factor(self.data[c["name"]]["temp"], eq.XHIGH_SHEET_OHM[res])
 
-    def res_value(self, corner, length, segments, at_temperature=False):
-        """A drawn xhigh_po resistor at the corner: as ngspice simulates it, or with its body at the
-        corner's temperature."""
+    def res_value(self, corner, length, at_temperature=False):
+        """A drawn xhigh_po resistor, one kit device, at the corner: as ngspice simulates it, or with
+        its body at the corner's temperature."""
         r = self.data[corner]["xhigh_po"]
         body = r["ohm_per_um"] * length * (self.r_factor[corner] if at_temperature else 1.0)
-        return body + r["head_ohm"] * segments
+        return body + r["head_ohm"]
 
     def follower_c(self, name, corner=None):
         d = self.dev[name]
@@ -253,11 +257,12 @@ def _reference(s):
     if s.r_ref <= 0:
         raise SizingError(f"impossible target: the reference diode's V_GS {s.vgs_nb:.2f} V leaves no headroom "
                           f"under VDD = {s.vdd:g} V: lower targets.mirror_ic")
-    s.ref_len, s.ref_seg = resistor_length(s.r_ref, s.data[s.nominal]["xhigh_po"])
+    s.ref_len, ref_legs, ref_leg = resistor_length(s.r_ref, s.data[s.nominal]["xhigh_po"])
     s.i_ref_c = {n: reference_current(s, n) for n in s.data}
     s.scale = {n: s.i_ref_c[n] / s.i_ref_c[s.nominal] for n in s.data}
     s.slow_corner, s.slow = eq.worst(s.scale, largest=False)
-    s.dev["XRREF"] = {"kind": "res", "w": 0.35, "l": s.ref_len, "m": 1, "segments": s.ref_seg,
+    s.dev["XRREF"] = {"kind": "res", "w": 0.35, "l": s.ref_len, "m": 1, "legs": ref_legs, "leg": ref_leg,
+                      "r_ohm": _r(s.r_ref, 1),
                       "why": f"I_ref = (VDD - V_GS) / R = ({s.vdd:g} - {s.vgs_nb:.2f} V) / {s.r_ref / 1e6:.2f} MOhm"}
     s.mirrors["XMNB"] = ("nfet", s.i_ref, f"reference diode at IC = {s.tgt['mirror_ic']:g}: "
                                           f"{s.i_ref * 1e6:g} uA")
@@ -268,7 +273,7 @@ def _reference(s):
 def reference_current(s, corner, at_temperature=False):
     """I_ref = (VDD - V_GS(I_ref)) / R_REF at the corner, solved by iteration."""
     d = s.data[corner]["nfet"]
-    r = s.res_value(corner, s.ref_len, s.ref_seg, at_temperature)
+    r = s.res_value(corner, s.ref_len, at_temperature)
     i = s.i_ref
     for _ in range(50):
         ic = i / (s.wl_nb * d["i_spec_sq"])
@@ -398,11 +403,13 @@ def _bias(s):
     r_min = {n: 1.0 / (2 * math.pi * f_hp_max * (s.c_c + s.c_p)) for n in s.data}
     per_um = {n: s.data[n]["xhigh_po"]["ohm_per_um"] for n in s.data}
     low_corner, low = eq.worst(per_um, largest=False)
-    rb_len, rb_seg = _segments(s.tgt["f_hp_margin"] * r_min[low_corner] / low)
-    s.dev["XRB"] = {"kind": "res", "w": 0.35, "l": rb_len, "m": 1, "segments": rb_seg,
+    rb_want = s.tgt["f_hp_margin"] * r_min[low_corner] / low
+    rb_len, rb_legs, rb_leg = drawn_length(rb_want)
+    s.dev["XRB"] = {"kind": "res", "w": 0.35, "l": rb_len, "m": 1, "legs": rb_legs, "leg": rb_leg,
+                    "r_ohm": _r(rb_want * per_um[s.nominal], 1),
                     "why": f"f_hp <= fcar / 10 with {s.tgt['f_hp_margin']:g}x margin at {low_corner}, "
                            f"where the resistor is least"}
-    s.r_b = {n: s.res_value(n, rb_len, rb_seg) for n in s.data}
+    s.r_b = {n: s.res_value(n, rb_len) for n in s.data}
 
     # VB's capacitor: its impedance at fcar a thirtieth of R_B keeps the carrier off the replica
     mim = s.data[s.nominal]["mim"]
@@ -431,19 +438,21 @@ def _bias(s):
     if r_vb - r_clamp <= 0:
         raise SizingError(f"impossible target: the clamp's {s.v_clamp * 1e3:.0f} mV does not fit in VB's "
                           f"{s.i_vb * r_vb:.2f} V over its diode: lower targets.v_clamp_mv")
-    s.vb_len, s.vb_seg = resistor_length(r_vb - r_clamp, xhigh)
+    s.vb_len, vb_legs, vb_leg = resistor_length(r_vb - r_clamp, xhigh)
     outer, inner = resistor_length(r_clamp - r_thr, xhigh), resistor_length(r_thr, xhigh)
-    for name, (length, seg), why in (
-            ("XRVH", outer, f"VBH over VTP: with XRTP, v_clamp = {s.v_clamp * 1e3:.0f} mV over VB at "
+    for name, r, (length, legs, leg), why in (
+            ("XRVH", r_clamp - r_thr, outer, f"VBH over VTP: with XRTP, v_clamp = {s.v_clamp * 1e3:.0f} mV over VB at "
                             f"{s.i_vb * 1e6:g} uA, the nMOS clamp's gate"),
-            ("XRTP", inner, f"VTP over VB by v_thr = {s.v_thr * 1e3:.1f} mV: the nMOS replica's gate"),
-            ("XRTN", inner, f"VTN under VB by v_thr: the pMOS replica's gate"),
-            ("XRVL", outer, "VTN over VBL: VBL sits v_clamp under VB, the pMOS clamp's gate")):
-        s.dev[name] = {"kind": "res", "w": 0.35, "l": length, "m": 1, "segments": seg, "why": why}
+            ("XRTP", r_thr, inner, f"VTP over VB by v_thr = {s.v_thr * 1e3:.1f} mV: the nMOS replica's gate"),
+            ("XRTN", r_thr, inner, f"VTN under VB by v_thr: the pMOS replica's gate"),
+            ("XRVL", r_clamp - r_thr, outer, "VTN over VBL: VBL sits v_clamp under VB, the pMOS clamp's gate")):
+        s.dev[name] = {"kind": "res", "w": 0.35, "l": length, "m": 1, "legs": legs, "leg": leg, "r_ohm": _r(r, 1),
+                       "why": why}
     s.mirrors["XMPVB"] = ("pfet", s.i_vb, f"{s.tgt['vb_ratio']:g} x I_ref into VB, so VB recovers fast after "
                                           f"its clamp")
     s.dev["XMVB1"] = fet("XMVB1", "nfet", 4.0, 2.0, f"diode at {s.i_vb * 1e6:g} uA under XRVB")
-    s.dev["XRVB"] = {"kind": "res", "w": 0.35, "l": s.vb_len, "m": 1, "segments": s.vb_seg,
+    s.dev["XRVB"] = {"kind": "res", "w": 0.35, "l": s.vb_len, "m": 1, "legs": vb_legs, "leg": vb_leg,
+                     "r_ohm": _r(r_vb - r_clamp, 1),
                      "why": f"VB = V_GS + I R = {vgs_vb1:.2f} + {s.i_vb * r_vb:.2f} V = {s.vb:.2f} V, midway "
                             f"between the followers' outputs' headroom"}
 
@@ -499,7 +508,7 @@ def _resistors(s, at_temperature: bool) -> dict:
         rc["i_ref"][n] = s.i_ref_c[n] if not at_temperature else reference_current(s, n, True)
 
         def r(name, n=n):
-            return s.res_value(n, s.dev[name]["l"], s.dev[name]["segments"], at_temperature)
+            return s.res_value(n, s.dev[name]["l"], at_temperature)
         rc["r_b"][n], rc["r_vb"][n] = r("XRB"), r("XRVB")
         rc["v_thr"][n], rc["v_clamp"][n] = r("XRTP"), r("XRVH") + r("XRTP")
     for n in s.data:
@@ -573,7 +582,7 @@ def plate_load(s, corner: str | None = None) -> dict:
     gates = sum(eq.gate_capacitance(d[s.dev[x]["kind"]]["cin_follower_f_um2"], s.dev[x]["w"] * s.dev[x]["m"],
                                     s.dev[x]["l"], GATE_OVERLAP[s.dev[x]["kind"]]) for x in ("XMDN", "XMDP"))
     rb = s.dev["XRB"]
-    c_rb = eq.resistor_plate_capacitance(POLY_CAP_F_PER_UM2, XHIGH_W_EFF_UM, rb["l"], rb["segments"], XHIGH_HEAD_UM)
+    c_rb = eq.resistor_plate_capacitance(POLY_CAP_F_PER_UM2, XHIGH_W_EFF_UM, rb["l"], 1, XHIGH_HEAD_UM)
     wire = s.tgt["c_rx_wire_fF"] * 1e-15
     return {"gates": gates, "bias_resistor": c_rb, "wire": wire, "total": gates + c_rb + wire}
 
@@ -708,7 +717,7 @@ def threshold_sigma(s) -> float:
     for name, kind in (("XRTP", "nfet"), ("XRTN", "pfet")):
         d = s.dev[name]
         body = data["xhigh_po"]["ohm_per_um"] * d["l"]
-        share = body / s.res_value(n0, d["l"], d["segments"])
+        share = body / s.res_value(n0, d["l"])
         sigma_r = XHIGH_MISMATCH / math.sqrt(d["w"] * d["l"]) * share
         errors.append(2 * gm[pair_of[kind]] * s.v_thr * sigma_r * follow[kind])
 
@@ -792,21 +801,23 @@ def gate_area(dev: dict, names: tuple[str, ...]) -> float:
     return sum(dev[n]["w"] * dev[n]["l"] * dev[n]["m"] for n in names)
 
 
-def _segments(length: float) -> tuple[float, int]:
-    """A length drawn as an even number of segments of at most RES_SEGMENT, each on the grid."""
-    seg = max(2, math.ceil(length / RES_SEGMENT))
-    seg += seg % 2
-    each = _r(length / seg, 0.01)
-    return _r(each * seg), seg
+def drawn_length(length: float) -> tuple[float, int, float]:
+    """(extracted length, legs, leg) of one xhigh_po 0.35 device of about this length: a straight
+    resistor up to RES_LEG, else a serpentine of the fewest even legs of at most RES_LEG, each leg
+    on the grid and the turns counted as Magic extracts them."""
+    if length <= RES_LEG:
+        leg = _r(length, 0.01)
+        return leg, 1, leg
+    legs = 2
+    while (length - SNAKE_BASE_UM - SNAKE_LEG_UM * legs) / legs > RES_LEG:
+        legs += 2
+    leg = _r((length - SNAKE_BASE_UM - SNAKE_LEG_UM * legs) / legs, 0.01)
+    return _r(legs * leg + SNAKE_BASE_UM + SNAKE_LEG_UM * legs, 0.01), legs, leg
 
 
-def resistor_length(r: float, xhigh: dict) -> tuple[float, int]:
-    """The length and segments of xhigh_po 0.35 that give r, each segment adding its heads."""
-    length = r / xhigh["ohm_per_um"]
-    for _ in range(5):  # the heads depend on the segment count, which depends on the length
-        _, seg = _segments(length)
-        length = (r - seg * xhigh["head_ohm"]) / xhigh["ohm_per_um"]
-    return _segments(length)
+def resistor_length(r: float, xhigh: dict) -> tuple[float, int, float]:
+    """The drawing of xhigh_po 0.35 that gives r: one device, whose heads add head_ohm."""
+    return drawn_length((r - xhigh["head_ohm"]) / xhigh["ohm_per_um"])
 
 
 def mim_cap(name: str, c: float, mim: dict, why: str, length: float | None = None) -> dict:

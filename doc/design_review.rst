@@ -38,10 +38,12 @@ First review of the plan
        wrong side of 200 mV; a calibration can undo a plate fault.
      - serious
      - plate_mv is half of each carrier cycle's peak-to-peak at RX over settled one-bits, each
-       peak refined by a parabola, with no reference to VB. The decode bench sets its drive by
+       peak refined by the sinusoid of the carrier's frequency through it and its neighbours
+       (exact for a steady carrier at any step under half a period), with no reference to VB. The decode bench sets its drive by
        three carrier-on lead-ins read the same way, aiming at 0.99 · vpk, and bounds the drive to
        1.5 times the sizing's prediction. The bench reads only RX and WAKE.
-     - ``tests/test_measure.py`` (plates at 199.9 and 200.1 mV); ``tests/test_decode_bench.py``
+     - ``tests/test_measure.py`` (plates at 199.9 and 200.1 mV, and 549.9 and 550.1 mV, at
+       steady 0.4 ns and uneven steps up to 0.5 ns); ``tests/test_decode_bench.py``
        (the deck's reading against plate_mv); signoff ``spec`` rows plate_200mv and plate_max;
        the ``bias_res_shorted`` fault in signoff ``faults``
    * - R4
@@ -169,9 +171,12 @@ Second review of the plan
      - serious
      - ``cuasize size`` writes each plate row's aim from the limits file (0.99 under a max,
        1.01 under a min) and the renderer puts the table in the deck; the deck refines each peak
-       by a parabola as ``cuasize.measure`` does.
+       by the carrier's sinusoid as ``cuasize.measure`` does (a parabola read a steady 200.1 mV
+       carrier as 199.993 mV at 0.4 ns, under the row it lies above).
      - ``tests/test_decode_bench.py`` (the deck's last reading against plate_mv within 0.3 % at
-       200 and 550 mV); signoff ``spec`` rows plate_200mv and plate_max
+       200 and 550 mV); ``tests/test_measure.py::test_deck_reads_the_plate_as_measure_does`` (the
+       deck's macro in ngspice on a steady carrier); signoff ``spec`` rows plate_200mv and
+       plate_max
    * - V5
      - ngspice holds xhigh_po at 27 °C; in silicon at −40 °C the mirrored bleeds and tails are
        some 14 % lower and the DCD at ss_m40 grows.
@@ -299,3 +304,57 @@ section with their own seeds) are not part of the project; the figures below nam
 Neither review found a fault in start-up from the power-down clamps at all 11 corners (WAKE
 stays low; DCP and DCN settle within 40 ns of VB; DCN and DSW sit at VDD with no path while DSW
 is open), in re-enabling after 50 ns low, or in the single zero at 550 mV at ss_m40.
+
+Review of revision 4
+--------------------
+
+The third review read the receiver that meets every decode row after extraction, with the
+lock that adds dcd_200mv_mc, drive_200mv and its stretch row at 1.1 V, and the stretch rows
+decode_100mv, decode_noise_150mv and threshold_corners at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 30 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - The DCD grows some 0.37 % UI a mV of threshold offset, so all 30 samples under 10 % ask
+       σ near 10 mV against 25.4 mV; larger mirrors broke the area or dcd.
+     - serious
+     - Not fixed yet: the comparator needs its offset cancelled over the detector-to-comparator
+       path, never sampling while the carrier is on.
+     - signoff ``spec`` dcd_200mv_mc, pending ``scrfi_rx:spec:dcd_200mv_mc`` with its figure
+   * - Y2
+     - The deck printed the lead-in's drive, aimed at 0.99 · vpk, so drive_v read 1 % low.
+     - serious
+     - drive_v is the last lead-in's drive times vpk over the plate it gave. RX's shielded
+       track, the row's main lever, is not shortened yet.
+     - ``tests/test_decode_bench.py::test_drive_is_for_exactly_vpk`` (against a second
+       calibration within 0.1 % of 200 mV) and ``test_drive_scales_by_vpk_over_the_plate``;
+       signoff ``spec`` drive_200mv, pending ``scrfi_rx:spec:drive_200mv`` with its figure
+   * - Y3
+     - With every planned bench the receiver alone takes 50 to 57 minutes on two cores, and a
+       fault re-ran its row at all 11 corners.
+     - serious
+     - Each resistor is one kit device (a serpentine where it is long), which halves a run; a
+       fault runs ``decode_200mv_at_tt_27``, the locked row restated at one corner; the tests run
+       on every core the process may use, and the tests that compare a prediction with an
+       extracted figure read signoff's report after sign-off.
+     - ``tests/test_fault_rows.py`` (each such row's figure, bound and conditions against the
+       locked row); ``tests/test_resistors.py``; ``doc/budget.md`` (CI on two cores)
+   * - Y4
+     - A starved ring's carrier runs some 14 % slow at −40 °C and 16 % fast at 85 °C in
+       silicon, which ngspice does not show.
+     - serious
+     - Not built yet: the transmitter's carrier range is to come from its own runs with the
+       reference's resistors scaled, before its limits are locked.
+     - pending ``unbuilt:scrfi_tx``
+   * - Y5
+     - The beacon pattern 1111111000000100 has no lone zero between ones.
+     - serious
+     - Not built yet: the beacon is to send 1111111000000101.
+     - pending ``unbuilt:scrfi_beacon``

@@ -12,18 +12,25 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, cuasize
-from cuasize import benchrun
+from cuasize import benchrun, render, spice
 
 CORNER = "tt_27"
 AMPLITUDES = (0.2, 0.55)
 IDS = ("200mv", "550mv")
 DRIVE_KEYS = {0.2: "a_tx", 0.55: "a_tx_max"}
+# the calibrated drive against the sizing's for the schematic's own load on the plate: this file's
+# runs at tt_27 read -3.6 % at 200 mV and -1.0 % at 550 mV, and +21.7 and +24.9 % against a load
+# 40 % low, -20.2 and -18.0 % against one 40 % high
+DRIVE_BAND = 0.06
+EXACT_PASSES = 6
 FINE_NS = 0.05
 HARMONICS = 5
 COLUMNS = ["time", "v(rx)", "v(wake)"]
-# WAKE's later edge at tt_27, at both amplitudes: the rise waits for the detector's attack and
-# for the comparator's answer to a small overdrive (rise 12.7 ns and fall 5.1 ns at 200 mV, 8.7
-# and 5.8 ns at 550 mV in this file's runs)
+# WAKE's later edge at tt_27 on the schematic, at both amplitudes: the rise waits for the
+# detector's attack and for the comparator's answer to a small overdrive. This file's runs give a
+# rise of 12.7 ns and a fall of 5.1 ns at 200 mV (8.7 and 5.8 ns at 550 mV). The sizing's delay
+# equations predict 14.6 ns and 14.9 ns at 200 mV, a slower fall, so the sense is taken from the
+# runs and not from the sizing.
 SLOWER = "rise"
 
 
@@ -37,6 +44,10 @@ class PlateMiss(AssertionError):
 
 class DelayMiss(AssertionError):
     """Two readings of WAKE's rise and fall delays that disagree, or a fall faster than the rise."""
+
+
+class DriveMiss(AssertionError):
+    """A calibrated drive that lies outside its band around another figure of the drive."""
 
 
 # the second reading: numpy on decode.txt, nothing from cuasize.measure
@@ -166,6 +177,23 @@ def check_delays(figures, rise, fall, ui, slower, tolerance=0.1e-9):
         raise DelayMiss(f"DCD {dcd:.4f} %, measure.py's {figures['dcd_pct']:.4f} %")
 
 
+def schematic_drive(conditions, inputs, vpk, load_scale=1.0):
+    """The sizing's drive for vpk at the plate when the plate carries C_P and the cell's own load
+    (the followers' gates and XRB) times load_scale, but not RX's wiring, as in the schematic."""
+    c_c, c_p = inputs["c_c_fF"] * 1e-15, inputs["c_p_fF"] * 1e-15
+    load = (conditions["c_plate_in"] + conditions["c_rb_in"]) * load_scale
+    return vpk * (c_c + c_p + load) / c_c
+
+
+def check_drive(drive, reference, band, what):
+    """drive within band (a share) of the reference drive that what names."""
+    error = drive / reference - 1
+    print(f"drive {drive:.5f} V against {reference:.5f} V from {what}, {100 * error:+.2f} %")
+    if abs(error) > band:
+        raise DriveMiss(f"the drive {drive:.5f} V lies {100 * error:+.2f} % from {what} ({reference:.5f} V), "
+                        f"over {100 * band:g} %")
+
+
 # runs
 
 @pytest.fixture(scope="module")
@@ -195,6 +223,32 @@ def second_reading(run):
     params, t0 = run["params"], info["t0_s"]
     return (carrier_fit(time, rx, bits, t0, run["ui"], 1 / params["fcar"]),
             edge_delays(time, wake, bits, t0, run["ui"], params["vdd"]))
+
+
+def calibration_run(built, corner, vpk, aim, passes, folder):
+    """drive_v and cal_plate_mv of the decode deck rendered with the calibration aiming at aim x
+    vpk over passes lead-ins, and with its last run cut to a lead-in's length."""
+    c, _ = render.decode_context(json.loads((built / "sizing.json").read_text()))
+    c.update(passes=passes, aims=[[vpk, aim]], t_stop=c["t_lead"])
+    deck = render.environment().get_template("benches/decode.sp.j2").render(
+        c=c, generated=f"Rendered by {__name__} from {built / 'sizing.json'}.")
+    params = {"vdd": corner["vdd"], **corner["params"], "vpk": vpk, "noise": 0}
+    log = spice.batch(benchrun.header(corner, params, built / "scrfi_rx.spice") + deck, folder, name="run.sp")
+    names = ["drive_v", "cal_plate_mv"]
+    found = spice.figures(log, str(folder), names)
+    assert set(found) == set(names), f"{folder}: the deck printed {sorted(found)} of {names}"
+    return found
+
+
+@pytest.fixture(scope="module")
+def exact(built, corner, tmp_path_factory):
+    """A second calibration at 200 mV, aimed at 1.0 and given more lead-ins than the bench's. Its
+    plate lands within 0.1 % of 200 mV, so its drive_v is its last lead-in's drive to 0.1 %."""
+    found = calibration_run(built, corner, AMPLITUDES[0], 1.0, EXACT_PASSES, tmp_path_factory.mktemp("exact"))
+    print(f"second calibration: {found['drive_v']:.5f} V for {found['cal_plate_mv']:.3f} mV")
+    assert abs(found["cal_plate_mv"] / (1e3 * AMPLITUDES[0]) - 1) <= 0.001, \
+        f"{EXACT_PASSES} lead-ins aimed at 1.0 leave the plate at {found['cal_plate_mv']:.3f} mV"
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -259,15 +313,42 @@ def test_second_reading(runs, vpk):
 @pytest.mark.slow
 @pytest.mark.parametrize("vpk", AMPLITUDES, ids=IDS)
 def test_drive_against_sizing(built, runs, vpk):
-    """The calibrated drive against the sizing's, which also counts RX's wiring (absent from the
-    schematic)."""
-    conditions = json.loads((built / "sizing.json").read_text())["conditions"]
+    """The calibrated drive against the sizing's for the schematic, which is its a_tx without RX's
+    wiring; the same drive against a load 40 % low or high must fail."""
+    sizing = json.loads((built / "sizing.json").read_text())
+    conditions, inputs = sizing["conditions"], sizing["inputs"]
     assert (conditions["vpk"], conditions["vpk_max"]) == AMPLITUDES
-    predicted, simulated = conditions[DRIVE_KEYS[vpk]], runs[vpk]["figures"]["drive_v"]
-    print(f"{vpk * 1e3:.0f} mV: drive predicted {predicted:.4f} V, calibrated {simulated:.4f} V, "
-          f"{100 * (simulated / predicted - 1):+.1f} %")
-    assert abs(simulated / predicted - 1) <= 0.30, f"the drive lies {100 * (simulated / predicted - 1):+.1f} % " \
-        f"from the sizing's {DRIVE_KEYS[vpk]}"
+    wire = sizing["targets"]["c_rx_wire_fF"] * 1e-15
+    assert conditions["c_in"] == pytest.approx(conditions["c_plate_in"] + conditions["c_rb_in"] + wire, rel=1e-9)
+    predicted = schematic_drive(conditions, inputs, vpk)
+    assert conditions[DRIVE_KEYS[vpk]] == pytest.approx(predicted + vpk * wire / (inputs["c_c_fF"] * 1e-15),
+                                                        rel=1e-9)
+
+    drive = runs[vpk]["figures"]["drive_v"]
+    check_drive(drive, predicted, DRIVE_BAND, f"the sizing's {DRIVE_KEYS[vpk]} without RX's wiring")
+    for scale in (0.6, 1.4):
+        with pytest.raises(DriveMiss):
+            check_drive(drive, schematic_drive(conditions, inputs, vpk, scale), DRIVE_BAND, f"a load x {scale}")
+
+
+@pytest.mark.slow
+def test_drive_is_for_exactly_vpk(runs, exact):
+    """The decode run's drive_v at 200 mV, whose calibration aims at 0.99 x vpk, against the second
+    calibration's drive."""
+    figures = runs[AMPLITUDES[0]]["figures"]
+    print(f"decode: drive_v {figures['drive_v']:.5f} V, last lead-in's plate {figures['cal_plate_mv']:.3f} mV")
+    check_drive(figures["drive_v"], exact["drive_v"], 0.005, "the second calibration")
+
+
+@pytest.mark.parametrize("aim", (0.98, 1.02))
+def test_drive_scales_by_vpk_over_the_plate(built, corner, exact, aim, tmp_path):
+    """A calibration that leaves the plate 2 % off 200 mV still gives the drive for 200 mV: the
+    lead-in's own drive would read 2 % off, and a scale by plate over vpk 4 %."""
+    found = calibration_run(built, corner, AMPLITUDES[0], aim, render.CAL_PASSES, tmp_path)
+    off = found["cal_plate_mv"] / (1e3 * AMPLITUDES[0]) - 1
+    print(f"aim {aim}: plate {found['cal_plate_mv']:.3f} mV ({100 * off:+.2f} %), drive_v {found['drive_v']:.5f} V")
+    assert abs(off - (aim - 1)) <= 0.005, f"the plate lies {100 * off:+.2f} % from 200 mV, not {100 * (aim - 1):+.0f} %"
+    check_drive(found["drive_v"], exact["drive_v"], 0.005, "the second calibration")
 
 
 @pytest.mark.slow
@@ -403,6 +484,28 @@ def test_bad_waveform_files_are_errors(tmp_path):
         carrier_fit(*read_wave(tmp_path / "good.txt")[:2], "0101", 0, 1e-9, 0.1e-9)
 
 
+def test_drive_band_edges():
+    check_drive(1.2, 1.2 / 1.059, DRIVE_BAND, "a reference")
+    check_drive(1.2, 1.2 / 0.941, DRIVE_BAND, "a reference")
+    with pytest.raises(DriveMiss, match=r"\+6.10 % from a reference"):
+        check_drive(1.2, 1.2 / 1.061, DRIVE_BAND, "a reference")
+    with pytest.raises(DriveMiss, match=r"-6.10 % from a reference"):
+        check_drive(1.2, 1.2 / 0.939, DRIVE_BAND, "a reference")
+    check_drive(1.2035, 1.2, 0.005, "a reference")
+    with pytest.raises(DriveMiss, match=r"\+0.51 %"):
+        check_drive(1.2061, 1.2, 0.005, "a reference")
+    with pytest.raises(DriveMiss, match=r"-0.51 %"):
+        check_drive(1.1939, 1.2, 0.005, "a reference")
+
+    # the sizing's drive for a plate load 40 % low and high, from conditions that are not the design's
+    conditions, inputs = {"c_plate_in": 40e-15, "c_rb_in": 5e-15}, {"c_c_fF": 15.0, "c_p_fF": 30.0}
+    assert schematic_drive(conditions, inputs, 0.2) == pytest.approx(1.2)
+    assert schematic_drive(conditions, inputs, 0.2, 0.6) == pytest.approx(0.96)
+    assert schematic_drive(conditions, inputs, 0.2, 1.4) == pytest.approx(1.44)
+    with pytest.raises(KeyError):
+        schematic_drive({"c_plate_in": 40e-15}, inputs, 0.2)
+
+
 def test_benchrun_refuses_an_unknown_corner(tmp_path):
     r = subprocess.run([sys.executable, "-m", "cuasize.benchrun", "decode", "nokit_27", str(tmp_path / "run")],
                        cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
@@ -412,6 +515,7 @@ def test_benchrun_refuses_an_unknown_corner(tmp_path):
 def test_benchrun_fails_on_a_missing_netlist(built, tmp_path):
     corner = next(c for c in tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())["corner"]
                   if c["name"] == "tt_27")
-    with pytest.raises(benchrun.BenchError):
+    netlist = (tmp_path / "nosuch.spice").resolve()
+    with pytest.raises(benchrun.BenchError, match=f"include file {re.escape(str(netlist))}"):
         benchrun.run("decode", built, corner, {"vdd": 3.3, "fcar": 2e8, "rate": 1e7, "vpk": 0.2, "noise": 0},
-                     tmp_path / "run", netlist=tmp_path / "nosuch.spice")
+                     tmp_path / "run", netlist=netlist)

@@ -1,21 +1,27 @@
-"""Predicted delays against the extracted decode bench. Needs signoff, ngspice and the kit (no skip)."""
+"""Predicted delays against signoff's extracted decode runs at tt_27 and ss_m40, read after
+`signoff run` (make test-signoff)."""
 
 import json
 import math
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT
-from cuasize import benchrun, measure
+import signoff_run
+from conftest import LAYOUT_SIZING, ROOT
+from cuasize import measure
+
 
 CASES = [("tt_27", 0.2), ("tt_27", 0.55), ("ss_m40", 0.2), ("ss_m40", 0.55)]
 IDS = [f"{corner}_{vpk * 1e3:.0f}mv" for corner, vpk in CASES]
+ROWS = {0.2: "dcd", 0.55: "dcd_max"}
 TOL = 0.30
 # |predicted - simulated| of the signed DCD, rise minus fall, in % UI. Every delay here is over
 # 10 % UI, so a factor of 2 on either delay moves the DCD by more than twice this bound.
 DCD_TOL = 5.0
+# Where the prediction and the simulation each put one edge more than this (% UI) behind the
+# other, it must be the same edge. A swap of rise and fall shows only where both differ so much.
+SIGN_MIN = 1.0
 C_IN_TOL = 0.15
 
 
@@ -38,32 +44,42 @@ def edge_delays(wave, info, vdd, rate):
 
 
 @pytest.fixture(scope="module")
-def runs(built, extracted, tmp_path_factory):
-    """The decode bench of every case on the extracted netlist, two runs at a time."""
+def runs(built):
+    """signoff's decode run of every case on the extracted netlist, with the sizing's predictions."""
+    drawn = json.loads(LAYOUT_SIZING.read_text())["devices"]
+    sizing = json.loads((built / "sizing.json").read_text())
+    assert drawn == sizing["devices"], "build/scrfi_rx was drawn from another sizing than the design's: " \
+        "run make and signoff"
+    report = signoff_run.load(ROOT / signoff_run.FOLDER, ROOT)
     limits = tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())
     corners = {c["name"]: c for c in limits["corner"]}
-    sizing = json.loads((built / "sizing.json").read_text())
-    folder = tmp_path_factory.mktemp("delays")
+    rows = {r["name"]: r for r in limits["spec"]}
 
-    def one(case):
-        name, vpk = case
-        corner = corners[name]
-        params = {"vdd": corner["vdd"], **corner["params"], "vpk": vpk, "noise": 0}
-        run = folder / f"{name}_{vpk:g}"
-        figures = benchrun.run("decode", built, corner, params, run, extracted)
-        rise, fall = edge_delays(run / "decode.txt", built / "benches/decode.json", params["vdd"], params["rate"])
-        ui = 1 / params["rate"]
-        # the pairing above and cuasize.measure's must agree
+    found = {}
+    for name, vpk in CASES:
+        row = rows[ROWS[vpk]]
+        assert row["at"]["vpk"] == vpk
+        signoff_run.row(report, row["name"])
+        where = signoff_run.point(name, **row["at"])
+        figures = signoff_run.run_figures(ROOT / signoff_run.FOLDER, "decode", where, [
+            "errors", "plate_mv", "drive_v", "dcd_pct", "latency_ns", "rise_ns", "fall_ns"])
+        rate, vdd = corners[name]["params"]["rate"], corners[name]["vdd"]
+        rise, fall = figures["rise_ns"] * 1e-9, figures["fall_ns"] * 1e-9
+        ui = 1 / rate
+
+        # a second reading of signoff's waveform, and the figures against each other
+        wave = ROOT / signoff_run.FOLDER / "spec/decode" / where / "decode.txt"
+        second = edge_delays(wave, ROOT / measure.INFO, vdd, rate)
+        assert abs(second[0] - rise) < 0.01e-9 and abs(second[1] - fall) < 0.01e-9, (where, second, rise, fall)
         assert abs(abs(rise - fall) / ui * 100 - figures["dcd_pct"]) < 0.01
         assert abs((rise + fall) / 2 * 1e9 - figures["latency_ns"]) < 0.01
+
         which = "vpk" if vpk == sizing["conditions"]["vpk"] else "vpk_max"
         assert vpk == sizing["conditions"][which]
         p = sizing["predictions"][name]
-        return case, {"rise": rise, "fall": fall, "ui": ui, "figures": figures,
-                      "predicted": (p[f"t_rise_{which}_s"], p[f"t_fall_{which}_s"])}
-
-    with ThreadPoolExecutor(2) as pool:
-        return dict(pool.map(one, CASES))
+        found[(name, vpk)] = {"rise": rise, "fall": fall, "ui": ui, "figures": figures,
+                              "predicted": (p[f"t_rise_{which}_s"], p[f"t_fall_{which}_s"])}
+    return found
 
 
 def within(predicted, simulated):
@@ -75,10 +91,17 @@ def dcd_error(predicted, simulated, ui):
     return abs((predicted[0] - predicted[1]) - (simulated[0] - simulated[1])) / ui * 100
 
 
-@pytest.mark.slow
+def slower_edge_missed(predicted, simulated, ui):
+    """True where both put one edge over SIGN_MIN behind the other, and not the same one."""
+    p, s = ((rise - fall) / ui * 100 for rise, fall in (predicted, simulated))
+    return abs(p) > SIGN_MIN and abs(s) > SIGN_MIN and p * s < 0
+
+
+@pytest.mark.after_signoff
 @pytest.mark.parametrize("case", CASES, ids=IDS)
 def test_delays_and_dcd(runs, case):
-    """Rise and fall within TOL of the simulated ones, and the signed DCD within DCD_TOL."""
+    """Rise and fall within TOL of the simulated ones, the signed DCD within DCD_TOL, and the same
+    edge the slower where both differ by over SIGN_MIN."""
     run = runs[case]
     (p_rise, p_fall), rise, fall, ui = run["predicted"], run["rise"], run["fall"], run["ui"]
     print(f"{case[0]} {case[1] * 1e3:.0f} mV: rise {p_rise * 1e9:.2f} ns predicted, {rise * 1e9:.2f} ns simulated "
@@ -89,26 +112,44 @@ def test_delays_and_dcd(runs, case):
     assert within(p_fall, fall), f"the fall lies {100 * (p_fall / fall - 1):+.1f} % from the simulated one"
     error = dcd_error((p_rise, p_fall), (rise, fall), ui)
     assert error <= DCD_TOL, f"the DCD misses by {error:.2f} % UI, more than {DCD_TOL:g} % UI"
+    assert not slower_edge_missed((p_rise, p_fall), (rise, fall), ui), \
+        f"the {'rise' if rise > fall else 'fall'} is the slower edge by {100 * abs(rise - fall) / ui:.2f} % UI"
 
 
-@pytest.mark.slow
+@pytest.mark.parametrize("simulated,predicted,missed", [
+    ((12e-9, 10.9e-9), (10e-9, 11.1e-9), True),
+    ((10.9e-9, 12e-9), (11.1e-9, 10e-9), True),
+    ((12e-9, 10.9e-9), (11.1e-9, 10e-9), False),
+    ((12e-9, 11.1e-9), (10e-9, 12e-9), False),
+    ((12e-9, 10e-9), (10e-9, 10.9e-9), False),
+    ((11.1e-9, 12e-9), (12e-9, 10e-9), False),
+    ((10e-9, 12e-9), (10.9e-9, 10e-9), False),
+], ids=["rise_slower", "fall_slower", "named", "simulated_under", "predicted_under", "simulated_under_fall",
+        "predicted_under_fall"])
+def test_slower_edge_bound(simulated, predicted, missed):
+    """The sign check with both differences at 1.1 % UI (caught either way), and with either at
+    0.9 % (left open)."""
+    assert slower_edge_missed(predicted, simulated, 100e-9) is missed
+
+
+@pytest.mark.after_signoff
 def test_a_factor_of_two_or_a_swap_fails(runs):
-    """The comparisons reject at every case either predicted delay doubled or halved, the DCD rejects
-    either delay doubled, and some case rejects rise and fall swapped."""
-    swap_caught = False
+    """The DCD rejects at every case either predicted delay doubled, and some case rejects rise and
+    fall swapped."""
+    swap_caught = []
     for case, run in runs.items():
         simulated, ui = (run["rise"], run["fall"]), run["ui"]
         p_rise, p_fall = run["predicted"]
-        for k in (2, 0.5):
-            assert not within(k * p_rise, simulated[0]) and not within(k * p_fall, simulated[1]), f"{case}: x {k:g}"
         for doubled in ((2 * p_rise, p_fall), (p_rise, 2 * p_fall)):
             assert dcd_error(doubled, simulated, ui) > DCD_TOL, f"{case}: the DCD passes {doubled}"
-        swap_caught |= not (within(p_fall, simulated[0]) and within(p_rise, simulated[1])
-                            and dcd_error((p_fall, p_rise), simulated, ui) <= DCD_TOL)
+        swapped = (p_fall, p_rise)
+        if not (within(swapped[0], simulated[0]) and within(swapped[1], simulated[1])) \
+                or dcd_error(swapped, simulated, ui) > DCD_TOL or slower_edge_missed(swapped, simulated, ui):
+            swap_caught.append(case)
     assert swap_caught, "rise and fall swapped pass at every case"
 
 
-@pytest.mark.slow
+@pytest.mark.after_signoff
 @pytest.mark.parametrize("vpk", [0.2, 0.55], ids=["200mv", "550mv"])
 def test_plate_load_against_calibration(built, runs, vpk):
     """The receiver's capacitance on RX against the plate gain that the calibration finds at tt_27:

@@ -2,7 +2,8 @@
 
 Magic draws every distinct device of the project's sizing (as `make layout` does) into one
 GDS; its m1 strips and gate contacts, the resistors' terminal pads and the capacitors' plates
-must lie where cuasize/layout/geometry.py puts them, to the grid.
+must lie where cuasize/layout/geometry.py puts them, to the grid, and each serpentine must
+extract at the length that the sizing gives it.
 """
 
 import json
@@ -13,7 +14,8 @@ import klayout.db as db
 import pytest
 
 from cuasize.layout.floorplan import DEVICE_PROC, cell_name
-from cuasize.layout.geometry import Cap, Fet, Res, snap
+from cuasize.layout.geometry import Cap, Fet, Res, Snake, snap
+from cuasize.sizing import drawn_length
 
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
 TOL = 0.0051  # one grid step, for rounding
@@ -26,7 +28,7 @@ def devices(sizing):
         if v["kind"] in ("nfet", "pfet"):
             g = Fet(v["kind"], v["w"], v["l"], int(v["m"]))
         elif v["kind"] == "res":
-            g = Res(snap(v["l"] / int(v["segments"])))
+            g = Res(v["leg"]) if v["legs"] == 1 else Snake(v["leg"], int(v["legs"]))
         else:
             g = Cap(v["w"], v["l"])
         gtype, *params = g.gencell().split()
@@ -45,14 +47,17 @@ def drawn(built, tmp_path_factory):
         # an instance each, or gds write leaves the cell out
         lines.append(f"box {20 * k}um 0 {20 * k}um 0")
         lines.append(f"getcell {name} child 0 0")
-    lines += ["gds write probe.gds", "quit -noprompt"]
+    for name, (_, _, g) in devs.items():
+        if isinstance(g, Snake):
+            lines += [f"load {name}", "extract all", "ext2spice"]
+    lines += ["load probe", "gds write probe.gds", "quit -noprompt"]
     (run / "probe.tcl").write_text("\n".join(lines) + "\n")
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "probe.tcl"],
                        cwd=run, capture_output=True, text=True, timeout=300)
     assert (run / "probe.gds").exists(), r.stdout[-2000:] + r.stderr[-2000:]
     ly = db.Layout()
     ly.read(str(run / "probe.gds"))
-    return ly, devs
+    return ly, devs, run
 
 
 def boxes(ly, cell, layer):
@@ -65,16 +70,22 @@ def close(a, b):
     return abs(a - b) <= TOL
 
 
+def of_kind(devs, kind):
+    """(cell name, geometry) of the drawn devices of one geometry class; there must be some."""
+    found = [(n, g) for n, (_, _, g) in devs.items() if isinstance(g, kind)]
+    assert found, f"no {kind.__name__} drawn"
+    return found
+
+
 def test_every_device_was_drawn(drawn):
-    ly, devs = drawn
+    ly, devs, _ = drawn
     for name in devs:
         assert ly.cell(name) is not None, f"Magic drew no cell {name}"
 
 
 def test_fet_strips_and_gate_contacts(drawn):
-    ly, devs = drawn
-    fets = [(n, g) for n, (_, _, g) in devs.items() if isinstance(g, Fet)]
-    assert fets
+    ly, devs, _ = drawn
+    fets = of_kind(devs, Fet)
     for name, f in fets:
         m1 = boxes(ly, name, 68)
         # a strip is as tall as its finger, at least the kit's least width of 0.42 um
@@ -94,7 +105,7 @@ def test_fet_strips_and_gate_contacts(drawn):
 
 
 def test_resistor_pads(drawn):
-    ly, devs = drawn
+    ly, devs, _ = drawn
     for name, (_, _, r) in devs.items():
         if isinstance(r, Res):
             m1 = boxes(ly, name, 68)
@@ -105,7 +116,7 @@ def test_resistor_pads(drawn):
 
 
 def test_capacitor_plates(drawn):
-    ly, devs = drawn
+    ly, devs, _ = drawn
     for name, (_, _, c) in devs.items():
         if isinstance(c, Cap):
             m3 = boxes(ly, name, 70)
@@ -116,3 +127,30 @@ def test_capacitor_plates(drawn):
             assert len(top) == 1, name
             t = top[0]
             assert [t.left, t.bottom, t.right, t.top] == pytest.approx(list(c.m4_top_box), abs=TOL), name
+
+
+def test_snake_terminals(drawn):
+    ly, devs, _ = drawn
+    snakes = of_kind(devs, Snake)
+    for name, r in snakes:
+        li = boxes(ly, name, 67)
+        assert len(li) == 2, name
+        for b, x in zip(li, r.terminal_x):
+            assert close(b.center().x, x) and close(b.width() / 2, 0.175), name
+            assert close(b.bottom, r.terminal_y[0]) and close(b.top, r.terminal_y[1]), name
+        bb = ly.cell(name).dbbox()
+        assert [bb.left, bb.bottom, bb.right, bb.top] == pytest.approx(
+            [-r.halfwidth, -r.halfheight, r.halfwidth, r.halfheight], abs=TOL), name
+
+
+def test_snake_extracts_as_one_device_of_the_sized_length(drawn):
+    """Magic's own extraction of each serpentine: one xhigh_po device, its turns counted as body as
+    cuasize.sizing.drawn_length counts them."""
+    _, devs, run = drawn
+    snakes = of_kind(devs, Snake)
+    for name, r in snakes:
+        lines = [ln for ln in (run / f"{name}.spice").read_text().splitlines() if ln.startswith("X") and "res_xhigh_po" in ln]
+        assert len(lines) == 1, f"{name}: {lines}"
+        l_ext = float(lines[0].split("l=")[1].split()[0])
+        expected = drawn_length(r.nx * r.l + 1.07 + 0.13 * r.nx)[0]
+        assert l_ext == pytest.approx(expected, abs=0.006), name

@@ -49,17 +49,13 @@ def test_changed_size_changes_tcl(sizing):
 def test_every_device_is_drawn(sizing):
     text = tcl_text(sizing)
     for name, dev in sizing["devices"].items():
-        if dev["kind"] == "res":
-            for k in range(int(dev["segments"])):
-                assert f"identify {name}_{k}\n" in text
-        else:
-            assert f"identify {name}\n" in text
+        assert f"identify {name}\n" in text
     assert set(NETS) == set(sizing["devices"])
 
 
-def test_odd_segment_count_is_refused(sizing):
+def test_odd_leg_count_is_refused(sizing):
     odd = copy.deepcopy(sizing)
-    odd["devices"]["XRB"]["segments"] = 5
+    odd["devices"]["XRB"]["legs"] = 5
     with pytest.raises(ValueError, match="XRB"):
         tcl_text(odd)
 

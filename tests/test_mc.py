@@ -45,9 +45,10 @@ def test_statistics_against_numpy():
 
 
 def test_hand_check():
-    # 100 and 110: mean 105, sigma 5 sqrt(2) = 7.0711 (n - 1)
+    # 100 and 110: mean 105, sigma 5 sqrt(2) = 7.0711 (n - 1), mean + 3 sigma 126.2132
     st = mc.statistics([100.0, 110.0], 200.0)
     assert st["mean"] == 105.0 and st["sigma"] == pytest.approx(7.0711, abs=1e-4)
+    assert st["mean_3sigma"] == pytest.approx(126.2132, abs=1e-4)
 
 
 @pytest.mark.parametrize("values", [[120.0, 180.0, 150.0], [180.0, 120.0, 150.0], [150.0, 180.0, 120.0]],
@@ -191,6 +192,36 @@ def test_summary_writes_the_report_and_its_histogram(tmp_path):
     assert "- ff_85, sample 5: WAKE is high at 0 s" in text and "/x/" not in text
     assert text.splitlines()[-1] == ("Run of commit 0000000, started 2026-12-20 13:27 UTC, "
                                      "signoff 0.0 (test case of tests/test_mc.py).")
+
+
+def report_rows(text):
+    """{corner: {column: cell}} of the report's table of samples, read by its header."""
+    lines = text.splitlines()
+    start = lines.index("| corner | no mismatch | samples | measured | mean | sigma | least | greatest | "
+                        "mean + 3 sigma | yield |")
+    header = [cell.strip() for cell in lines[start].strip("|").split("|")]
+    rows = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
+        rows[cells["corner"]] = cells
+    return rows
+
+
+def test_summary_gives_each_statistic_its_own_column(tmp_path):
+    # TT's least comes last and its greatest fourth; FF's greatest second and its least fourth
+    out = tmp_path / "mc.md"
+    r = summary(out)
+    assert r.returncode == 0, r.stderr
+    rows = report_rows(out.read_text())
+    for corner, values, nominal, samples in (("tt_27", TT, "119.4 mV", 5), ("ff_85", FF, "142.4 mV", 5)):
+        mean, sigma = np.mean(values), np.std(values, ddof=1)
+        assert rows[corner] == {
+            "corner": corner, "no mismatch": nominal, "samples": str(samples), "measured": str(len(values)),
+            "mean": f"{mean:.1f} mV", "sigma": f"{sigma:.2f} mV", "least": f"{min(values):.1f} mV",
+            "greatest": f"{max(values):.1f} mV", "mean + 3 sigma": f"{mean + 3 * sigma:.1f} mV",
+            "yield": f"{100 * sum(v <= 200.0 for v in values) / samples:.1f} %"}
 
 
 def test_summary_of_an_empty_run_fails(tmp_path):

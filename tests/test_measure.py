@@ -11,13 +11,14 @@ from bisect import bisect_right
 import pytest
 
 from conftest import ROOT
-from cuasize import measure
+from cuasize import measure, render, spice
 
 VDD, T0, UI, TC = 3.3, 50e-9, 100e-9, 5e-9
 RAMP = 0.2e-9
 VB = 1.5
 STEPS_BENCH = (0.25e-9, 0.5e-9)   # uneven, up to the bench's largest allowed step
 STEPS_DECK = (0.1e-9, 0.25e-9)    # the decode deck's tstep and tmax
+STEPS_STEADY = (0.4e-9, 0.4e-9)   # a steady step at the largest tmax of the decks
 
 
 def prbs7(n):
@@ -194,7 +195,8 @@ def test_hand_check():
              (778 * ns, 1)]
     figures, wrong = decoded(bits, edges)
     assert wrong == [1]
-    assert figures == pytest.approx({"errors": 1, "latency_ns": 26.5, "dcd_pct": 9.0, "pwd_pct": 8.0}, abs=1e-6)
+    assert figures == pytest.approx({"errors": 1, "latency_ns": 26.5, "dcd_pct": 9.0, "pwd_pct": 8.0,
+                                     "rise_ns": 22.0, "fall_ns": 31.0}, abs=1e-6)
 
 
 # plate amplitude
@@ -204,36 +206,40 @@ def plate(amplitude, steps, seed=3):
     return measure.plate_mv(time, rx, PRBS, T0, UI, TC)
 
 
-# at uneven steps up to 0.5 ns the parabola reads low by these figures (seed 3 of the step series)
-BENCH_STEP_READS = {199.9: 199.790, 200.1: 199.990, 549.9: 549.597, 550.1: 549.797}
+STEP_SERIES = {"steps_0p5ns": STEPS_BENCH, "steps_0p25ns": STEPS_DECK, "steady_0p4ns": STEPS_STEADY}
 
 
 def plate_cases():
     for mv, bound, sense in [(199.9, 200, "max"), (200.1, 200, "max"), (549.9, 550, "min"), (550.1, 550, "min")]:
-        for steps, name in ((STEPS_BENCH, "0p5ns"), (STEPS_DECK, "0p25ns")):
-            marks = ()
-            if steps is STEPS_BENCH:
-                read = BENCH_STEP_READS[mv]
-                marks = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-                    f"at uneven steps up to 0.5 ns a {mv} mV carrier reads {read:.3f} mV, {mv - read:.2f} mV "
-                    f"low against the 0.05 mV allowed"))
-            yield pytest.param(mv, bound, sense, steps, marks=marks, id=f"{mv:g}mv_steps_{name}".replace(".", "p"))
+        for name, steps in STEP_SERIES.items():
+            yield pytest.param(mv, bound, sense, steps, id=f"{mv:g}mv_{name}".replace(".", "p"))
 
 
 @pytest.mark.parametrize("mv,bound,sense,steps", list(plate_cases()))
 def test_plate_at_the_limit(mv, bound, sense, steps):
     read = plate(mv / 1000, steps)
+    inside = read <= bound if sense == "max" else read >= bound
+    assert inside == (mv <= bound if sense == "max" else mv >= bound), f"{mv} mV reads {read:.4f} mV"
     assert abs(read - mv) < 0.05
-    assert (read <= bound if sense == "max" else read >= bound) == (mv <= bound if sense == "max" else mv >= bound)
 
 
 @pytest.mark.parametrize("steps", [STEPS_BENCH, STEPS_DECK], ids=["steps_0p5ns", "steps_0p25ns"])
 def test_plain_sample_peaks_read_low(steps, monkeypatch):
     refined = plate(0.2, steps)
-    monkeypatch.setattr(measure, "refined", lambda time, values, i, sense: values[i])
+    monkeypatch.setattr(measure, "carrier_peak", lambda time, values, i, sense, omega: values[i])
     plain = plate(0.2, steps)
-    # low by several times the 0.05 mV that the parabola is held to
+    # low by several times the 0.05 mV that the plate reading is held to
     assert 200.0 - plain > 0.3 and refined > plain
+
+
+def test_parabola_reads_low_where_the_sinusoid_is_exact(monkeypatch):
+    exact = plate(0.2001, STEPS_STEADY)
+    monkeypatch.setattr(measure, "carrier_peak",
+                        lambda time, values, i, sense, omega: measure.refined(time, values, i, sense))
+    parabola = plate(0.2001, STEPS_STEADY)
+    # 199.993 mV at a steady 0.4 ns, under the 200 mV that the carrier lies above
+    assert exact == pytest.approx(200.1, abs=1e-6)
+    assert 199.98 < parabola < 200.0
 
 
 def test_plate_reads_either_carrier_phase():
@@ -256,6 +262,36 @@ def test_plate_reads_settled_cycles_only():
     assert measure.plate_mv(time, rx, PRBS, T0, UI, TC) == pytest.approx(200.0, abs=0.05)
 
 
+@pytest.mark.parametrize("mv", [200.1, 549.9], ids=["200p1mv", "549p9mv"])
+def test_deck_reads_the_plate_as_measure_does(tmp_path, mv):
+    # the decks' plate_reading macro on a steady carrier at the decks' largest step, against
+    # measure.py's cycles of the same samples
+    macro = render.environment().get_template("benches/drive.j2").module.plate_reading
+    deck = "\n".join([
+        "* plate_reading of the drive macros on a steady carrier",
+        f"VRX rx 0 SIN(1.5 {mv / 1000!r} 200e6)",
+        "VWAKE wake 0 0",
+        ".control",
+        "set num_threads=1",
+        "tran 0.1n 100n 0 0.4n",
+        str(macro("plate", "10n", "90n", "200000000")),
+        "let deck = plate * 1000",
+        "echo \"deck_plate_mv = $&deck\"",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt v(rx) v(wake)",
+        ".endc",
+        ".end", ""])
+    deck_mv = spice.figures(spice.batch(deck, tmp_path / "run"), str(tmp_path), ["deck_plate_mv"])["deck_plate_mv"]
+    time, rx, _ = measure.read_wave(tmp_path / "run/wave.txt")
+    cycles = [measure.cycle_amplitude(time, rx, 10e-9 + k * TC, TC) for k in range(16)]
+    own_mv = sum(cycles) / len(cycles) * 1000
+    assert max(time[i + 1] - time[i] for i in range(len(time) - 1)) > 0.39e-9
+    assert (deck_mv <= 200) == (mv <= 200) and (deck_mv >= 550) == (mv >= 550), f"the deck reads {deck_mv} mV"
+    assert deck_mv == pytest.approx(mv, abs=1e-3) and own_mv == pytest.approx(mv, abs=1e-3)
+    assert deck_mv == pytest.approx(own_mv, abs=1e-3)
+
+
 def test_parabola_refinement():
     # y = 1 - (t - 0.3)^2 through uneven points: the vertex is exact
     time = [0.0, 0.4, 1.0]
@@ -267,6 +303,28 @@ def test_parabola_refinement():
     assert measure.refined(time, [0.6, 0.5, 0.7], 1, 1) == 0.5
     assert measure.refined([0.0, 1.0, 2.0], [0.0, 1.0, 1.9], 1, 1) == 1.0
     assert measure.refined(time, top, 0, 1) == top[0]
+
+
+def test_sinusoid_refinement():
+    # 0.3 + 0.2 cos(omega (t - 0.3)) through uneven points: the peak is exact
+    omega = 2.0
+    time = [0.0, 0.4, 1.0]
+    top = [0.3 + 0.2 * math.cos(omega * (t - 0.3)) for t in time]
+    assert measure.carrier_peak(time, top, 1, 1, omega) == pytest.approx(0.5, abs=1e-12)
+    assert measure.carrier_peak(time, [-y for y in top], 1, -1, omega) == pytest.approx(-0.5, abs=1e-12)
+    # flat, a trough taken for a peak, the peak beyond the points, or the waveform's end: the sample
+    assert measure.carrier_peak(time, [0.5, 0.5, 0.5], 1, 1, omega) == 0.5
+    assert measure.carrier_peak(time, [-y for y in top], 1, 1, omega) == -top[1]
+    late = [math.cos(omega * (t - 1.3)) for t in time]
+    assert measure.carrier_peak(time, late, 1, 1, omega) == late[1]
+    assert measure.carrier_peak(time, top, 0, 1, omega) == top[0]
+
+
+@pytest.mark.parametrize("time", [[0.0, 1.6, 2.0], [0.0, 0.5, 2.1]], ids=["step_before", "step_after"])
+def test_refinement_fails_at_half_a_period_or_more(time):
+    # omega 2: half a period is pi / 2 = 1.571
+    with pytest.raises(measure.MeasureError, match="not under half the carrier's period"):
+        measure.carrier_peak(time, [0.0, 1.0, 0.0], 1, 1, 2.0)
 
 
 # the command, as signoff runs it
@@ -290,9 +348,11 @@ def run(project, folder, *args, **env_changes):
                           timeout=120)
 
 
-def wave_lines(time, rx, wake):
-    return ["time                 v(rx)                v(wake)"] + [
-        f" {t!r} {r!r} {w!r}" for t, r, w in zip(time, rx, wake)]
+def wave_lines(time, rx, wake, header=("time", "v(rx)", "v(wake)")):
+    """wrdata lines with the columns in the header's order; a column of another name holds 0.5."""
+    columns = {"time": time, "v(rx)": rx, "v(wake)": wake}
+    rows = zip(*(columns.get(name, [0.5] * len(time)) for name in header))
+    return ["    ".join(header)] + [" " + " ".join(repr(v) for v in row) for row in rows]
 
 
 @pytest.fixture(scope="module")
@@ -322,13 +382,26 @@ def test_command_prints_the_figures(tmp_path, good_lines):
     r = run(project, folder)
     assert r.returncode == 0, r.stderr
     assert [line.split(" = ")[0] for line in r.stdout.splitlines()] == [
-        "errors", "plate_mv", "dcd_pct", "pwd_pct", "latency_ns"]
+        "errors", "plate_mv", "dcd_pct", "pwd_pct", "latency_ns", "rise_ns", "fall_ns"]
     figures = figures_of(r.stdout)
     assert figures["errors"] == 0
     assert figures["plate_mv"] == pytest.approx(200.0, abs=0.5)
     assert figures["dcd_pct"] == pytest.approx(4.0, abs=1e-3)
     assert figures["pwd_pct"] == pytest.approx(4.0, abs=1e-3)
     assert figures["latency_ns"] == pytest.approx(22.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("header", [("time", "v(wake)", "v(rx)"), ("time", "v(en)", "v(rx)", "v(wake)"),
+                                    ("v(wake)", "time", "v(rx)")], ids=["swapped", "extra_column", "time_second"])
+def test_command_reads_the_columns_by_their_names(tmp_path, header):
+    time, rx, wake = wave(PRBS, pattern_edges(PRBS, rise=20e-9, fall=24e-9), amplitude=0.2)
+    project, folder = bench(tmp_path / "named", wave_lines(time, rx, wake))
+    expected = run(project, folder)
+    project, folder = bench(tmp_path / "moved", wave_lines(time, rx, wake, header=header))
+    r = run(project, folder)
+    assert expected.returncode == 0 and r.returncode == 0, expected.stderr + r.stderr
+    assert r.stdout == expected.stdout
+    assert figures_of(r.stdout)["errors"] == 0
 
 
 def test_command_options_stand_in_for_the_environment(tmp_path, good_lines):

@@ -121,18 +121,31 @@ def test_wake_high_before_the_carrier_has_no_threshold():
 
 
 def test_rise_at_the_searchs_lower_end_has_no_threshold():
-    # the carrier just at and just over the lowest figure that the search can tell
+    # the carrier just under and just over the lowest figure that the search can tell
     with pytest.raises(measure.MeasureError, match="at the search's lower end"):
-        read(*ramp(rises=[T0 + 10.5 * TC], amplitude=lambda k: LOWEST))
+        read(*ramp(rises=[T0 + 10.5 * TC], amplitude=lambda k: LOWEST - 0.0002))
     assert read(*ramp(rises=[T0 + 10.5 * TC], amplitude=lambda k: LOWEST + 0.0002)) == pytest.approx(
         LOWEST * 1000 + 0.2, abs=0.05)
 
 
+def test_rise_exactly_at_the_searchs_lower_end_has_no_threshold():
+    # lowest set to exactly the figure that the cycle of the rise reads, then to one step of the
+    # floating point under it
+    time, rx, wake = ramp(rises=[T0 + 10.5 * TC], amplitude=lambda k: LOWEST)
+    figure = measure.cycle_amplitude(time, rx, T0 + 10 * TC, TC)
+    with pytest.raises(measure.MeasureError, match="at the search's lower end"):
+        measure.threshold_mv(time, rx, wake, T0, T_HOLD, TC, VDD, figure)
+    under = math.nextafter(figure, 0)
+    assert measure.threshold_mv(time, rx, wake, T0, T_HOLD, TC, VDD, under) == figure * 1000
+
+
 # the command, as signoff runs it
 
-def wave_lines(time, rx, wake):
-    return ["time                 v(rx)                v(wake)"] + [
-        f" {t!r} {r!r} {w!r}" for t, r, w in zip(time, rx, wake)]
+def wave_lines(time, rx, wake, header=("time", "v(rx)", "v(wake)")):
+    """wrdata lines with the columns in the header's order; a column of another name holds 0.5."""
+    columns = {"time": time, "v(rx)": rx, "v(wake)": wake}
+    rows = zip(*(columns.get(name, [0.5] * len(time)) for name in header))
+    return ["    ".join(header)] + [" " + " ".join(repr(v) for v in row) for row in rows]
 
 
 @pytest.fixture(scope="module")
@@ -145,8 +158,7 @@ def bench(tmp_path, lines, info=None):
     (project / "build/scrfi_rx/benches").mkdir(parents=True)
     folder.mkdir()
     if info is None:
-        info = json.dumps({"generated": "test case of tests/test_measure_threshold.py", "t0_s": T0,
-                           "t_hold_s": T_HOLD, "from_v": FROM, "to_v": 0.25, "resolution_v": RESOLUTION})
+        info = search_info(FROM, RESOLUTION)
     (project / measure.THRESHOLD_INFO).write_text(info)
     if lines is not None:
         (folder / "threshold.txt").write_text("".join(line + "\n" for line in lines))
@@ -171,6 +183,48 @@ def test_command_prints_the_threshold(tmp_path, good_lines):
     assert r.returncode == 0, r.stderr
     name, value = r.stdout.strip().split(" = ")
     assert name == "thr_mv" and float(value) == pytest.approx(130, abs=0.05)
+
+
+@pytest.mark.parametrize("header", [("time", "v(wake)", "v(rx)"), ("time", "v(en)", "v(rx)", "v(wake)"),
+                                    ("v(wake)", "time", "v(rx)")], ids=["swapped", "extra_column", "time_second"])
+def test_command_reads_the_columns_by_their_names(tmp_path, good_lines, header):
+    project, folder = bench(tmp_path / "named", good_lines)
+    expected = run(project, folder)
+    project, folder = bench(tmp_path / "moved", wave_lines(*ramp(rises=[cycle_for(130)[1]]), header=header))
+    r = run(project, folder)
+    assert expected.returncode == 0 and r.returncode == 0, expected.stderr + r.stderr
+    assert r.stdout == expected.stdout
+    assert float(r.stdout.split(" = ")[1]) == pytest.approx(130, abs=0.05)
+
+
+def search_info(from_v, resolution_v):
+    return json.dumps({"generated": "test case of tests/test_measure_threshold.py", "t0_s": T0,
+                       "t_hold_s": T_HOLD, "from_v": from_v, "to_v": 0.25, "resolution_v": resolution_v})
+
+
+@pytest.mark.parametrize("from_v,resolution_v,lowest", [(0.04, 0.0008, 0.0416), (0.05, 0.0002, 0.0504),
+                                                        (0.002, 0.02, 0.042)],
+                         ids=["bench", "fine_steps", "coarse_steps"])
+def test_lowest_figure_is_two_steps_over_the_searchs_start(tmp_path, from_v, resolution_v, lowest):
+    path = tmp_path / "threshold.json"
+    path.write_text(search_info(from_v, resolution_v))
+    assert measure.read_search(path) == pytest.approx((T0, T_HOLD, lowest), abs=1e-15)
+
+
+@pytest.mark.parametrize("mv,fails", [(40.4, True), (41.2, True), (42.0, False)],
+                         ids=["half_a_step_over_the_start", "one_and_a_half_steps", "two_and_a_half_steps"])
+def test_command_reads_the_searchs_lower_end_from_its_info_file(tmp_path, mv, fails):
+    # the search starts at 40 mV in steps of 0.8 mV, so that 41.6 mV is the lowest figure it tells
+    _, t = cycle_for(mv)
+    lines = wave_lines(*ramp(rises=[t], amplitude=lambda k: mv / 1000))
+    project, folder = bench(tmp_path, lines, info=search_info(0.04, 0.0008))
+    r = run(project, folder)
+    if fails:
+        assert r.returncode == 2 and r.stdout == ""
+        assert "at the search's lower end (41.60 mV or less)" in r.stderr
+    else:
+        assert r.returncode == 0, r.stderr
+        assert float(r.stdout.split(" = ")[1]) == pytest.approx(mv, abs=0.05)
 
 
 def test_command_needs_no_bit_rate(tmp_path, good_lines):

@@ -1,8 +1,9 @@
 """Schematic mutations from tests/faults/, each applied to a copy of the project and run through
-the decode bench at tt_27 on the copy's schematic, against the binding decode rows.
+the decode bench at tt_27 on the copy's schematic, against the binding decode rows, or through the
+enable bench of tests/test_schematic.py, against its checks.
 
-A mutation counts as caught by a row that fails on its copy and passes on the unpatched copy, so
-that a row the receiver itself misses catches nothing.
+A mutation counts as caught by a row or check that fails on its copy and passes on the unpatched
+copy, so that a row the receiver itself misses catches nothing.
 """
 
 import json
@@ -17,6 +18,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from test_schematic import run_enable
 
 CORNER = "tt_27"
 ROWS = ("decode_200mv", "plate_200mv", "dcd", "decode_max", "plate_max", "dcd_max")
@@ -193,6 +195,35 @@ def test_mutation_is_caught(mutation, rows, control, tmp_path):
     print(f"caught by: {caught or 'nothing'}; failed as unpatched: {sorted(set(failed) & set(missed_anyway))}")
     if not caught:
         raise MutationMissed(f"{mutation}: {summary(runs)}")
+
+
+# the enable bench: power-down and the delays behind EN, which the decode bench never switches
+ENABLE_MUTATIONS = ("xmpdrn_gate_en", "xmpdnb_drain_wake", "xcdl_removed")
+
+
+@pytest.fixture(scope="module")
+def enable_control(tmp_path_factory):
+    base = tmp_path_factory.mktemp("enable_control")
+    build_copy(base / "copy")
+    figures, failed = run_enable(base / "copy" / OUT, base / "run")
+    print(f"unpatched: {figures}")
+    return failed
+
+
+@pytest.mark.slow
+def test_enable_control_passes(enable_control):
+    assert enable_control == {}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("mutation", ENABLE_MUTATIONS)
+def test_enable_mutation_is_caught(mutation, enable_control, tmp_path):
+    build_copy(tmp_path / "copy", f"mutation_{mutation}.patch")
+    _, failed = run_enable(tmp_path / "copy" / OUT, tmp_path / "run")
+    caught = {name: text for name, text in failed.items() if name not in enable_control}
+    print(f"{mutation}: caught by {caught or 'nothing'}")
+    if not caught:
+        raise MutationMissed(f"{mutation}: no check of the enable bench fails")
 
 
 # the judgement itself

@@ -32,7 +32,7 @@ def setup(built, tmp_path_factory):
     tmax = sizing["benches"]["tmax_ns"] * 1e-9
     wave = proof.burst_wave(sizing, netlist, corner, devices, run / "burst", tmax, gain)
     return {"sizing": sizing, "netlist": netlist, "corner": corner, "devices": devices, "run": run,
-            "gain": gain, "wave": wave, "steps": proof.step_figures(wave), "tmax": tmax,
+            "gain": gain, "wave": wave, "steps": proof.step_figures(wave, sizing["conditions"]["fcar"]), "tmax": tmax,
             "ut": eq.thermal_voltage(corner["temp"])}
 
 
@@ -255,7 +255,7 @@ def test_burst_that_never_decays_is_an_error():
     on = (t >= proof.T_BURST1) & (t < proof.T_BURST1 + proof.T_ON)
     w = {"t": t, "rx": 0.2 * np.sin(2 * np.pi * 200e6 * t) * on, "detp": 1.0 + 0.1 * (t >= proof.T_BURST1),
          "detn": np.full_like(t, 2.0), "refp": np.full_like(t, 1.2), "refn": np.full_like(t, 1.8)}
-    steps = proof.step_figures(w)
+    steps = proof.step_figures(w, 200e6)
     assert steps["step1"] == pytest.approx(0.1) and steps["step2"] == pytest.approx(0.1)
     assert steps["ref1"] == 0.0
     with pytest.raises(proof.ProofError, match="no falling crossing of 1.05"):

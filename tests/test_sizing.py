@@ -75,7 +75,7 @@ def test_startup_just_past_is_refused(tmp_path):
 
 def test_supply_past_is_refused(tmp_path):
     r = refused(tmp_path, "--design", "tests/cases/design_supply_past.toml")
-    assert "supply current I_VDD 144.1 uA at ff_85, bound <= 100 uA (i_active)" in r.stderr
+    assert "supply current I_VDD 144.2 uA at ff_85, bound <= 100 uA (i_active)" in r.stderr
     assert "inputs.i_ref_uA" in r.stderr
 
 
@@ -95,22 +95,40 @@ def test_rate_over_comparator_refused(tmp_path):
 
 
 def test_carrier_over_followers_refused(tmp_path):
-    r = refused(tmp_path, "--limits", "tests/cases/limits_carrier_over_followers.toml")
+    case = "tests/cases/limits_carrier_over_followers.toml"
+    r = refused(tmp_path, "--limits", case)
     line = next(l for l in r.stdout.splitlines() if l.startswith("followers' transit frequency"))
     assert "MISS" in line and "> 600" in line
     assert "lower params.fcar" in r.stderr
 
+    # the figure refused is the least hand value over the corners
+    sized = size(DESIGN, load_limits(ROOT / case))
+    hand = {n: hand_transit(sized, n) for n in sized["predictions"]}
+    corner = min(hand, key=hand.get)
+    m = re.match(r"followers' transit frequency\s+(\S+) (\S+) ", line)
+    assert m and m[2] == corner, line
+    assert float(m[1]) == pytest.approx(hand[corner] * 1e-6, abs=0.05), line
 
-def test_transit_frequency_hand_point(base):
-    # XMDN at ss_85: g_m from the EKV law at its bleed over 2 pi C_gg, C_gg = cin W L m
-    d = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]["ss_85"]["nfet"]
-    x = base["devices"]["XMDN"]
-    ib = base["predictions"]["ss_85"]["i_b_a"]
-    ut = 1.380649e-23 * (85 + 273.15) / 1.602176634e-19
-    ic = ib / (d["i_spec_sq_sb"] * x["w"] * x["m"] / x["l"])
-    gm = ib / (d["n_sb"] * ut * (0.5 + math.sqrt(0.25 + ic)))
-    f_t = gm / (2 * math.pi * d["cin_follower_f_um2"] * x["w"] * x["l"] * x["m"])
-    assert base["predictions"]["ss_85"]["f_t_follower_hz"] <= f_t * (1 + 1e-9)
+
+def hand_transit(sized, corner):
+    """The lesser of XMDN's and XMDP's transit frequency at the corner: g_m from the EKV law at the
+    bleed over 2 pi C_gg, C_gg = cin W L m."""
+    data = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"][corner]
+    ib = sized["predictions"][corner]["i_b_a"]
+    ut = 1.380649e-23 * (data["temp"] + 273.15) / 1.602176634e-19
+    f_t = []
+    for name in ("XMDN", "XMDP"):
+        x = sized["devices"][name]
+        d = data[x["kind"]]
+        ic = ib / (d["i_spec_sq_sb"] * x["w"] * x["m"] / x["l"])
+        gm = ib / (d["n_sb"] * ut * (0.5 + math.sqrt(0.25 + ic)))
+        f_t.append(gm / (2 * math.pi * d["cin_follower_f_um2"] * x["w"] * x["l"] * x["m"]))
+    return min(f_t)
+
+
+@pytest.mark.parametrize("corner", ["ss_85", "ff_m40"])
+def test_transit_frequency_hand_point(base, corner):
+    assert base["predictions"][corner]["f_t_follower_hz"] == pytest.approx(hand_transit(base, corner), rel=1e-9)
 
 
 def test_pair_under_least_width_refused(tmp_path):
@@ -202,7 +220,7 @@ def test_corner_order_changes_no_size(base):
     again = size(DESIGN, reordered(LIMITS))
 
     def sizes(s):
-        return {n: {k: d.get(k) for k in ("kind", "w", "l", "m", "segments")} for n, d in s["devices"].items()}
+        return {n: {k: d.get(k) for k in ("kind", "w", "l", "m", "legs", "leg")} for n, d in s["devices"].items()}
     assert sizes(again) == sizes(base)
 
 
@@ -226,11 +244,11 @@ def test_bias_resistor_sized_where_it_is_least(base):
     data = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]
     rb = base["devices"]["XRB"]
     margin = DESIGN["targets"]["f_hp_margin"]
-    f_hp = {n: 1 / (2 * math.pi * (d["xhigh_po"]["ohm_per_um"] * rb["l"] + d["xhigh_po"]["head_ohm"] * rb["segments"])
+    f_hp = {n: 1 / (2 * math.pi * (d["xhigh_po"]["ohm_per_um"] * rb["l"] + d["xhigh_po"]["head_ohm"])
                     * 45e-15) for n, d in data.items()}
     limit = 200e6 / 10 / margin
     assert max(f_hp.values()) <= limit * 1.01
-    assert max(f_hp.values()) >= limit * 0.97  # the length is on a 0.01 um grid over its segments
+    assert max(f_hp.values()) >= limit * 0.97  # each leg's length is on a 0.01 um grid
     per_um = {n: d["xhigh_po"]["ohm_per_um"] for n, d in data.items()}
     assert per_um[max(f_hp, key=f_hp.get)] == min(per_um.values())
 
@@ -308,12 +326,12 @@ def test_stretch_rows_the_limits_lack_leave_their_checks_out():
 def test_plate_load_hand_point(base):
     """C_in from the followers' areas and widths by hand: cin_follower_f_um2 W L m and both overlaps
     2 C_ov W m for XMDN and XMDP, a third of XRB's poly (1.06e-4 F/m2 over 0.294 um, its length and
-    2.08 um a segment) and RX's 28 fF of wiring; the plate gain is C_C / (C_C + C_P + C_in)."""
+    2.08 um of heads) and RX's 28 fF of wiring; the plate gain is C_C / (C_C + C_P + C_in)."""
     d = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]["tt_27"]
     dev = base["devices"]
     gates = sum(d[dev[n]["kind"]]["cin_follower_f_um2"] * dev[n]["w"] * dev[n]["l"] * dev[n]["m"]
                 + 2 * GATE_OVERLAP[dev[n]["kind"]] * dev[n]["w"] * dev[n]["m"] for n in ("XMDN", "XMDP"))
-    rb = 1.06e-16 * 0.294 * (dev["XRB"]["l"] + 2.08 * dev["XRB"]["segments"]) / 3
+    rb = 1.06e-16 * 0.294 * (dev["XRB"]["l"] + 2.08) / 3
     c_in = gates + rb + 28e-15
     cond = base["conditions"]
     assert cond["c_plate_in"] == pytest.approx(gates, rel=1e-12)
@@ -339,12 +357,15 @@ def test_resistors_at_temperature_at_ss_m40(base):
 WAKE_DELAYS = sizing.wake_delays
 
 
-def pin_dcd(monkeypatch, amplitude, share):
-    """wake_delays with the fall share of a UI before the rise at one amplitude ("vpk" or "vpk_max")."""
+def pin_dcd(monkeypatch, amplitude, share, lag=-1):
+    """wake_delays with the fall share of a UI after the rise (lag 1) or before it (lag -1) at one
+    amplitude ("vpk" or "vpk_max")."""
     def wake_delays(s, n, rc, vpk):
         out = WAKE_DELAYS(s, n, rc, vpk)
         if vpk == getattr(s, amplitude):
-            out["fall"] = out["rise"] - share * s.ui
+            # one rise at every corner, so that the DCD ties exactly and the first corner is named
+            out["rise"] = 20e-9
+            out["fall"] = out["rise"] + lag * share * s.ui
         return out
     monkeypatch.setattr(sizing, "wake_delays", wake_delays)
 
@@ -352,21 +373,39 @@ def pin_dcd(monkeypatch, amplitude, share):
 DCD_ROWS = [("vpk", "dcd", "duty-cycle distortion at vpk"), ("vpk_max", "dcd_max", "duty-cycle distortion at vpk_max")]
 
 
+@pytest.mark.parametrize("lag", [-1, 1], ids=["early_fall", "late_fall"])
 @pytest.mark.parametrize("amplitude,row,label", DCD_ROWS, ids=[r[1] for r in DCD_ROWS])
-def test_dcd_at_the_limit(monkeypatch, capsys, tmp_path, amplitude, row, label):
-    """A DCD just past 10 % UI stops the sizing, nothing written; just inside, it is written."""
+def test_dcd_at_the_limit(monkeypatch, capsys, tmp_path, amplitude, row, label, lag):
+    """A DCD just past 10 % UI stops the sizing, nothing written; just inside, it is written. The
+    fall either leads or lags the rise."""
     monkeypatch.chdir(ROOT)
     past, inside = tmp_path / "past", tmp_path / "inside"
-    pin_dcd(monkeypatch, amplitude, 0.1001)
+    pin_dcd(monkeypatch, amplitude, 0.1001, lag)
     assert cli.main(["size", "--out", str(past)]) == 2
     err = capsys.readouterr().err
     assert f"{label} 10.01 % at tt_27, bound <= 10 % ({row})" in err, err
     assert "1 binding prediction(s) miss" in err
     assert not past.exists()
 
-    pin_dcd(monkeypatch, amplitude, 0.0999)
+    pin_dcd(monkeypatch, amplitude, 0.0999, lag)
     assert cli.main(["size", "--out", str(inside)]) == 0
     line = next(l for l in capsys.readouterr().out.splitlines() if l.startswith(label + " "))
     assert re.search(r"\b9\.99 tt_27 .*<= 10 %\s+ok\s", line), line
     assert json.loads((inside / "sizing.json").read_text())["predictions"]["tt_27"][f"dcd_{amplitude}"] == \
         pytest.approx(0.0999, rel=1e-9)
+
+
+@pytest.mark.parametrize("tight", ["dcd", "dcd_max"])
+def test_dcd_rows_hold_their_own_bounds(base, tight):
+    """With one DCD row at 10 % and the other at 12 %, a DCD of 11 % UI at both amplitudes misses
+    only the row at 10 %."""
+    limits = copy.deepcopy(LIMITS)
+    for row in limits["spec"]:
+        if row["name"] in ("dcd", "dcd_max"):
+            row["max"] = 10 if row["name"] == tight else 12
+    pred = copy.deepcopy(base["predictions"])
+    for p in pred.values():
+        p["dcd_vpk"] = p["dcd_vpk_max"] = 0.11
+    got = {c["serves"]: c for c in sizing.checks(pred, base["conditions"], limits) if c["serves"] in ("dcd", "dcd_max")}
+    assert {name: (c["bound"], c["ok"]) for name, c in got.items()} == \
+        {name: (10, False) if name == tight else (12, True) for name in ("dcd", "dcd_max")}

@@ -1,15 +1,17 @@
-"""The threshold bench at tt_27 against the equations. Needs ngspice, the kit and signoff (no skip)."""
+"""The threshold bench at tt_27 against the equations. The schematic runs need ngspice and the kit
+(no skip); the extracted figures are signoff's own runs, read after `signoff run` (make test-signoff)."""
 
 import json
 import math
 import shutil
+import statistics
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+import signoff_run
+from conftest import LAYOUT_SIZING, ROOT
 from cuasize import benchrun, proof
 
 CORNER = "tt_27"
@@ -17,8 +19,9 @@ TOL = 0.30
 # the predicted sigma within this factor of the 30 samples' either way: a factor of 2 fails
 SIGMA_FACTOR = 1.5
 SAMPLES = 30
-WORKERS = 4
 LONG_HOLD = 4
+MC_ROW = "threshold_mc"
+NOMINAL_ROW = "threshold_corners"
 
 
 @pytest.fixture(scope="module")
@@ -34,11 +37,21 @@ def sizing(built):
 
 
 @pytest.fixture(scope="module")
-def extracted_run(built, extracted, corner, tmp_path_factory):
-    c, params = corner
-    folder = tmp_path_factory.mktemp("threshold") / "extracted"
-    figures = benchrun.run("threshold", built, c, params, folder, extracted)
-    return figures, folder
+def report(built):
+    """signoff's report of the layout that the sizing under test draws."""
+    drawn = json.loads(LAYOUT_SIZING.read_text())["devices"]
+    assert drawn == json.loads((built / "sizing.json").read_text())["devices"], \
+        "build/scrfi_rx was drawn from another sizing than the design's: run make and signoff"
+    return signoff_run.load(ROOT / signoff_run.FOLDER, ROOT)
+
+
+@pytest.fixture(scope="module")
+def extracted_run(report):
+    """signoff's threshold run at tt_27 without mismatch: its figures and its folder."""
+    signoff_run.row(report, NOMINAL_ROW)
+    where = signoff_run.point(CORNER)
+    figures = signoff_run.run_figures(ROOT / signoff_run.FOLDER, "threshold", where, ["thr_mv", "aimed_mv"])
+    return figures, ROOT / signoff_run.FOLDER / "spec/threshold" / where
 
 
 @pytest.fixture(scope="module")
@@ -61,6 +74,7 @@ def test_rendered_search(built):
     assert "wrdata threshold.txt v(rx) v(wake)" in deck
 
 
+@pytest.mark.after_signoff
 def test_predicted_threshold(extracted_run, sizing):
     figures, _ = extracted_run
     predicted = sizing["predictions"][CORNER]["thr_v"] * 1e3
@@ -75,6 +89,7 @@ def sine_amplitude(t, v, fcar):
     return math.hypot(b, c)
 
 
+@pytest.mark.after_signoff
 def test_second_reading(extracted_run, built, corner):
     """numpy on threshold.txt: the first sample of WAKE over VDD / 2, its carrier cycle, and the
     amplitude of a sine fitted there."""
@@ -116,24 +131,34 @@ def test_hold_against_one_four_times_as_long(built, wired, corner, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def samples(built, wired, corner, tmp_path_factory):
-    c, params = corner
-    folder = tmp_path_factory.mktemp("samples")
+def samples(report):
+    """threshold_mc's samples at tt_27 as signoff ran them, checked against the report's mean plus
+    three sigma."""
+    limits = tomllib.loads((ROOT / "signoff/scrfi_rx.limits.toml").read_text())
+    spec = next(r for r in limits["spec"] if r["name"] == MC_ROW)
+    assert spec["samples"] == SAMPLES and spec["statistic"] == "3sigma", spec
+    found = [signoff_run.run_figures(ROOT / signoff_run.FOLDER, "threshold", signoff_run.point(CORNER, seed),
+                                     ["thr_mv"])["thr_mv"] for seed in range(1, SAMPLES + 1)]
+    reported = signoff_run.figure(report, MC_ROW)
+    mean, sigma = statistics.fmean(found), statistics.stdev(found)
+    assert mean + 3 * sigma == pytest.approx(reported, rel=1e-6), \
+        f"the run folders give {mean + 3 * sigma:.4f} mV as mean plus three sigma, report.json {reported:.4f} mV"
+    return found
 
-    def one(seed):
-        return benchrun.run("threshold", built, c, params, folder / f"seed_{seed}", wired, seed=seed)["thr_mv"]
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, range(1, SAMPLES + 1)))
-
-
+@pytest.mark.after_signoff
 def test_predicted_sigma(samples, sizing):
     simulated = float(np.std(samples, ddof=1))
     predicted = sizing["predictions"][CORNER]["thr_sigma_v"] * 1e3
+    print(f"threshold sigma at {CORNER}: predicted {predicted:.3f} mV, {simulated:.3f} mV over {len(samples)} samples")
     assert 1 / SIGMA_FACTOR <= predicted / simulated <= SIGMA_FACTOR, (predicted, simulated)
 
 
-def test_samples_differ_and_none_is_stuck(samples):
-    # a seed that drew no mismatch would repeat the nominal figure
+@pytest.mark.after_signoff
+def test_samples_differ_and_none_is_stuck(samples, extracted_run):
+    """Every sample differs from the others and from the run without mismatch: a seed that drew no
+    mismatch would repeat the nominal figure."""
+    nominal = round(extracted_run[0]["thr_mv"], 3)
     assert len(set(round(v, 3) for v in samples)) == SAMPLES
-    assert min(samples) > 40
+    stuck = [seed for seed, v in enumerate(samples, 1) if round(v, 3) == nominal]
+    assert not stuck, f"samples {stuck} read {nominal} mV, as the run without mismatch"

@@ -16,11 +16,11 @@ template, so that LVS compares two descriptions of the circuit.
 
 from dataclasses import dataclass, field
 
-from .geometry import Cap, Fet, Res, snap
+from .geometry import Cap, Fet, Res, Snake, snap
 from .tcl import Tcl
 
-# device: (drain, gate, source) for FETs; (a, b) for resistors (a at the chain's first
-# segment); (top, bottom) plate for capacitors
+# device: (drain, gate, source) for FETs; (a, b) for resistors (a at the left terminal, or at
+# the top of a straight one); (top, bottom) plate for capacitors
 NETS: dict[str, tuple[str, ...]] = {
     "XMIEN": ("ENB", "EN", "VSS"), "XMIEP": ("ENB", "EN", "VDD"),
     "XMEN": ("RT", "ENB", "VDD"), "XRREF": ("RT", "NB"),
@@ -85,7 +85,6 @@ COL_W = 0.3         # m3 column width
 Y_CH = 2.4          # first track's centre
 GATE_COL = 0.79     # the gate column's distance beyond the outer strip
 SLOT_MARGIN = 0.25
-RES_PITCH = 1.6
 GROUP_GAP = 2.5
 TAP_H = 0.6         # tap diffusion strip height
 RING_W = 0.6        # guard ring diffusion width
@@ -126,8 +125,9 @@ class Plan:
     def size(self, name: str) -> dict:
         return self.sizing["devices"][name]
 
-    def place(self, gencell: str, inst: str, x: float, y: float, mirror: bool) -> None:
-        """Draw a kit device once per parameter set and place its origin at (x, y)."""
+    def place(self, gencell: str, inst: str, x: float, y: float, mirror: bool, flip: bool = False) -> None:
+        """Draw a kit device once per parameter set and place its origin at (x, y), mirrored left to
+        right or flipped upside down."""
         gtype, *params = gencell.split()
         cell = cell_name(gtype, params)
         if cell not in self.defs:
@@ -135,7 +135,8 @@ class Plan:
             self.tcl.emit(f"cuasize_device {cell} {gtype.split('::')[1]} {{{' '.join(params)}}}")
         t = self.tcl
         t.box(x, y, x, y)
-        t.emit(f"getcell {cell} {'h ' if mirror else ''}child 0 0")
+        orient = "h " if mirror else "v " if flip else ""
+        t.emit(f"getcell {cell} {orient}child 0 0")
         t.emit(f"identify {inst}")
         self.cells += 1
 
@@ -194,31 +195,55 @@ class Plan:
         self.x = snap(right)
 
     def resistor(self, name: str) -> None:
+        """One kit device a resistor: a straight one for a single leg, else a serpentine turned
+        upside down, so that its terminals face the channel."""
         v = self.size(name)
-        n = int(v.get("segments", 1))
-        if n % 2:
-            raise ValueError(f"{name}: segments must be even so both ends face the channel")
-        seg = Res(snap(v["l"] / n))
-        tp0, tp1 = seg.top_pad
+        legs = int(v["legs"])
+        if legs == 1:
+            self.straight_resistor(name, Res(v["leg"]))
+        elif legs % 2 == 0:
+            self.snake_resistor(name, Snake(v["leg"], legs))
+        else:
+            raise ValueError(f"{name}: a serpentine needs an even number of legs so both ends face the channel")
+
+    def straight_resistor(self, name: str, r: Res) -> None:
+        """The top pad rises to the channel where it lies; the bottom pad jogs right on m1 to a
+        column of its own, which passes beside the resistor."""
+        tp0, tp1 = r.top_pad
+        bp0, bp1 = r.bottom_pad
         oy = snap(0.44 - tp1)  # top pads end level with the gate contacts
+        x = snap(self.x + 0.8)
+        self.place(r.gencell(), name, x, oy, False)
         t = self.tcl
-        xs = [snap(self.x + 0.8 + k * RES_PITCH) for k in range(n)]
-        for k, x in enumerate(xs):
-            self.place(seg.gencell(), f"{name}_{k}", x, oy, False)
-        bp0, bp1 = seg.bottom_pad
-        for k in range(n - 1):
-            if k % 2 == 0:  # bottoms joined
-                t.paint("m1", xs[k] - 0.125, oy + bp0, xs[k + 1] + 0.125, oy + bp0 + 0.5)
-            else:
-                t.paint("m1", xs[k] - 0.125, oy + tp1 - 0.5, xs[k + 1] + 0.125, oy + tp1)
         a, b = NETS[name]
-        for net, x in ((a, xs[0]), (b, xs[-1])):
-            yv = oy + tp1 - 0.25
+        yv = oy + tp1 - 0.25
+        t.paint("m1", x - 0.18, yv - 0.18, x + 0.18, yv + 0.18)
+        self.stack(x, yv)
+        self.column(a, x, yv)
+        xj = snap(x + 0.8)
+        yj = oy + bp0 + 0.25
+        t.paint("m1", x - 0.125, yj - 0.18, xj + 0.18, yj + 0.18)
+        self.stack(xj, yj)
+        self.column(b, xj, yj)
+        self.res_bottom = min(self.res_bottom, snap(oy - r.halfheight))
+        self.x = snap(xj + 0.8 + 0.6)
+
+    def snake_resistor(self, name: str, r: Snake) -> None:
+        # flipped, the terminals' li runs from halfheight - 2.36 up to halfheight - 0.2
+        top = -r.terminal_y[0]
+        oy = snap(0.44 - top)  # terminal tops level with the gate contacts
+        cx = snap(self.x + 0.165 + r.halfwidth)
+        self.place(r.gencell(), name, cx, oy, False, flip=True)
+        t = self.tcl
+        yv = snap(oy + top - 0.25)
+        for net, dx in zip(NETS[name], r.terminal_x):
+            x = snap(cx + dx)
+            t.via("mcon", x, yv)
             t.paint("m1", x - 0.18, yv - 0.18, x + 0.18, yv + 0.18)
             self.stack(x, yv)
             self.column(net, x, yv)
-        self.res_bottom = min(self.res_bottom, snap(oy - seg.halfheight))
-        self.x = snap(xs[-1] + 0.8 + 0.6)
+        self.res_bottom = min(self.res_bottom, snap(oy - r.halfheight))
+        self.x = snap(cx + r.halfwidth + 0.165 + 0.6)
 
     # -- wells, taps, rings --------------------------------------------------------------
     def tap_rail(self, x0: float, x1: float, yc: float, well: str, net: str) -> None:
@@ -387,7 +412,7 @@ def cell_name(gtype: str, params: list[str]) -> str:
     """A cell name that says the device and its parameters, e.g. nfet_g5v0d10v5_w5p0_l1p0_nf2."""
     kv = dict(zip(params[0::2], params[1::2]))
     base = gtype.split("::")[1].replace("sky130_fd_pr__", "")
-    keys = [k for k in ("w", "l", "nf") if k in kv]
+    keys = [k for k in ("w", "l", "nf", "nx") if k in kv]
     return "_".join([base] + [f"{k}{kv[k]}".replace(".", "p") for k in keys])
 
 

@@ -2,7 +2,8 @@
 
 The numbers are those that Magic's sky130A generators (magic::gencell) draw for the
 thick-oxide FETs with the gate contact on top (topc 1, botc 0, guard 0), for
-sky130_fd_pr__res_xhigh_po_0p35 (guard 0) and for sky130_fd_pr__cap_mim_m3_1.
+sky130_fd_pr__res_xhigh_po_0p35 (guard 0, straight or as a serpentine) and for
+sky130_fd_pr__cap_mim_m3_1.
 tests/test_layout_geometry.py compares them with a fresh generation in Magic.
 """
 
@@ -104,6 +105,45 @@ class Res:
 
     def gencell(self) -> str:
         return f"sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l {self.l} nx 1 guard 0"
+
+
+# xhigh_po 0.35 as a serpentine (snake 1) of an even number of legs: one device whose two
+# terminals, li over the contact heads, lie at the bottom of the outer legs; no m1 is drawn.
+# Below a leg of SNAKE_LEG_MIN the generator draws the turns longer than this.
+SNAKE_PITCH = 0.83    # leg to leg
+SNAKE_HALO = 0.635    # the cell's edge beyond the outer legs' centres
+SNAKE_EXTRA_H = 3.08  # the cell's height beyond one leg
+SNAKE_TERM = (0.2, 2.36)  # the terminals' li, above the cell's bottom edge
+SNAKE_TERM_HALFW = 0.175
+SNAKE_LEG_MIN = 1.08
+
+
+@dataclass(frozen=True)
+class Snake:
+    l: float   # one leg's drawn length
+    nx: int    # legs, even
+
+    @property
+    def halfwidth(self) -> float:
+        return snap((self.nx - 1) * SNAKE_PITCH / 2 + SNAKE_HALO)
+
+    @property
+    def halfheight(self) -> float:
+        return snap((self.l + SNAKE_EXTRA_H) / 2)
+
+    @property
+    def terminal_x(self) -> tuple[float, float]:
+        """Centres of the two terminals, left and right."""
+        x = snap((self.nx - 1) * SNAKE_PITCH / 2)
+        return -x, x
+
+    @property
+    def terminal_y(self) -> tuple[float, float]:
+        """Bottom and top of the terminals' li, as generated (unflipped)."""
+        return snap(-self.halfheight + SNAKE_TERM[0]), snap(-self.halfheight + SNAKE_TERM[1])
+
+    def gencell(self) -> str:
+        return f"sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l {self.l} nx {self.nx} snake 1 guard 0"
 
 
 # MIM capacitor: the m3 bottom plate extends 0.2 um beyond capm on three sides and carries

@@ -1,4 +1,4 @@
-# Test case: designs/scrfi_rx.toml with targets.delay_margin = 3.14: the predicted start-up at ss_m40 is 1001.5 ns, just past 1000 ns.
+# Test case: designs/scrfi_rx.toml with targets.delay_margin = 3.13: the predicted start-up at ss_m40 is 1001 ns, just past 1000 ns.
 # Design inputs of the SCRFI wake receiver scrfi_rx, with their reasons.
 # The limits are the specification's (signoff/scrfi_rx.limits.toml); nothing here restates one,
 # and both plate amplitudes, 200 mV and 550 mV, are read from its decode rows.
@@ -60,7 +60,7 @@ pair_ic = 1.0
 # VB from this multiple of the reference, so it recovers from its clamp in tens of ns (R4)
 vb_ratio = 2.0
 # EN2 comes this many times later than VB and RX settle at the slowest corner
-delay_margin = 3.14
+delay_margin = 3.13
 i_delay_uA = 1.0
 
 [benches]

@@ -31,7 +31,9 @@ tran {{ c.tstep }} {{ c.t_stop }} 0 {{ c.tmax }}
 set wr_singlescale
 set wr_vecnames
 wrdata decode.txt v(rx) v(wake)
-echo "drive_v = $lastdrv"
+* the drive for exactly vpk, scaled from the last lead-in's
+let drive = $lastdrv * $vpk / $lastplate
+echo "drive_v = $&drive"
 let cal = $lastplate * 1000
 echo "cal_plate_mv = $&cal"
 .endc

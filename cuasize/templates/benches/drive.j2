@@ -31,9 +31,10 @@ alterparam wcp = $&wcp
 reset
 {%- endmacro %}
 
-{% macro plate_reading(name, t_from, t_to) -%}
-* {{ name }}: half the peak-to-peak of RX over the window, each peak refined by the parabola
-* through it and its two neighbours (the time steps are uneven)
+{% macro plate_reading(name, t_from, t_to, fcar) -%}
+* {{ name }}: half the peak-to-peak of RX over the window, each peak refined by the sinusoid of
+* the carrier's frequency, with an offset, through it and its two neighbours (the time steps are
+* uneven), as cuasize.measure reads the plate
 let tt = time
 let vv = v(rx)
 let nn = length(tt)
@@ -43,16 +44,24 @@ let tp = tt[2,nn-1]
 let vm = vv[0,nn-3]
 let v0 = vv[1,nn-2]
 let vp = vv[2,nn-1]
-let d1 = (v0 - vm) / (t0 - tm)
-let d2 = (vp - v0) / (tp - t0)
-let sl = (d1 * (tp - t0) + d2 * (t0 - tm)) / (tp - tm)
-let cu = (d2 - d1) / (tp - tm)
+let x1 = 2 * pi * {{ fcar }} * (t0 - tm)
+let x2 = 2 * pi * {{ fcar }} * (tp - t0)
+* 1 - cos(x) as 2 sin(x / 2)^2, which keeps its digits at a small step
+let c1 = 2 * sin(x1 / 2) * sin(x1 / 2)
+let c2 = 2 * sin(x2 / 2) * sin(x2 / 2)
+let s1 = sin(x1)
+let s2 = sin(x2)
+let d1 = vm - v0
+let d2 = vp - v0
+let den = 0 - c1 * s2 - s1 * c2
+let ca = (d1 * s2 + s1 * d2) / den
+let cb = (c2 * d1 - c1 * d2) / den
+let rr = sqrt(ca * ca + cb * cb)
 let win = (t0 ge {{ t_from }}) * (t0 le {{ t_to }})
 let ismax = (v0 gt vm) * (v0 ge vp) * win
 let ismin = (v0 lt vm) * (v0 le vp) * win
-* a point that is no extremum gets a denominator of about -1 or 1 and a weight of 0
-let pkmax = v0 - sl * sl / (4 * (cu - 1 + ismax))
-let pkmin = v0 - sl * sl / (4 * (cu + 1 - ismin))
+let pkmax = v0 - ca + rr
+let pkmin = v0 - ca - rr
 let {{ name }} = (mean(pkmax * ismax) / mean(ismax) - mean(pkmin * ismin) / mean(ismin)) / 2
 {%- endmacro %}
 
@@ -76,7 +85,7 @@ alter vlead dc = 1
 repeat {{ c.passes }}
   alter vamp dc = $adrv
   tran {{ c.tstep }} {{ c.t_lead }} 0 {{ c.tmax }}
-{{ plate_reading("plate", c.t_read, c.t_lead) | indent(2, true) }}
+{{ plate_reading("plate", c.t_read, c.t_lead, c.fcar) | indent(2, true) }}
   set lastdrv = $adrv
   set lastplate = "$&plate"
   let next = $aim * $vpk * $adrv / plate

@@ -17,15 +17,17 @@ The machine's `signoff` command judges the result.
 
 ```
 make          # creates .venv, installs cuasize there, builds build/scrfi_rx/ (netlist, benches, layout)
-make test     # the project's own tests (pytest)
+make test     # the project's own tests (pytest, a worker on each core the process may use)
 make signoff  # signoff run signoff/scrfi_rx.toml on what make built
+make test-signoff  # the tests that compare predictions with the last sign-off run's extracted figures
 make mc       # 300 mismatch samples of the threshold at three corners; writes doc/mc.md (98 min on 6 cores)
 ```
 
-`make` needs Python 3.11 or later with `venv`; it installs Jinja2, numpy, klayout, matplotlib and pytest from PyPI
+`make` needs Python 3.11 or later with `venv`; it installs Jinja2, numpy, klayout, matplotlib, pytest and pytest-xdist from PyPI
 into `.venv` once. Single steps: `make size`, `make netlist`, `make layout`; `make clean`
 removes `build/`; `make characterise` renews the device data (rarely); `make budget` times one
-extracted decode run. CI runs `.ci/run`: set-up and build, tests, sign-off, each stage timed.
+extracted decode run. CI runs `.ci/run`: set-up and build, tests, sign-off and the tests that read
+its report, each stage timed.
 
 ## Tools this project needs
 
@@ -60,8 +62,11 @@ with the input to change.
 The decode bench is a plain ngspice deck. It sizes the coupler's MIMs for the corner, sets the
 carrier's drive by three carrier-on lead-ins so that the plate gets 0.99 x vpk under a plate row
 with a max (1.01 x under one with a min), then sends the first 64 bits of PRBS7 at the rate and
-writes RX and WAKE. `cuasize.measure` (standard library only) reads the wrong bits, the plate
-amplitude, the duty-cycle distortion, the worst pulse and the latency from that waveform.
+writes RX and WAKE. It prints drive_v, the drive for exactly vpk: the last lead-in's drive times
+vpk over the plate it gave. `cuasize.measure` (standard library only) reads the wrong bits, the
+plate amplitude, the duty-cycle distortion, the worst pulse, the latency and the mean rise and
+fall delays from that waveform. Both read each carrier peak from the sinusoid of the carrier's
+frequency through the largest sample and its two neighbours, which is exact for a steady carrier.
 `cuasize.benchrun` runs a rendered bench outside signoff, with the header signoff would give it.
 
 The threshold bench calibrates the drive the same way at 150 mV, then holds the carrier for 200 ns
@@ -104,30 +109,42 @@ prediction at its worst corner beside the bound it is held to, once with the res
 simulates them and once at each corner's temperature, and refuses (exit 2, nothing written) when
 a binding one misses. It predicts WAKE's rise and fall delays and the DCD at 200 mV and 550 mV,
 and the receiver's load on the plate. The receiver is drawn: 71 devices (30 nMOS, 27 pMOS,
-7 resistors drawn as 52 segments, 7 MIM capacitors) in 349.7 by 41.5 um, 14,564 um2 by
-signoff's figure.
+7 resistors, 7 MIM capacitors) in 313.3 by 40.2 um, 12,636 um2 by signoff's figure. Each
+resistor is one kit device: a straight xhigh_po up to 5.5 um, else a serpentine of the kit's
+generator (`snake 1`) with an even number of legs, whose turns Magic extracts as body. The
+extracted netlist has 7 resistors where it had 52 segments, and an extracted decode run takes
+37.8 s instead of 86.9 s on one core (`doc/budget.md`).
 
 The detector's followers work into drain clamps 100 mV beyond their rest, so a 550 mV carrier
 leaves them no further to fall than a small one; the threshold is a 30 mV resistor drop on each
-half, the same at every corner; the comparator sums both branches of both pairs at Z. Own decode
-runs of the extracted layout hold every decode row at all 11 corners: 0 wrong bits, the DCD at
-0.4 to 8.8 % UI at 200 mV (ff_85 worst) and 1.4 to 7.4 % at 550 mV (ss_m40 worst), and 0 wrong
-bits in all 30 mismatch samples at tt_27 (`signoff sim`). With every resistor scaled to its
-corner's temperature the DCD at ff_85 and 200 mV is 10.85 %, a listed miss (`doc/budget.md`).
-The plate gets 0.121 of the drive (0.127 before the clamps): 200 mV needs 1.64 to 1.65 V
-through C_C, about what a rail-to-rail transmitter gives.
+half, the same at every corner; the comparator sums both branches of both pairs at Z. With every
+resistor scaled to its corner's temperature the DCD at ff_85 and 200 mV was 10.85 % before the
+resistors were drawn as single devices, a listed miss (`doc/budget.md`).
 
-`signoff run` in CI on b9e9e0a (2 cores) passes lock, drc, lvs, pex, lef, rebuilt and faults
-(detector_nmos_tenth and bias_res_shorted are caught) and ends SIGNOFF OPEN, with every row it
-can measure met: dcd at most 8.79 % UI (ff_85), dcd_max at most 7.42 % (ss_m40), decode_200mv_mc
-without error in all 30 samples, and threshold_mc at 198.4 mV (mean 122.4 mV, sigma 25.4 mV over
-30 samples at tt_27) against its 200 mV. Without mismatch the threshold lies between 97.1 mV
-(ss_m40) and 142.4 mV (ff_85). `make mc` puts the mean plus three sigma of 300 samples at
-192.6 mV at tt_27 and 223.8 mV at ff_85, where 8 samples in 300 lie over 200 mV, and one sample at
-tt_27 wakes on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's
-mirrors carry most of that spread, and larger ones slowed the comparator past the DCD limit. The
-start-up, supply and noise benches are not written yet, so their rows are open;
-`signoff/pending` lists all that is open. `doc/budget.md` gives the time of one extracted run,
-the runs with the resistors at temperature, CI by stage and `make mc`, and
-`doc/design_review.rst` says which test or run answers each finding of the design reviews.
+`signoff run` of the tree with single-device resistors (4 cores, before the commit that
+`doc/budget.md` names) passes lock, drc, lvs, pex, lef and faults (detector_nmos_tenth and
+bias_res_shorted are caught by decode_200mv_at_tt_27, the locked row at one corner), and every
+binding row it can measure but two is met:
+
+| row | figure after extraction | worst corner |
+|---|---|---|
+| decode_200mv, decode_max, decode_200mv_mc | 0 wrong bits | |
+| plate_200mv | 198.02 to 198.09 mV | ff_m40 |
+| plate_max | 555.57 to 555.69 mV | ss_m40 |
+| dcd | 0.12 to 9.12 % UI | ff_85 |
+| dcd_max | 1.13 to 7.03 % UI | ss_m40 |
+| threshold_mc | 193.6 mV (mean 123.2 mV, sigma 23.4 mV, 30 samples at tt_27) | |
+| dcd_200mv_mc | 0.15 to 19.08 % UI, 4 of 30 samples over 10 % (missed) | sample 30 |
+| drive_200mv | 1.613 to 1.622 V against 1.375 V (missed) | ff_m40 |
+| area | 12,636 um2 | |
+
+Without mismatch the threshold lies between 97.9 mV (ss_m40) and 143.3 mV (ff_85). `make mc` of
+b9e9e0a, before the resistor change, put the mean plus three sigma of 300 samples at 192.6 mV at
+tt_27 and 223.8 mV at ff_85, where 8 samples in 300 lie over 200 mV, and one sample at tt_27 woke
+on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
+most of that spread, and the DCD under mismatch follows the threshold's offset. The start-up,
+supply and noise benches are not written yet, so their rows are open; `signoff/pending` lists
+all that is open. `doc/budget.md` gives the time of one extracted run, the count of runs, CI by
+stage and `make mc`, and `doc/design_review.rst` says which test or run answers each finding
+of the design reviews.
 
