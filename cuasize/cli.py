@@ -1,4 +1,4 @@
-"""cuasize size | netlist | layout | characterise | mc-record | mc-corners | mc-summary."""
+"""cuasize size | netlist | layout | characterise | noise | mc-record | mc-corners | mc-summary | views | datasheet."""
 
 import argparse
 import importlib
@@ -108,6 +108,33 @@ def cmd_mc_summary(args):
         raise DesignError(str(e)) from None
 
 
+def cmd_noise(args):
+    from cuasize.noise import NoiseError, size as size_noise
+
+    try:
+        print(f"wrote {size_noise(args.limits, args.out, args.netlist, args.runs, args.jobs)}")
+    except NoiseError as e:
+        raise DesignError(str(e)) from None
+
+
+def cmd_views(args):
+    from cuasize.views import write_views
+
+    for path in write_views(args.out, args.limits):
+        print(f"wrote {path}")
+
+
+def cmd_datasheet(args):
+    from cuasize import datasheet
+
+    try:
+        out = datasheet.write(args.run, args.record, args.out, build=args.build, config=args.config, mc=args.mc,
+                              views_dir=args.views)
+    except datasheet.DatasheetError as e:
+        raise DesignError(str(e)) from None
+    print(f"wrote {out}")
+
+
 def parser():
     p = argparse.ArgumentParser(prog="cuasize", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -169,6 +196,46 @@ def parser():
     mcs.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
                      help="the specification, for threshold_mc's limit (default: %(default)s)")
     mcs.set_defaults(func=cmd_mc_summary)
+    noi = sub.add_parser("noise", help="size the decode's trnoise source from .noise on the extracted netlist",
+                         description="Run the rendered noise bench at every corner of the limits file on the "
+                                     "extracted netlist, a run folder a corner, and write OUT/noise.json with "
+                                     "the largest input-referred noise, which the decode deck's noise = 1 uses. "
+                                     "A missing netlist or a failed run writes no noise.json.")
+    noi.add_argument("--netlist", default="build/extracted/scrfi_rx.spice", metavar="FILE",
+                     help="the extracted netlist (default: %(default)s)")
+    noi.add_argument("--out", default=OUT, metavar="DIR", help="the folder of sizing.json (default: %(default)s)")
+    noi.add_argument("--runs", default="build/noise", metavar="DIR", help="the run folders (default: %(default)s)")
+    noi.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
+                     help="the corners (default: %(default)s)")
+    noi.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time (default: %(default)s)")
+    noi.set_defaults(func=cmd_noise)
+    vie = sub.add_parser("views", help="write the xschem symbol and the Verilog model from the built netlist",
+                         description="Write OUT/scrfi_rx.sym, an xschem symbol whose pins are the .subckt ports of "
+                                     "OUT/scrfi_rx.spice in order, and OUT/scrfi_rx.v, a behavioural model whose "
+                                     "latency and start-up time default to the sizing's predictions in "
+                                     "OUT/sizing.json. The committed copies in views/ are held to them.")
+    vie.add_argument("--out", default=OUT, metavar="DIR",
+                     help="the folder of sizing.json and the netlist (default: %(default)s)")
+    vie.add_argument("--limits", default="signoff/scrfi_rx.limits.toml", metavar="FILE",
+                     help="the specification; its first corner is the typical one (default: %(default)s)")
+    vie.set_defaults(func=cmd_views)
+    dat = sub.add_parser("datasheet", help="write doc/scrfi_rx.md from a signoff run folder",
+                         description="Write the datasheet and its pictures from a signoff run folder (spec/table.md, "
+                                     "spec/values.csv, the decode runs, report.json), the build that the run judged, "
+                                     "the views and the make mc summary. Every figure names the run of the record.")
+    dat.add_argument("run", help="the signoff run folder, e.g. build/signoff/scrfi_rx")
+    dat.add_argument("--record", required=True, metavar="FILE",
+                     help="the run's commit, date and signoff version as JSON, as cuasize mc-record writes them, "
+                          "with an optional note on the run")
+    dat.add_argument("--out", default="doc/scrfi_rx.md", metavar="FILE", help="(default: %(default)s)")
+    dat.add_argument("--build", default=OUT, metavar="DIR",
+                     help="the build that the run judged: sizing.json, the netlist, the GDS (default: %(default)s)")
+    dat.add_argument("--config", default="signoff/scrfi_rx.toml", metavar="FILE",
+                     help="the signoff configuration, with its rows (default: %(default)s)")
+    dat.add_argument("--mc", default="doc/mc.md", metavar="FILE", help="the make mc summary (default: %(default)s)")
+    dat.add_argument("--views", default="views", metavar="DIR",
+                     help="the committed symbol, model and LEF (default: %(default)s)")
+    dat.set_defaults(func=cmd_datasheet)
     return p
 
 

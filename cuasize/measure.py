@@ -1,5 +1,5 @@
-"""Figures of the decode and threshold benches, read from their wrdata waveforms and printed as
-`name = number`.
+"""Figures of the decode, threshold, start-up and supply benches, read from their wrdata waveforms
+and printed as `name = number`.
 
 WAKE's crossings of VDD / 2 are paired with the pattern's transitions, and the mean of the rise
 and fall delays sets where each bit is sampled. A bit is wrong when its sample is, or when the
@@ -7,7 +7,8 @@ edges in a bit-wide window around its delayed start differ from what the pattern
 plate amplitude is half the peak-to-peak of RX over a carrier cycle, each peak refined by a
 sinusoid of the carrier's frequency through it and its two neighbours: averaged over the settled
 one-bits for the decode, and taken over the cycle in which WAKE first rises on the last run of the
-threshold's search.
+threshold's search. The start-up reads the same pairing of bits and edges after EN rises, and the
+supply averages VDD's current over the windows that the renderer names.
 """
 
 import argparse
@@ -21,6 +22,10 @@ from pathlib import Path
 INFO = "build/scrfi_rx/benches/decode.json"
 THRESHOLD_INFO = "build/scrfi_rx/benches/threshold.json"
 COLUMNS = ("time", "v(rx)", "v(wake)")
+STARTUP_INFO = "build/scrfi_rx/benches/startup.json"
+SUPPLY_INFO = "build/scrfi_rx/benches/supply.json"
+STARTUP_COLUMNS = ("time", "v(en)", "v(wake)")
+SUPPLY_COLUMNS = ("time", "v(en)", "i(vdd)")
 
 
 class MeasureError(Exception):
@@ -29,8 +34,9 @@ class MeasureError(Exception):
 
 # reading the inputs
 
-def read_wave(path):
-    """(time, rx, wake) as lists of floats from an ngspice wrdata file with a header line."""
+def read_wave(path, names=COLUMNS):
+    """(time, rx, wake), or the columns names, as lists of floats from an ngspice wrdata file with a
+    header line."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -43,12 +49,12 @@ def read_wave(path):
         raise MeasureError(f"{path}: empty file")
 
     header = [name.lower() for name in lines[0][1]]
-    lacking = [name for name in COLUMNS if name not in header]
+    lacking = [name for name in names if name not in header]
     if lacking:
         raise MeasureError(f"{path}: the header line lacks {', '.join(lacking)} (it reads {' '.join(lines[0][1])})")
-    where = [header.index(name) for name in COLUMNS]
+    where = [header.index(name) for name in names]
 
-    columns = ([], [], [])
+    columns = tuple([] for _ in names)
     for n, fields in lines[1:]:
         if len(fields) != len(header):
             raise MeasureError(f"{path}: line {n} has {len(fields)} columns where the header has {len(header)}")
@@ -344,6 +350,126 @@ def threshold_mv(time, rx, wake, t0, t_hold, tc, vdd, lowest):
     return figure * 1000
 
 
+# start-up from enable
+
+def enable_edge(time, en, vdd, sense=1):
+    """The first crossing of EN through VDD / 2 in the direction sense (+1 rising, -1 falling)."""
+    for t, edge in crossings(time, en, vdd / 2):
+        if edge == sense:
+            return t
+    raise MeasureError(f"EN never {'rises' if sense > 0 else 'falls'} through {vdd / 2:g} V")
+
+
+def startup(time, en, wake, bits, t0, ui, vdd):
+    """(figures, valid) of a WAKE waveform against the bits sent from t0, after EN rises.
+
+    The bits are paired with WAKE's edges as in decode, but the latency that places the samples is
+    taken from the later half of the bits only, where the receiver has started. The receiver is
+    ready at the first correctly received one-bit after which every bit is valid: t_start_ns runs
+    from EN's crossing of VDD / 2 to WAKE's last rise before that bit's sample. A zero-bit never
+    makes the receiver ready, so a WAKE held low is not credited with the zeros it matches. A
+    receiver that never becomes ready gives no t_start_ns. glitches counts WAKE's edges that pair
+    with no transition of the pattern, before EN rises as well as after.
+    """
+    t_en = enable_edge(time, en, vdd)
+    threshold = vdd / 2
+    edges = crossings(time, wake, threshold)
+    edge_times = [t for t, _ in edges]
+    # the line is idle before bit 0 and after the last bit, whose fall pairs like any other edge
+    line = bits + "0"
+    transitions = {k: 1 if now == "1" else -1
+                   for k, (before, now) in enumerate(zip("0" + line, line)) if before != now}
+
+    delays, used = {}, set()
+    for k, direction in transitions.items():
+        start = t0 + k * ui
+        for i in range(bisect_left(edge_times, start), len(edges)):
+            t, sense = edges[i]
+            if t >= start + ui:
+                break
+            if sense == direction:
+                delays[k], used = t - start, used | {i}
+                break
+    figures = {"glitches": len(edges) - len(used)}
+
+    late = range(len(bits) // 2, len(bits))
+    rises = [delay for k, delay in delays.items() if k in late and transitions[k] > 0]
+    falls = [delay for k, delay in delays.items() if k in late and transitions[k] < 0]
+    means = [sum(group) / len(group) for group in (rises, falls) if group]
+    if not means:
+        return figures, [False] * len(bits)
+    d = sum(means) / len(means)
+    figures["latency_ns"] = d * 1e9
+
+    valid = []
+    for k, bit in enumerate(bits):
+        good = (value_at(time, wake, t0 + (k + 0.5) * ui + d) > threshold) == (bit == "1")
+        low = t0 + k * ui + d - ui / 2
+        inside = [sense for _, sense in edges[bisect_left(edge_times, low):bisect_left(edge_times, low + ui)]]
+        valid.append(good and inside == ([transitions[k]] if k in transitions else []))
+
+    ready = None
+    for k in range(len(bits) - 1, -1, -1):
+        if not valid[k]:
+            break
+        if bits[k] == "1":
+            ready = k
+    if ready is not None:
+        sample = t0 + (ready + 0.5) * ui + d
+        ups = [t for t, sense in edges if sense > 0 and t <= sample]
+        figures["t_start_ns"] = ((ups[-1] if ups else sample) - t_en) * 1e9
+    return figures, valid
+
+
+# supply current
+
+def read_windows(path):
+    """(active, power_down) from the renderer's supply.json: a list of the enabled windows and the
+    settled power-down window, each (start, end) in seconds."""
+    info = read_timing(path, ("active_s", "power_down_s"))
+
+    def window(value, key):
+        ok = isinstance(value, list) and len(value) == 2 and all(
+            not isinstance(v, bool) and isinstance(v, (int, float)) and math.isfinite(v) and v >= 0 for v in value)
+        if not ok or not value[0] < value[1]:
+            raise MeasureError(f"{path}: {key} must hold windows [start, end] in seconds, start before end, "
+                               f"got {value!r}")
+        return float(value[0]), float(value[1])
+
+    active = info["active_s"]
+    if not isinstance(active, list) or not active:
+        raise MeasureError(f"{path}: active_s must be a non-empty list of windows, got {active!r}")
+    return [window(w, "active_s") for w in active], window(info["power_down_s"], "power_down_s")
+
+
+def window_mean(time, values, start, end):
+    """The mean of values over [start, end] by the trapezoidal rule, the ends interpolated."""
+    if time[0] > start:
+        raise MeasureError(f"the waveform starts at {time[0]:.9g} s, after the window from {start:.9g} s")
+    if time[-1] < end:
+        raise MeasureError(f"truncated: the waveform ends at {time[-1]:.9g} s, before the window's end at "
+                           f"{end:.9g} s")
+    inner = [(t, v) for t, v in zip(time, values) if start < t < end]
+    points = [(start, value_at(time, values, start)), *inner, (end, value_at(time, values, end))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def supply(time, en, current, active, power_down, vdd):
+    """(i_active_ua, i_pd_na, means of the enabled windows in uA): the current drawn from VDD (the
+    source's current, negated) averaged over each window. EN must be high in every enabled window
+    and low in the power-down window, so that the windows and the waveform belong together."""
+    drawn = [-i for i in current]
+    level = vdd / 2
+    for (start, end), high in [*((w, True) for w in active), (power_down, False)]:
+        wrong = [t for t, v in zip(time, en) if start < t <= end and (v > level) != high]
+        if wrong:
+            raise MeasureError(f"EN is {'low' if high else 'high'} at {wrong[0]:.9g} s, inside the "
+                               f"{'enabled' if high else 'power-down'} window {start:.9g} to {end:.9g} s")
+    means = [window_mean(time, drawn, start, end) * 1e6 for start, end in active]
+    return max(means), window_mean(time, drawn, *power_down) * 1e9, means
+
+
 # command line
 
 def condition(value, variable, option):
@@ -411,7 +537,38 @@ def measure_threshold(args):
     return [("thr_mv", f"{figure:.4f}")]
 
 
-MEASURES = {"decode": measure_decode, "threshold": measure_threshold}
+def measure_startup(args):
+    """The start-up figures as (name, text); t_start_ns only where the receiver became ready."""
+    vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
+    rate = condition(args.rate, "SIGNOFF_RATE", "--rate")
+    args.wave = wave_path(args)
+    bits, t0 = read_info(args.info or STARTUP_INFO)
+    time, en, wake = read_wave(args.wave, STARTUP_COLUMNS)
+    try:
+        check_span(time, bits, t0, 1 / rate)
+        figures, _ = startup(time, en, wake, bits, t0, 1 / rate, vdd)
+    except MeasureError as e:
+        raise MeasureError(f"{args.wave}: {e}") from None
+    lines = [(name, f"{figures[name]:.4f}") for name in ("t_start_ns", "latency_ns") if name in figures]
+    return lines + [("glitches", str(figures["glitches"]))]
+
+
+def measure_supply(args):
+    """The supply figures as (name, text)."""
+    vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
+    args.wave = wave_path(args)
+    active, power_down = read_windows(args.info or SUPPLY_INFO)
+    time, en, current = read_wave(args.wave, SUPPLY_COLUMNS)
+    try:
+        i_active, i_pd, means = supply(time, en, current, active, power_down, vdd)
+    except MeasureError as e:
+        raise MeasureError(f"{args.wave}: {e}") from None
+    lines = [("i_active_ua", f"{i_active:.4f}"), ("i_pd_na", f"{i_pd:.4f}")]
+    return lines + [(f"i_window{k + 1}_ua", f"{mean:.4f}") for k, mean in enumerate(means)]
+
+
+MEASURES = {"decode": measure_decode, "threshold": measure_threshold, "startup": measure_startup,
+            "supply": measure_supply}
 
 
 def parser():
@@ -419,7 +576,8 @@ def parser():
     p.add_argument("bench", choices=sorted(MEASURES), help="the bench whose waveform is read")
     p.add_argument("--wave", metavar="FILE", help="the waveform (default: $SIGNOFF_DIR/BENCH.txt)")
     p.add_argument("--info", metavar="FILE",
-                   help=f"the bench's timing from the renderer (default: {INFO} or {THRESHOLD_INFO})")
+                   help=f"the bench's timing from the renderer (default: {INFO}, {THRESHOLD_INFO}, "
+                        f"{STARTUP_INFO} or {SUPPLY_INFO})")
     p.add_argument("--vdd", metavar="V", help="supply, V (default: $SIGNOFF_VDD)")
     p.add_argument("--rate", metavar="R", help="bit rate, bit/s, for the decode (default: $SIGNOFF_RATE)")
     p.add_argument("--fcar", metavar="F", help="carrier, Hz (default: $SIGNOFF_FCAR)")

@@ -119,7 +119,81 @@ def threshold_context(sizing):
                "resolution_v": resolution}
 
 
-BENCHES = {"decode": decode_context, "threshold": threshold_context}
+# the start-up and supply benches' timing
+EN_EDGE_S = 1e-9          # EN's ramp, centred on its crossing of half the supply
+STARTUP_LOW_S = 200e-9    # EN low before its edge, from the power-down operating point
+STARTUP_RUN_S = 2.5e-6    # from EN's edge to the run's end
+SUPPLY_LOW_S = 50e-9
+SUPPLY_PATTERN_S = 1e-6   # 1010 from EN's edge
+SUPPLY_IDLE_S = 0.5e-6    # enabled without carrier
+SUPPLY_SETTLE_S = 1e-6    # after EN falls; the last SUPPLY_PD_S of it is averaged
+SUPPLY_PD_S = 300e-9
+
+
+def alternating(n: int) -> str:
+    return ("10" * n)[:n]
+
+
+def enable_context(sizing, low_s, bits):
+    """The drive's values with bit 0 and EN's crossing of half the supply at tb, a whole number of
+    carrier periods after the start."""
+    ui = 1 / sizing["conditions"]["rate"]
+    t_car = 1 / sizing["conditions"]["fcar"]
+    c = drive_context(sizing)
+    tb = round(low_s / t_car) * t_car
+    c.update({"tb": f"{tb:.9g}", "t_en0": f"{tb - EN_EDGE_S / 2:.9g}", "t_en1": f"{tb + EN_EDGE_S / 2:.9g}",
+              "bits": bits, "pwl": envelope(bits, tb, ui)})
+    return c, tb
+
+
+def startup_context(sizing):
+    ui = 1 / sizing["conditions"]["rate"]
+    bits = alternating(round(STARTUP_RUN_S / ui) - TAIL_BITS)
+    c, tb = enable_context(sizing, STARTUP_LOW_S, bits)
+    c.update({"t_low_ns": f"{tb * 1e9:g}", "t_stop": f"{tb + STARTUP_RUN_S:.6g}"})
+    return c, {"bits": bits, "t0_s": tb}
+
+
+def supply_context(sizing):
+    ui = 1 / sizing["conditions"]["rate"]
+    vpk = sizing["conditions"]["vpk"]
+    c, tb = enable_context(sizing, SUPPLY_LOW_S, alternating(round(SUPPLY_PATTERN_S / ui)))
+    t_off = tb + SUPPLY_PATTERN_S + SUPPLY_IDLE_S
+    t_stop = t_off + SUPPLY_SETTLE_S
+    c.update({"vpk": f"{vpk:g}", "vpk_mv": f"{vpk * 1e3:g}", "idle_ns": f"{SUPPLY_IDLE_S * 1e9:g}",
+              "settle_ns": f"{SUPPLY_SETTLE_S * 1e9:g}", "t_off0": f"{t_off - EN_EDGE_S / 2:.9g}",
+              "t_off1": f"{t_off + EN_EDGE_S / 2:.9g}", "t_stop": f"{t_stop:.6g}"})
+    active = [[tb, tb + SUPPLY_PATTERN_S], [tb + SUPPLY_PATTERN_S, t_off - EN_EDGE_S / 2]]
+    return c, {"active_s": active, "power_down_s": [t_stop - SUPPLY_PD_S, t_stop]}
+
+
+NOISE_POINTS = 20        # per decade
+
+
+def noise_context(sizing):
+    """The band runs from one pattern's length to the trnoise source's own band, 1 / (2 NT), and
+    the sense resistors sit across the drain and source of every MOSFET that the schematic holds."""
+    import math
+
+    from cuasize import noise
+    from cuasize.equations import trnoise
+
+    cond = sizing["conditions"]
+    dev = {name: SimpleNamespace(**d) for name, d in sizing["devices"].items()}
+    schematic = environment().get_template(f"{sizing.get('cell', 'scrfi_rx')}.spice.j2").render(dev=dev, generated="")
+    sense = noise.sense_pairs(noise.subckt_devices(schematic, where="the schematic"))
+    # NT is a tenth of the carrier period over sqrt(2), so that no trnoise breakpoint meets a bit
+    # edge: where one does, ngspice writes repeated time points, which the decode's measure rejects.
+    nt = trnoise(0.0, cond["fcar"])[1] / math.sqrt(2)
+    f_lo, f_hi = cond["rate"] / sizing["inputs"]["bits"], 1 / (2 * nt)
+    c = drive_context(sizing)
+    c.update({"sense": sense, "sense_ohm": f"{noise.SENSE_OHM:g}", "points": NOISE_POINTS,
+              "f_lo": f"{f_lo:.6g}", "f_hi": f"{f_hi:.6g}"})
+    return c, {"sense": sense, "sense_ohm": noise.SENSE_OHM, "nt_s": nt, "f_lo_hz": f_lo, "f_hi_hz": f_hi}
+
+
+BENCHES = {"decode": decode_context, "threshold": threshold_context, "startup": startup_context,
+           "supply": supply_context, "noise": noise_context}
 
 
 def render_benches(out_dir):
@@ -134,6 +208,9 @@ def render_benches(out_dir):
     files = {}
     for name, context in BENCHES.items():
         c, info = context(sizing)
+        if name == "decode":
+            from cuasize.noise import source
+            c["noise"] = source(out_dir)
         try:
             files[f"{name}.sp"] = environment().get_template(f"benches/{name}.sp.j2").render(c=c, generated=generated)
         except jinja2.UndefinedError as e:

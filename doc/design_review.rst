@@ -31,8 +31,15 @@ First review of the plan
    * - R2
      - PRBS7 opens with six zeros, so a receiver that holds WAKE low is credited early.
      - serious
-     - Not built yet: the start-up bench with 1010 from EN's edge and its measure.
-     - pending ``scrfi_rx:spec:startup``, ``unbuilt:edges``
+     - The start-up bench sends 1010 from EN's edge. ``cuasize.measure`` credits the receiver
+       only at a correctly received one-bit after which every bit is valid, and times it from
+       EN's crossing of half the supply to WAKE's rise for that bit; a receiver that never
+       becomes valid prints no t_start_ns, which fails the row.
+     - ``tests/test_measure_startup.py`` (readiness inside a run of zeros, a glitch after the
+       first valid bit, 999 and 1001 ns, a dead and a stuck WAKE); signoff ``spec`` startup at
+       all 11 corners (430.6 to 814.6 ns, the worst at ss_m40, in a signoff run of the tree
+       committed with this row, two cores); the ``enable_device_open`` fault in signoff
+       ``faults``
    * - R3
      - A plate amplitude read against VB, or set by a small-signal calibration, lands on the
        wrong side of 200 mV; a calibration can undo a plate fault.
@@ -52,21 +59,37 @@ First review of the plan
      - Each clamp holds its node on the side its follower recovers fast; the pMOS half is
        released by a delayed EN2, Z by a second delay; VB comes from a mirror at twice the
        reference; t_su carries the clamp and delay terms.
-     - ``tests/test_proof.py::test_startup`` at tt_27; the start-up row: pending
-       ``scrfi_rx:spec:startup``
+     - ``tests/test_proof.py::test_startup`` at tt_27;
+       ``tests/test_startup_supply.py::test_start_up_against_the_equation`` (617.1 ns from
+       signoff's extracted run at tt_27 against t_su of 666.6 ns); signoff ``spec`` startup at
+       ss_m40, 814.6 ns, in the same run as R2. With the resistors at temperature the own run at
+       ss_m40 gives 815.5 ns (``doc/budget.md``)
    * - R5
      - A DC point at EN low reads leakage even with the power-down switch bypassed.
      - serious
-     - Not built yet: the supply bench as a transient from the enable edge.
-     - pending ``scrfi_rx:spec:i_active``, ``scrfi_rx:spec:i_pd``,
-       ``unbuilt:faults:pd_switch_bypassed``
+     - The supply bench is one transient from the power-down operating point: EN rises, 1 µs of
+       1010, 0.5 µs without carrier, EN falls. i_active is the larger mean of the two enabled
+       windows, from the enable edge; i_pd is the mean over the last 300 ns of 1 µs after EN
+       falls. That window is not settled: the comparator's pMOS mirror nodes still rise toward
+       their rest, so i_pd (28.9 nA at tt_27) reads far above the 0.33 nA of the schematic's
+       operating point with EN low, and bounds it from above.
+     - the ``pd_switch_bypassed`` fault in signoff ``faults`` (2743 nA at tt_27); signoff
+       ``spec`` i_active (51.9 to 82.6 µA, the worst at ff_85) and i_pd (16.3 to 45.1 nA, the
+       worst at sf_85) in the same run as R2; ``tests/test_startup_supply.py`` (i_active against
+       the equation at tt_27, the operating point against a hand sum of the leakage, and the
+       bench's i_pd against that sum, an expected miss)
    * - R6
      - Sizing that runs a simulator breaks its budget; the device data had no source.
      - serious
      - ``cuasize size`` runs no simulator; ``cuasize characterise`` writes the committed
-       ``cuasize/data/devices.json``.
-     - ``tests/test_devices.py`` (committed data against a fresh extraction at tt_27); the
-       trnoise case: pending ``unbuilt:proof:trnoise``
+       ``cuasize/data/devices.json``. The trnoise source is sized by a step of its own:
+       ``make noise`` extracts the layout, ``cuasize noise`` runs the noise bench at every
+       corner and writes ``build/scrfi_rx/noise.json``, and the decode bench is rendered again
+       with the largest input-referred noise.
+     - ``tests/test_devices.py`` (committed data against a fresh extraction at tt_27);
+       ``tests/test_noise.py::test_trnoise_of_rc_against_kt_over_c`` (the source's output
+       against kT/C through 10 kΩ and 1 pF); ``tests/test_noise.py::test_trnoise_of_detector_against_noise_at_tt_27``,
+       an expected miss: the followers rectify the noise that the source puts on the plate
    * - R7
      - signoff runs mismatch samples at the typical corner only, so the threshold plus 3σ at
        85 °C is never simulated.
@@ -97,18 +120,29 @@ First review of the plan
      - The shield rule fails at RX's via landings, so every correct layout fails.
      - serious
      - RX runs on met2 between VSS met2 tracks over a VSS met1 shield and leaves it only at its
-       columns down to XRB, XMDN and XMDP. The rule check is not built yet.
-     - pending ``unbuilt:layout_rules``, ``unbuilt:faults:shield_missing``
+       columns down to XRB, XMDN and XMDP. ``make layout-rules`` leaves out a window around each
+       via1 landing on RX, reaching 0.225 µm past the cut (RX's met1 around the cut, via.5a, and
+       met1 spacing, m1.2); outside it, RX's met2 must lie over VSS met1 by 0.085 µm (via.5a).
+     - ``tests/test_layout_rules.py`` (the built layout, a case with a landing, the shield at the
+       window's edge and one grid step outside it); the ``shield_missing`` and
+       ``guard_ring_missing`` faults in signoff ``faults``
    * - R11
      - The committed LEF carries a generated-file line that Magic's lacks.
      - serious
-     - ``make layout`` prepends the same line to the built LEF.
-     - signoff ``rebuilt`` in CI
+     - ``make layout`` prepends the same line to the built LEF; ``cuasize views`` writes the
+       symbol and the Verilog model with their generated-file lines, in the build and in views/
+       alike.
+     - signoff ``rebuilt`` in CI (the LEF, the symbol and the Verilog model)
    * - R12
      - The kit's fully-on nfet_g5v0d10v5 gives negative thermal noise, so trnoise is undersized.
      - serious
-     - Not built yet: the noise step.
-     - pending ``unbuilt:proof:trnoise``
+     - The noise bench writes every spectrum in V²/Hz (``set sqrnoise``; as densities a
+       negative generator reads NaN). Each negative channel noise is replaced by 4kT·g_ds
+       through the transfer of a 1 PΩ sense resistor across the same drain and source, and
+       counted as noise_replaced; a NaN, or a negative generator of another kind, fails.
+     - ``tests/test_noise.py::test_negative_channel_noise_is_replaced_and_counted`` and
+       ``::test_nan_noise_fails``; signoff ``spec`` noise_det at every corner, whose post log
+       names each replacement (three at every corner on the extracted layout)
    * - R13
      - Some 170 runs at the prototype's length put CI over 60 minutes on two cores.
      - serious
@@ -157,9 +191,9 @@ Second review of the plan
      - Under enable_device_open the start-up bench has no decode run to take its drive from.
      - serious
      - The coupler and the calibration are macros of ``cuasize/templates/benches/drive.j2``,
-       which every driving bench runs itself; the decode bench does so now.
-     - the decode bench run alone by ``signoff sim``; the start-up bench and its fault: pending
-       ``unbuilt:templates``, ``unbuilt:faults:enable_device_open``
+       which every driving bench runs itself: the decode, threshold, start-up and supply benches.
+     - the ``enable_device_open`` fault in signoff ``faults``: the start-up bench runs alone on
+       its copy, calibrates its own drive and gives no t_start_ns, so startup_at_tt_27 fails
    * - V3
      - The largest amplitude derived from the coupler gives 0.21 V while the rows judge 0.55 V.
      - serious
@@ -245,15 +279,16 @@ section with their own seeds) are not part of the project; the figures below nam
      - serious
      - Not fixed. The second review saw no chatter in 32 slow ramps (X3) and 82 µA at and
        above 195 mV, so the rows at 200 mV hold; the crowbar near the threshold stands.
-     - pending ``scrfi_rx:spec:i_active`` (the supply bench); a steady-carrier sweep through
-       the threshold is not written
+     - signoff ``spec`` i_active (82.6 µA at ff_85 at 200 mV, which lies over the crossing);
+       the supply bench's carrier is at 200 mV, so the crowbar near the threshold is not in any
+       row, and a steady-carrier sweep through the threshold is not written
    * - W5
      - ff_85, no carrier: the comparator draws 51 of 73 µA, 20 µA of it a fight at Z, where
        both output mirrors always conduct.
      - minor
      - The replicas run at half the detector's width and bleed. The fight at Z stands; the
        i_active_50ua stretch row is not met.
-     - pending ``scrfi_rx:spec:i_active``
+     - signoff ``spec`` i_active and i_active_50ua (51.9 to 82.6 µA over the corners)
    * - W6
      - The netlist in ``build/`` changed while the first review ran.
      - minor
@@ -282,12 +317,13 @@ section with their own seeds) are not part of the project; the figures below nam
        182 mV; a carrier held between 123 and 154 mV draws 106 to 195 µA in 100 ns windows.
      - minor against the rows
      - Not fixed (W4's current part).
-     - pending ``scrfi_rx:spec:i_active``
+     - not covered: the supply bench sends 200 mV, over the plates where Z crosses the rails
    * - X4
      - ff_85, no carrier: 81 µA, 19 µA under the limit; a mismatch sample at tt_27 draws 95 µA.
      - minor
-     - Not fixed.
-     - pending ``scrfi_rx:spec:i_active``
+     - Not fixed. With every resistor at temperature an own supply run at ff_85 draws 94.0 µA.
+     - signoff ``spec`` i_active (82.6 µA at ff_85); the own runs in ``doc/budget.md``; the
+       mismatch sample's current is not in any row, since the supply bench has no samples
    * - X5
      - The sizing predicts a threshold of 92 mV at tt_27 and 99 mV at ff_85 with σ 10.4 mV; the
        extracted runs give 118 and 140 mV with σ 24.9 mV. The σ equation leaves the comparator

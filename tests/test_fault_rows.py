@@ -22,10 +22,12 @@ def test_the_project_rows_restate_their_locked_rows():
     assert rows.check(CONFIG) == []
 
 
-def test_every_fault_runs_a_row_at_one_corner(config):
-    assert config["fault"]
+def test_every_fault_on_a_spec_row_runs_a_row_at_one_corner(config):
+    """A fault judged by a row re-runs only that row; the faults of own checks name a command."""
     names = {row["name"] for row in config["spec"]}
-    for fault in config["fault"]:
+    on_rows = [fault for fault in config["fault"] if "command" not in fault]
+    assert on_rows
+    for fault in on_rows:
         assert fault["fails"].startswith("spec:") and fault["fails"][5:] in names, fault["name"]
 
 

@@ -18,6 +18,7 @@ and the 6.65 us transient of 64 bits, 7.01 us simulated in all, then `cuasize.me
 | 1268466, deck edited to 0.25 ns | 0.25 ns | 137.4 s | 26,945 | 19.6 |
 | 1268466, KLU solver (`.option klu`) | 0.4 ns | 145.1 s | 17,013 | 20.7 |
 | 158017e (clamped detector, four-branch comparator) | 0.4 ns | 86.9 s | 17,041 | 12.4 |
+| bfdb7f0 (each resistor one kit device) | 0.4 ns | 37.8 s | 17,041 | 5.4 |
 
 The KLU run was taken while signoff ran on the other cores, so it shows no gain over the default
 solver rather than a loss; it was not adopted. The run through `make budget`'s command gave the
@@ -36,7 +37,44 @@ Each run starts from the operating point with EN high, saves only RX and WAKE, a
 drive with `alter`, so that the circuit is loaded twice instead of five times as in the first
 version of the deck.
 
+The kit's xhigh_po is two voltage-dependent behavioural resistors an instance, and until bfdb7f0
+the layout drew the seven resistors as 52 segments of at most 5.5 um, which Magic extracts as 52
+devices: some 60 % of every extracted run went into them. Each resistor is now one kit device,
+a straight one up to 5.5 um and otherwise a serpentine of the kit's generator (`snake 1`, an even
+number of legs), whose turns Magic extracts as body (`tests/test_layout_geometry.py` and
+`tests/test_resistors.py` hold the extracted lengths and values to the sizing). The same run at
+ss_m40 went from 86.9 s to 37.8 s on one core (`make budget`'s command on an extraction of
+bfdb7f0, core 7, while other work ran on other cores), with the same 17,041 time points. The
+layout also narrowed from 349.7 to 313.3 um (14,564 to 12,636 um2).
+
+Every decode row's figure at its worst corner, before (CI of 4f312d2) and after (CI of bfdb7f0
+on two cores) the change; the plate is read by the carrier's sinusoid since bfdb7f0 and by a
+parabola before, and drive_v is the drive for exactly vpk since bfdb7f0 and that of the last
+lead-in (aimed at 0.99 x vpk) before:
+
+| row | 4f312d2 | bfdb7f0 |
+|---|---|---|
+| decode_200mv, decode_max, decode_200mv_mc | 0 wrong bits | 0 wrong bits |
+| plate_200mv | 198.08 mV (ff_m40) | 198.09 mV (ff_m40) |
+| plate_max | 555.58 mV (ss_85) | 555.57 mV (ss_m40) |
+| dcd | 8.79 % UI (ff_85) | 9.12 % UI (ff_85) |
+| dcd_max | 7.42 % UI (ss_m40) | 7.03 % UI (ss_m40) |
+| dcd_200mv_mc | 20.6 % UI (6 of 30 over 10 %) | 19.08 % UI (4 of 30 over 10 %) |
+| drive_200mv | 1.651 V | 1.622 V (ff_m40) |
+| threshold_mc | 198.42 mV (mean 122.36, sigma 25.35) | 193.56 mV (mean 123.23, sigma 23.44) |
+| threshold_corners | 97.10 to 142.41 mV | 97.86 to 143.27 mV |
+
+No nominal figure moved by more than 0.5 % UI or 1 mV: the threshold at tt_27 reads 119.40 mV in
+both, dcd and dcd_max moved by +0.33 and -0.39 % UI, and RX's track is shorter beside the
+narrower bias resistor, so the plate needs 1.8 % less drive. The figures under mismatch moved
+more (threshold_mc by -4.9 mV, dcd_200mv_mc's worst by -1.5 % UI). The extracted netlist has 45
+fewer devices, so each fixed seed draws its mismatch onto other devices, and a 30-sample sigma
+carries a standard error of some 3.3 mV (sigma / sqrt(2 x 29)): the change lies within it.
+
 ## Resistors at temperature
+
+The runs of this section were made on the layout of 44a7a28, before the resistors were drawn as
+single devices.
 
 ngspice applies no temperature coefficient to the xhigh_po body, so every corner of `signoff run`
 simulates the resistors at the model's nominal value. In silicon at -40 C they carry some 17 %
@@ -72,6 +110,10 @@ ff_85 run further over. The supply at ff_85 comes within 2.5 uA of i_active's 10
 
 ## One extracted threshold run
 
+In the two-core CI of bfdb7f0 a threshold run took 12.3 to 21.0 s (median 14.8 s) and a decode run
+without noise 36.6 s at the median, each on one core beside one other run. The figures below are
+of the layout before that.
+
 The threshold bench calibrates the drive like the decode bench, then runs nine transients of
 220 ns each (eight steps of the bisection and the run at its upper end): 2.34 us simulated in all.
 On the extracted netlist it takes some 40 s on one core (`python -m cuasize.benchrun threshold`,
@@ -81,44 +123,94 @@ and 30 samples in `signoff run` add 41 runs, some 27 CPU-minutes; `make mc` make
 then 903 (300 samples and one run without mismatch at each of three corners), some 10
 CPU-hours.
 
+## One extracted start-up and supply run
+
+Both benches calibrate the drive as the decode bench does, with EN high, and then run one
+transient from the power-down operating point at the same 0.4 ns largest step. The start-up
+transient is 2.7 us (EN low for 200 ns, then 23 bits of 1010 and two idle bits), the supply
+transient 2.55 us (EN low for 50 ns, 1 us of 1010, 0.5 us without carrier, 1 us after EN falls).
+On the extracted netlist of the tree committed with this section, one run on one core
+(`python -m cuasize.benchrun`, two runs side by side under `taskset -c 6` and `taskset -c 7`)
+took 19.6 s (start-up, ss_m40), 18.1 s (start-up, ff_85), 15.2 s (supply, ss_m40) and 15.7 s
+(supply, ff_85), each under 85 MB. Eleven corners of each add 22 runs to `signoff run`, some
+6.5 CPU-minutes. The spec check with both benches took 1465 s with `-j 2` (`taskset -c 2-7`,
+beside other work), and the faults check of the same run 70 s for all four faults, the two new
+ones included.
+
+With the resistors at temperature (`--resistors-at-temperature`, the same netlist), beside
+signoff's figures at the same corners:
+
+| corner | t_start, at temperature | t_start, as simulated | i_active, at temperature | i_active, as simulated | i_pd, at temperature | i_pd, as simulated |
+|---|---|---|---|---|---|---|
+| ss_m40 | 815.5 ns | 814.6 ns | 44.2 uA | 51.9 uA | 17.3 nA | 16.3 nA |
+| ff_85 | 421.6 ns | 430.6 ns | 94.0 uA | 82.6 uA | 41.2 nA | 42.6 nA |
+
+startup, i_active and i_pd still hold. Note that t_start moves in steps of 200 ns, one per
+one-bit of the 1010 pattern, so both ss_m40 runs become ready on the one-bit at 800 ns; the
+equations put t_su at 802 ns as simulated and 926 ns with the resistors at temperature. A
+receiver that misses the one-bit at 800 ns is next credited at some 1016 ns, over the limit, so
+ss_m40 keeps less margin than 815 ns suggests. At ff_85 the supply comes within 6 uA of
+i_active's 100 uA.
+
 ## One `signoff run`
 
-The decode bench runs 11 corners at each of four amplitudes (0.2, 0.55 and 0.1 V, and 0.15 V
-with noise, which stops at once until the noise source is sized) and 30 mismatch samples at
-tt_27: 74 runs, 63 of which simulate. The threshold bench runs 11 corners and 30 samples: 41
-runs. Each decode fault re-runs decode_200mv at 11 corners after its own build and extraction:
-22 runs. At about 95 s a decode run and 40 s a threshold run on one core, that is some 160
-CPU-minutes.
+In the CI of bfdb7f0 the decode bench ran 58 points: 11 corners at 200 and 550 mV, 100 mV at
+three corners, the noisy 150 mV at three corners (which stopped at once, since its source was not
+sized yet) and 30 mismatch samples at tt_27; the rows dcd_200mv_mc and drive_200mv read the same
+runs as decode_200mv_mc and decode_200mv. The threshold bench ran 33: 30 samples and three
+corners. The run folders' times add up to 2018 CPU-seconds for the decode bench and 496 for the
+threshold bench, 1281 s of spec check on two cores. Each decode fault runs
+`decode_200mv_at_tt_27`, the locked row decode_200mv restated at one corner where the fault must
+fail (`tests/test_fault_rows.py` holds it to the locked row), after its own build and extraction:
+the faults check took 44 s on two cores where it took 1172 s with eleven corners a fault.
+
+The benches still to come, at the same rate: the start-up bench (some 2.9 us simulated with its
+calibration) and the supply bench (some 3.4 us) at 11 corners, about 16 and 19 s a run, add some
+6.5 CPU-minutes; the noise bench at 11 corners some 15 s in all; the noisy decode at three
+corners some 9 CPU-minutes (see below); each of their faults one run at one corner and a build,
+some 40 s. That is some 17 CPU-minutes, about 9 minutes of CI on two cores.
+
+## The noise step
+
+`make noise` runs after the layout: `signoff extract`, then `cuasize noise`, which runs the noise
+bench (one `.op` and one `.noise` from 156 kHz to 1.41 GHz) at each of the 11 corners on the
+extracted netlist, two at a time, and writes `build/scrfi_rx/noise.json`. The benches are then
+rendered again, so that the decode deck carries the trnoise source. Timed on two cores
+(`taskset -c 2,3`) on the tree that added the step, while other simulations ran on the machine,
+it took 24.5 s: 5.0 s to extract,
+18.3 s for the 11 runs and 1.1 s to render. CI's set-up stage pays it once, and no fault's build
+runs it.
+
+In `signoff run` the noise bench adds 11 runs of a few seconds: `signoff sim` of the noise bench
+took 15.4 s for the 11 corners with `-j 2`. The decode with noise, which stopped at once before
+it had a source, now simulates at its three corners, and trnoise sets a breakpoint every NT. The
+run of tt_27 at 150 mV on the extracted netlist took 188 s on one core (83,222 time points,
+against some 17,000 without noise), and `signoff sim` of the three corners took 361 s with
+`-j 2`, so decode_noise_150mv costs some 9 CPU-minutes.
 
 ## `.ci/run` by stage
 
-A clean clone beside a copy of shared/, empty HOME, `CI=true bash .ci/run`. The two-core run of
-b9e9e0a went under `taskset -c 0,1` while `make mc` ran on the other six cores (`taskset -c 2-7`,
-`MC_JOBS=6`); the two runs of 1268466 and 0d3bde4 went side by side in the same way.
+A clean clone beside a copy of shared/, empty HOME, `CI=true bash .ci/run`. Since bfdb7f0 the
+tests run on a pytest worker a core that the process may use, and the tests that compare a
+prediction with an extracted figure read signoff's run in a stage after it (`make
+test-signoff`) instead of repeating the run. The two-core run of bfdb7f0 went under `taskset -c
+0,1` while other simulations ran on the other six cores.
 
-| stage | 2 cores, b9e9e0a | 8 cores, c63f32d | 2 cores, 1268466 | 8 cores, 1268466 | 6 cores, 0d3bde4 |
-|---|---|---|---|---|---|
-| setup (`make`: venv, size, netlist and benches, layout) | 31 s | 26 s | 30 s | 25 s | 26 s |
-| test (`make test`) | 903 s (330 passed, 12 expected misses) | 727 s (263 passed, 12) | 409 s | 407 s (221 passed, 10) | 434 s (224 passed, 10) |
-| signoff spec | 3896 s | 836 s | 3515 s | 1044 s | 1543 s |
-| signoff faults | 1172 s | 283 s | 856 s | 408 s | 488 s |
-| signoff (`signoff run`, SIGNOFF OPEN) | 5069 s | 1119 s | 4372 s | 1454 s | 2032 s |
-| total | 6003 s (100 min) | 1872 s (31 min) | 4811 s (80 min) | 1886 s (31 min) | 2492 s (42 min) |
+| stage | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a | 8 cores, c63f32d |
+|---|---|---|---|---|
+| setup (`make`: venv, size, netlist and benches, layout) | 45 s | | 31 s | 26 s |
+| test (`make test`) | 500 s (407 passed, 8 expected misses) | 1182 s | 903 s (330 passed, 12) | 727 s (263 passed, 12) |
+| signoff spec | 1281 s | | 3896 s | 836 s |
+| signoff faults | 44 s | | 1172 s | 283 s |
+| signoff (`signoff run`, SIGNOFF OPEN) | 1327 s | 6676 s | 5069 s | 1119 s |
+| test-signoff | 6 s (11 passed) | | | |
+| total | 1878 s (31 min) | 132 min | 6003 s (100 min) | 1872 s (31 min) |
 
-The clamped receiver of 158017e was also timed by stage on four cores (`taskset -c 4-7` for the
-sign-off of a copy of the tree, `taskset -c 0-3` for the tests), side by side: `make test` took
-848 s (263 passed, 12 expected misses), `signoff run` 1896 s (spec 1422 s, faults 473 s).
-
-On two cores CI takes 100 minutes, over the 60 minutes that the architecture allows; on this
-machine's eight cores it took 31 before the threshold bench. Against 1268466 the tests take
-eight minutes more (the delay tests run the extracted netlist four times, the threshold tests a
-30-sample Monte Carlo of the schematic), and the sign-off's threshold rows add 41 runs of some
-40 s. The decode bench still makes 85 runs that simulate, at some 90 s each, and `make test`
-runs serially. The run already starts from the operating point, saves two nets, reads its plate
-from three short lead-ins and loads the circuit twice; a coarser step is ruled out by the
-ripple, and bits, corners and samples are never cut. Most of the time is the extracted
-receiver's own cost per time point, about 5.5 ms at 0.4 ns, which the KLU solver did not lower.
-The two-core budget is a miss until a cheaper run is found.
+The 4f312d2 column is the figure of the lock's open list; its stages but the test and sign-off
+were not recorded. The saving came from the single-device resistors (each extracted run takes
+less than half the time), the faults at one corner, the stretch rows at three corners, and the
+tests in parallel without the extracted decodes and the 30 own threshold samples that they used
+to repeat.
 
 ## `make mc`
 
