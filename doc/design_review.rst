@@ -37,8 +37,7 @@ First review of the plan
        becomes valid prints no t_start_ns, which fails the row.
      - ``tests/test_measure_startup.py`` (readiness inside a run of zeros, a glitch after the
        first valid bit, 999 and 1001 ns, a dead and a stuck WAKE); signoff ``spec`` startup at
-       all 11 corners (430.6 to 814.6 ns, the worst at ss_m40, in a signoff run of the tree
-       committed with this row, two cores); the ``enable_device_open`` fault in signoff
+       all 11 corners (430.6 to 814.6 ns, the worst at ss_m40, in the CI of f15f55e); the ``enable_device_open`` fault in signoff
        ``faults``
    * - R3
      - A plate amplitude read against VB, or set by a small-signal calibration, lands on the

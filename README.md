@@ -130,10 +130,11 @@ half, the same at every corner; the comparator sums both branches of both pairs 
 resistor scaled to its corner's temperature the DCD at ff_85 and 200 mV was 10.85 % before the
 resistors were drawn as single devices, a listed miss (`doc/budget.md`).
 
-`signoff run` of the tree with single-device resistors (4 cores, before the commit that
-`doc/budget.md` names) passes lock, drc, lvs, pex, lef and faults (detector_nmos_tenth and
-bias_res_shorted are caught by decode_200mv_at_tt_27, the locked row at one corner), and every
-binding row it can measure but two is met:
+`signoff run` in the CI of f15f55e (eight cores) passes lock, rebuilt, lef, drc, lvs, pex and
+faults, and ends SIGNOFF OPEN. The six faults are caught: detector_nmos_tenth and
+bias_res_shorted by decode_200mv at tt_27, enable_device_open by startup at tt_27,
+pd_switch_bypassed by i_pd at tt_27 (each a locked row restated at one corner), and
+guard_ring_missing and shield_missing by `make layout-rules`. Every binding row but two is met:
 
 | row | figure after extraction | worst corner |
 |---|---|---|
@@ -143,9 +144,17 @@ binding row it can measure but two is met:
 | dcd | 0.12 to 9.12 % UI | ff_85 |
 | dcd_max | 1.13 to 7.03 % UI | ss_m40 |
 | threshold_mc | 193.6 mV (mean 123.2 mV, sigma 23.4 mV, 30 samples at tt_27) | |
+| startup | 430.6 to 814.6 ns | ss_m40 |
+| i_active | 51.9 to 82.6 uA | ff_85 |
+| i_pd | 16.3 to 45.1 nA | sf_85 |
+| area | 12,636 um2 | |
 | dcd_200mv_mc | 0.15 to 19.08 % UI, 4 of 30 samples over 10 % (missed) | sample 30 |
 | drive_200mv | 1.613 to 1.622 V against 1.375 V (missed) | ff_m40 |
-| area | 12,636 um2 | |
+
+i_pd is read 0.7 to 1 us after EN falls, while the comparator's mirror nodes still settle, so it
+lies far above the leakage (0.33 nA at the schematic's operating point with EN low) and bounds
+it from above. The decode with the trnoise source at 150 mV gives 0 wrong bits at tt_27, ss_m40
+and ff_85; noise_det is 260.7 to 336.6 uV.
 
 The datasheet `doc/scrfi_rx.md`, written by `cuasize datasheet` from a signoff run folder, gives
 the pins, the conditions and every row by corner with the worst corner marked, and pictures of
@@ -156,9 +165,8 @@ Without mismatch the threshold lies between 97.9 mV (ss_m40) and 143.3 mV (ff_85
 b9e9e0a, before the resistor change, put the mean plus three sigma of 300 samples at 192.6 mV at
 tt_27 and 223.8 mV at ff_85, where 8 samples in 300 lie over 200 mV, and one sample at tt_27 woke
 on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
-most of that spread, and the DCD under mismatch follows the threshold's offset. The start-up,
-supply and noise benches are not written yet, so their rows are open; `signoff/pending` lists
-all that is open. `doc/budget.md` gives the time of one extracted run, the count of runs, CI by
+most of that spread, and the DCD under mismatch follows the threshold's offset.
+`signoff/pending` lists all that is open. `doc/budget.md` gives the time of one extracted run, the count of runs, CI by
 stage and `make mc`, and `doc/design_review.rst` says which test or run answers each finding
 of the design reviews.
 

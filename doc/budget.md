@@ -129,7 +129,7 @@ Both benches calibrate the drive as the decode bench does, with EN high, and the
 transient from the power-down operating point at the same 0.4 ns largest step. The start-up
 transient is 2.7 us (EN low for 200 ns, then 23 bits of 1010 and two idle bits), the supply
 transient 2.55 us (EN low for 50 ns, 1 us of 1010, 0.5 us without carrier, 1 us after EN falls).
-On the extracted netlist of the tree committed with this section, one run on one core
+On the extracted netlist of f15f55e, one run on one core
 (`python -m cuasize.benchrun`, two runs side by side under `taskset -c 6` and `taskset -c 7`)
 took 19.6 s (start-up, ss_m40), 18.1 s (start-up, ff_85), 15.2 s (supply, ss_m40) and 15.7 s
 (supply, ff_85), each under 85 MB. Eleven corners of each add 22 runs to `signoff run`, some
@@ -164,11 +164,12 @@ threshold bench, 1281 s of spec check on two cores. Each decode fault runs
 fail (`tests/test_fault_rows.py` holds it to the locked row), after its own build and extraction:
 the faults check took 44 s on two cores where it took 1172 s with eleven corners a fault.
 
-The benches still to come, at the same rate: the start-up bench (some 2.9 us simulated with its
-calibration) and the supply bench (some 3.4 us) at 11 corners, about 16 and 19 s a run, add some
-6.5 CPU-minutes; the noise bench at 11 corners some 15 s in all; the noisy decode at three
-corners some 9 CPU-minutes (see below); each of their faults one run at one corner and a build,
-some 40 s. That is some 17 CPU-minutes, about 9 minutes of CI on two cores.
+The start-up, supply and noise benches came in f15f55e. In its CI on eight cores the spec check
+ran 124 points in 738 s: 58 decode runs (now with the noisy 150 mV runs, 232 to 237 s each), 33
+threshold runs, 11 each of the start-up, supply and noise benches (some 25, 21 and 2 s a run),
+all eight at a time, so each run took some 40 % longer than beside one other run on two cores.
+The six faults took 69 s: the four on rows run one point each, and the two layout faults run
+`make layout-rules` on their copies.
 
 ## The noise step
 
@@ -193,24 +194,29 @@ against some 17,000 without noise), and `signoff sim` of the three corners took 
 A clean clone beside a copy of shared/, empty HOME, `CI=true bash .ci/run`. Since bfdb7f0 the
 tests run on a pytest worker a core that the process may use, and the tests that compare a
 prediction with an extracted figure read signoff's run in a stage after it (`make
-test-signoff`) instead of repeating the run. The two-core run of bfdb7f0 went under `taskset -c
-0,1` while other simulations ran on the other six cores.
+test-signoff`) instead of repeating the run. The two-core runs went under `taskset -c 0,1`; that
+of bfdb7f0 beside other simulations on the other six cores, that of f15f55e alone on the machine,
+as was the eight-core run of f15f55e. Both runs of f15f55e gave the same spec table.
 
-| stage | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a | 8 cores, c63f32d |
-|---|---|---|---|---|
-| setup (`make`: venv, size, netlist and benches, layout) | 45 s | | 31 s | 26 s |
-| test (`make test`) | 500 s (407 passed, 8 expected misses) | 1182 s | 903 s (330 passed, 12) | 727 s (263 passed, 12) |
-| signoff spec | 1281 s | | 3896 s | 836 s |
-| signoff faults | 44 s | | 1172 s | 283 s |
-| signoff (`signoff run`, SIGNOFF OPEN) | 1327 s | 6676 s | 5069 s | 1119 s |
-| test-signoff | 6 s (11 passed) | | | |
-| total | 1878 s (31 min) | 132 min | 6003 s (100 min) | 1872 s (31 min) |
+| stage | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
+|---|---|---|---|---|---|
+| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 68 s | 68 s | 45 s | | 31 s |
+| test (`make test`) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
+| signoff spec | 2032 s | 738 s | 1281 s | | 3896 s |
+| signoff faults | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
+| signoff (`signoff run`, SIGNOFF OPEN) | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
+| test-signoff | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
+| total | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
 
-The 4f312d2 column is the figure of the lock's open list; its stages but the test and sign-off
-were not recorded. The saving came from the single-device resistors (each extracted run takes
-less than half the time), the faults at one corner, the stretch rows at three corners, and the
-tests in parallel without the extracted decodes and the 30 own threshold samples that they used
-to repeat.
+The 4f312d2 column is the figure of the lock's open list; its other stages were not recorded.
+The saving came from the single-device resistors (each extracted run takes less than half the
+time), the faults at one corner, the stretch rows at three corners, and the tests in parallel
+without the extracted decodes and the 30 own threshold samples that they used to repeat. The
+benches of f15f55e added 954 s on two cores against bfdb7f0, most of it the three noisy decode
+runs (some 83,000 time points each, where a decode without noise has 17,041) and the 22 start-up
+and supply runs; the eight-core spec check waits on the noisy runs, which take some 235 s each.
+On eight cores the test stage waits on its longest single tests: the fine-step decode runs and
+the extracted transient with noise.
 
 ## `make mc`
 

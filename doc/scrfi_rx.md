@@ -10,11 +10,10 @@ designed offset, a 30 mV resistor drop on each half. With EN low every current p
 is held low. The block holds 71 devices (30 nMOS, 27 pMOS, 7 resistors and 7 MIM capacitors), every
 one a SKY130 3.3 V thick-oxide device, in 313.28 by 40.21 um.
 
-Signoff run of commit bfdb7f0, started 2026-12-20 22:42 UTC, signoff 1.6c. The run's verdict was
-FAIL. It failed only on the rebuilt check, because the LEF committed with bfdb7f0 was stale, and
-that LEF has since been mended. The run used four cores and ended at 22:55 UTC. Every figure below
-is from that run, measured on the extracted layout, unless its own line names another run or its
-cell names the schematic.
+Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c. The run's verdict was
+OPEN. It was the CI of that commit on a clean clone, on eight cores. Every figure below is from that
+run, measured on the extracted layout, unless its own line names another run or its cell names the
+schematic.
 
 ## Pins
 
@@ -68,9 +67,9 @@ signoff's status. A row without a figure is not measured.
 | dcd | ≤ 10 % UI | 9.1238 % UI | ff_85 noise=0 vpk=0.2 | met |
 | decode_200mv_mc | ≤ 0 bits | 0 bits | tt_27 noise=0 vpk=0.2 sample 1 | met |
 | threshold_mc | ≤ 200 mV | 193.56 mV | tt_27, 3sigma of 30 samples | met |
-| startup | ≤ 1000 ns |  |  | not measured |
-| i_active | ≤ 100 uA |  |  | not measured |
-| i_pd | ≤ 100 nA |  |  | not measured |
+| startup | ≤ 1000 ns | 814.59 ns | ss_m40 vpk=0.2 | met |
+| i_active | ≤ 100 uA | 82.587 uA | ff_85 | met |
+| i_pd | ≤ 100 nA | 45.136 nA | sf_85 | met |
 | decode_max | ≤ 0 bits | 0 bits | tt_27 noise=0 vpk=0.55 | met |
 | plate_max | ≥ 550 mV | 555.57 mV | ss_m40 noise=0 vpk=0.55 | met |
 | dcd_max | ≤ 10 % UI | 7.0289 % UI | ss_m40 noise=0 vpk=0.55 | met |
@@ -78,15 +77,17 @@ signoff's status. A row without a figure is not measured.
 | drive_200mv | ≤ 1.375 V | 1.6216 V | ff_m40 noise=0 vpk=0.2 | missed |
 | area | ≤ 15000 um2 | 12636 um2 | the bounding box of scrfi_rx | met |
 | decode_100mv | ≤ 0 bits | 31 bits | tt_27 noise=0 vpk=0.1 | missed (stretch) |
-| startup_300ns | ≤ 300 ns |  |  | not measured (stretch) |
-| i_active_50ua | ≤ 50 uA |  |  | not measured (stretch) |
-| decode_noise_150mv | ≤ 0 bits |  |  | not measured (stretch) |
+| startup_300ns | ≤ 300 ns | 814.59 ns | ss_m40 vpk=0.2 | missed (stretch) |
+| i_active_50ua | ≤ 50 uA | 82.587 uA | ff_85 | missed (stretch) |
+| decode_noise_150mv | ≤ 0 bits | 0 bits | tt_27 noise=1 vpk=0.15 | met (stretch) |
 | threshold_corners | ≤ 200 mV | 143.27 mV | ff_85 | met (stretch) |
-| noise_det | measured |  |  | not measured (stretch) |
+| noise_det | measured | 302.68 uV | tt_27 | measured (stretch) |
 | drive_200mv_1p5x | ≤ 1.1 V | 1.6216 V | ff_m40 noise=0 vpk=0.2 | missed (stretch) |
 | decode_200mv_at_tt_27 | ≤ 0 bits | 0 bits | tt_27 noise=0 vpk=0.2 | met |
+| startup_at_tt_27 | ≤ 1000 ns | 617.07 ns | tt_27 vpk=0.2 | met |
+| i_pd_at_tt_27 | ≤ 100 nA | 28.872 nA | tt_27 | met |
 
-Signoff run of commit bfdb7f0, started 2026-12-20 22:42 UTC, signoff 1.6c.
+Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
 
 ### By corner
 
@@ -98,23 +99,25 @@ mismatch samples appear only in the table above.
 | decode_200mv | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | plate_200mv | ≤ 200 mV | 198.06 | 198.07 | 198.05 | 198.04 | 198.02 | **198.09** | 198.06 | 198.06 | 198.04 | 198.07 | 198.04 |
 | dcd | ≤ 10 % UI | 2.4473 | 1.0699 | 6.3952 | 3.3782 | 4.3691 | 1.3363 | **9.1238** | 1.7205 | 5.2994 | 0.1193 | 7.6436 |
-| startup | ≤ 1000 ns | not measured |  |  |  |  |  |  |  |  |  |  |
-| i_active | ≤ 100 uA | not measured |  |  |  |  |  |  |  |  |  |  |
-| i_pd | ≤ 100 nA | not measured |  |  |  |  |  |  |  |  |  |  |
+| startup | ≤ 1000 ns | 617.07 | 613.88 | 620.6 | **814.59** | 657.96 | 448.8 | 430.64 | 613.34 | 619.6 | 614.6 | 621.71 |
+| i_active | ≤ 100 uA | 64.471 | 60.554 | 67.855 | 51.908 | 58.18 | 72.253 | **82.587** | 62.362 | 69.828 | 58.787 | 65.961 |
+| i_pd | ≤ 100 nA | 28.872 | 18.351 | 38.628 | 16.274 | 35.212 | 17.369 | 42.59 | 20.983 | **45.136** | 17.564 | 37.504 |
 | decode_max | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | plate_max | ≥ 550 mV | 555.61 | 555.61 | 555.63 | **555.57** | 555.57 | 555.69 | 555.64 | 555.59 | 555.6 | 555.6 | 555.58 |
 | dcd_max | ≤ 10 % UI | 4.0242 | 4.6328 | 3.4055 | **7.0289** | 5.7198 | 2.3819 | 1.1334 | 5.2976 | 4.0922 | 3.8881 | 2.5243 |
 | drive_200mv | ≤ 1.375 V | 1.6176 | 1.6177 | 1.6166 | 1.6141 | 1.613 | **1.6216** | 1.6203 | 1.6189 | 1.6176 | 1.6166 | 1.6155 |
 | decode_100mv (stretch) | ≤ 0 bits | **31** |  |  | 0 |  |  | **31** |  |  |  |  |
-| startup_300ns (stretch) | ≤ 300 ns | not measured |  |  |  |  |  |  |  |  |  |  |
-| i_active_50ua (stretch) | ≤ 50 uA | not measured |  |  |  |  |  |  |  |  |  |  |
-| decode_noise_150mv (stretch) | ≤ 0 bits | not measured |  |  |  |  |  |  |  |  |  |  |
+| startup_300ns (stretch) | ≤ 300 ns | 617.07 | 613.88 | 620.6 | **814.59** | 657.96 | 448.8 | 430.64 | 613.34 | 619.6 | 614.6 | 621.71 |
+| i_active_50ua (stretch) | ≤ 50 uA | 64.471 | 60.554 | 67.855 | 51.908 | 58.18 | 72.253 | **82.587** | 62.362 | 69.828 | 58.787 | 65.961 |
+| decode_noise_150mv (stretch) | ≤ 0 bits | 0 |  |  | 0 |  |  | 0 |  |  |  |  |
 | threshold_corners (stretch) | ≤ 200 mV | 119.4 |  |  | 97.86 |  |  | **143.27** |  |  |  |  |
-| noise_det (stretch) | measured | not measured |  |  |  |  |  |  |  |  |  |  |
+| noise_det (stretch) | measured | 302.68 | 265.39 | 331.85 | 260.68 | 326.25 | 269.19 | 336.55 | 264.56 | 330.94 | 266.24 | 332.79 |
 | drive_200mv_1p5x (stretch) | ≤ 1.1 V | 1.6176 | 1.6177 | 1.6166 | 1.6141 | 1.613 | **1.6216** | 1.6203 | 1.6189 | 1.6176 | 1.6166 | 1.6155 |
 | decode_200mv_at_tt_27 | ≤ 0 bits | 0 |  |  |  |  |  |  |  |  |  |  |
+| startup_at_tt_27 | ≤ 1000 ns | 617.07 |  |  |  |  |  |  |  |  |  |  |
+| i_pd_at_tt_27 | ≤ 100 nA | 28.872 |  |  |  |  |  |  |  |  |  |  |
 
-Signoff run of commit bfdb7f0, started 2026-12-20 22:42 UTC, signoff 1.6c.
+Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
 
 ### Latency
 
@@ -135,7 +138,7 @@ itself a mean over the pattern.
 | fs_m40 | 14.63 ns | 14.57 ns | 14.69 ns | 13.78 ns | 11.84 ns | 15.72 ns |
 | fs_85 | 17.54 ns | 21.36 ns | 13.72 ns | 14.89 ns | 13.62 ns | 16.15 ns |
 
-Signoff run of commit bfdb7f0, started 2026-12-20 22:42 UTC, signoff 1.6c.
+Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
 
 ### Threshold under mismatch
 
@@ -156,15 +159,15 @@ Run of commit b9e9e0a, started 2026-12-20 13:26 UTC, signoff 1.6c.
 
 The picture shows the decode run at tt_27 with 200 mV at the plate, the carrier at RX above and WAKE
 below, against the bits sent drawn after the measured latency of 15.74 ns. Signoff run of commit
-bfdb7f0, started 2026-12-20 22:42 UTC, signoff 1.6c.
+f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
 
 ## Layout
 
 ![the layout of scrfi_rx](scrfi_rx_layout.png)
 
 The cell is 313.28 by 40.21 um (views/scrfi_rx.lef). The picture shows the layout that the run
-judged, rendered by KLayout with the kit's layer colours. Signoff run of commit bfdb7f0, started
-2026-12-20 22:42 UTC, signoff 1.6c.
+judged, rendered by KLayout with the kit's layer colours. Signoff run of commit f15f55e, started
+2026-12-21 00:33 UTC, signoff 1.6c.
 
 ## Behavioural model
 
@@ -180,9 +183,9 @@ after EN rises and while EN or the supply is unknown.
 | GAP_NS | 10 ns | two carrier periods |
 
 LATENCY_NS lies within the latency that the decode bench measured at 200 mV, 12.80 to 18.99 ns over
-the corners. The start-up row is not measured in this run, so T_START_NS rests on the sizing's
-prediction alone and is not checked. The views are built before any sign-off run, so the defaults
-are predictions, and they are checked here against the run.
+the corners. T_START_NS is no shorter than the longest start-up that the start-up bench measured,
+814.6 ns. The views are built before any sign-off run, so the defaults are predictions, and they are
+checked here against the run.
 
 ## Sign-off checks
 
@@ -193,9 +196,9 @@ are predictions, and they are checked here against the run.
 | lvs | pass | 2 of 2 |
 | pex | pass | 1 of 1 |
 | lef | pass | 3 of 3 |
-| spec | open | 11 of 16 |
-| rebuilt | fail | 0 of 1 |
+| spec | open | 16 of 18 |
+| rebuilt | pass | 3 of 3 |
 | goals | n/a | 0 of 0 |
-| faults | pass | 2 of 2 |
+| faults | pass | 6 of 6 |
 
-Signoff run of commit bfdb7f0, started 2026-12-20 22:42 UTC, signoff 1.6c.
+Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
