@@ -18,14 +18,13 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from cuasize import views
+from cuasize import spice, views
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 DECODE_FIGURES = ("latency_ns", "rise_ns", "fall_ns")
 LYP = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WAVE_CORNER_ROW = "decode_200mv"
-_LINE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
 
 
 class DatasheetError(Exception):
@@ -158,26 +157,24 @@ def worst(figures, row):
     return [corner for corner, value in figures.items() if value == extreme]
 
 
-def point(corner, at):
-    """The folder that signoff gives a run at corner under the row's conditions at."""
+def point(corner, at, sample=None):
+    """The folder that signoff gives a run at corner under the row's conditions at, and its sample."""
     words = [corner, *(f"{key}={at[key]}" for key in sorted(at))]
+    if sample is not None:
+        words.append(f"sample {sample}")
     return re.sub(r"[^\w.+-]", "_", " ".join(words))
 
 
 def read_post_log(path, names):
     """{name: value} of the named figures in a run's post.log."""
-    figures = {}
-    for n, line in enumerate(_text(path).splitlines(), 1):
-        m = _LINE.match(line.strip())
-        if m and m["name"] in names:
-            try:
-                figures[m["name"]] = float(m["value"])
-            except ValueError:
-                raise DatasheetError(f"{path}: line {n}: {m['name']} is not a number") from None
-    lacking = [name for name in names if name not in figures]
+    try:
+        found = spice.figures(_text(path), str(path), names)
+    except spice.SpiceError as e:
+        raise DatasheetError(str(e)) from None
+    lacking = [name for name in names if name.lower() not in found]
     if lacking:
         raise DatasheetError(f"{path}: no {', '.join(lacking)}")
-    return figures
+    return {name: found[name.lower()] for name in names}
 
 
 def decode_timing(run, corners, row):
@@ -187,17 +184,12 @@ def decode_timing(run, corners, row):
 
 
 def read_record(path):
-    """{commit, date, signoff, note} of the run; note may be empty."""
+    """{commit, date, signoff, note} of the run, read as make mc reads its record."""
+    from cuasize.mc import MonteCarloError, read_record as read_run_record
     try:
-        record = json.loads(_text(path))
-    except json.JSONDecodeError as e:
-        raise DatasheetError(f"{path}: cannot be read ({e})") from None
-    if not isinstance(record, dict) or any(not isinstance(record.get(k), str) or not record[k]
-                                           for k in ("commit", "date", "signoff")):
-        raise DatasheetError(f"{path}: needs the strings commit, date and signoff")
-    if not isinstance(record.get("note", ""), str):
-        raise DatasheetError(f"{path}: note must be a string")
-    return {"note": "", **record}
+        return read_run_record(path)
+    except MonteCarloError as e:
+        raise DatasheetError(str(e)) from None
 
 
 def read_report(run, record, build):

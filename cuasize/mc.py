@@ -166,6 +166,7 @@ def run_record(root) -> dict:
 
 
 def read_record(path) -> dict:
+    """{commit, date, signoff, note} of a run, as run_record writes them; the note may be empty."""
     path = Path(path)
     try:
         record = json.loads(path.read_text())
@@ -176,7 +177,9 @@ def read_record(path) -> dict:
     if not isinstance(record, dict) or any(not isinstance(record.get(k), str) or not record[k]
                                            for k in ("commit", "date", "signoff")):
         raise MonteCarloError(f"{path}: needs the strings commit, date and signoff")
-    return record
+    if not isinstance(record.get("note", ""), str):
+        raise MonteCarloError(f"{path}: note must be a string")
+    return {"note": "", **record}
 
 
 def histogram(samples: dict, limit: float, path) -> None:

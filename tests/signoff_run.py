@@ -9,10 +9,9 @@ that signoff keeps in that run's folder: the post script's post.log and the deck
 
 import hashlib
 import json
-import re
 from pathlib import Path
 
-from cuasize import spice
+from cuasize import datasheet, spice
 
 FOLDER = Path("build/signoff/scrfi_rx")
 
@@ -76,10 +75,7 @@ def figure(report, name):
 
 def point(corner, sample=None, **conditions):
     """The folder name that signoff gives a run: the corner, the row's conditions by name, the sample."""
-    words = [corner, *(f"{key}={conditions[key]}" for key in sorted(conditions))]
-    if sample is not None:
-        words.append(f"sample {sample}")
-    return re.sub(r"[^\w.+-]", "_", " ".join(words))
+    return datasheet.point(corner, conditions, sample)
 
 
 def run_figures(folder, bench, where, names):

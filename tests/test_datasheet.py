@@ -198,6 +198,11 @@ def test_record_needs_commit_date_and_version(tmp_path):
     path.write_text("{")
     with pytest.raises(DatasheetError, match="cannot be read"):
         datasheet.read_record(path)
+    path.write_text(json.dumps({"commit": "bfdb7f0", "date": "d", "signoff": "signoff 1.6c", "note": 3}))
+    with pytest.raises(DatasheetError, match="note must be a string"):
+        datasheet.read_record(path)
+    path.write_text(json.dumps({"commit": "bfdb7f0", "date": "d", "signoff": "signoff 1.6c"}))
+    assert datasheet.read_record(path)["note"] == ""
 
 
 def report_folder(tmp_path, version="1.6c", content=b"netlist"):
