@@ -393,3 +393,66 @@ decode_100mv, decode_noise_150mv and threshold_corners at three corners.
      - serious
      - Not built yet: the beacon is to send 1111111000000101.
      - pending ``unbuilt:scrfi_beacon``
+
+Review of the offset store
+--------------------------
+
+A fresh reviewer read the comparator that stores its offset at enable (branch ``offset-store``,
+``doc/threshold.md``) against the specification, before sign-off, and ran each case on the
+branch's schematic. The change is not in the receiver: its sign-off run missed dcd_max, and Z1
+asks for a store repeated while EN is high. The findings stand for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 30 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - EN held high with no carrier: the held offset drifts towards waking, and WAKE rises on
+       nothing after 0.60 s at sf_85 (0.69 s at ff_85). XMSZ's subthreshold current (3.45 pA at
+       sf_85, 0.5 V across it) drains GA2.
+     - serious
+     - On the branch: two hold switches in series with their midpoint held at REFP. The
+       junctions still drift GA2 by 1 mV in some 25 ms at 85 °C, and WAKE rises at 1.04 s
+       (sf_85) and 0.93 s (ff_85), so the store needs repeating by a short EN pulse, which runs
+       it again to within 0.2 mV.
+     - branch ``tests/test_store_hold.py`` (100 ms at ff_85 and sf_85, the EN pulse, and a
+       strict expected miss for 2 s at sf_85); not in the receiver
+   * - Z2
+     - i_active at ff_85 reads 101.5 µA on the bare schematic, over 100 µA.
+     - serious (withdrawn)
+     - The bare schematic of the receiver itself reads 95.8 µA there: without the wiring that
+       the layout adds to DETP, DETN and RX, both draw some 50 µA more while a one is received.
+       With the sizing's wiring the branch reads 89.4 µA, and its sign-off run 96.2 µA.
+     - own supply runs at ff_85 on both schematics, bare and with wiring; signoff ``spec``
+       i_active of the branch
+   * - Z3
+     - The store has not settled when EN3B falls at the fast corners: GA2 − REFP still moves
+       5.5 mV in the last 18 ns at ff_m40, and a store three times longer ends 1.3 mV away.
+     - minor
+     - Not fixed: EN3B comes three times 5 R_B C after EN2, which is 93 ns at ff_m40.
+     - reviewer's runs at 11 corners; not in the receiver
+   * - Z4
+     - The hold switch's charge moves the stored offset by −2.2 to −4.8 mV over the 11
+       corners, always towards waking.
+     - minor
+     - Not fixed. A dummy clocked by RUN took back too much on an earlier branch version (+36 mV
+       with a 2 µm switch on 100 fF), since the switch's charge goes mostly to the follower's
+       low-impedance side.
+     - reviewer's runs at 11 corners; own run at tt_27
+   * - Z5
+     - A carrier during the store shifts the stored offset by −2.8 mV at ff_m40 and 550 mV.
+     - minor
+     - None needed: every later burst was received and WAKE stayed low after the carrier.
+     - reviewer's runs at tt_27 and ff_m40
+   * - Z6
+     - The store reaches neither the followers' and bleeds' mismatch nor v_thr's resistors.
+     - minor
+     - On the branch: the replicas as wide as the detector and VB's string fed by a resistor,
+       which took the uncancelled sigma from 9.59 to 6.61 mV at the comparator's input. The
+       threshold's sigma over 30 samples was 11.35 mV.
+     - own operating points of 100 samples; the branch's sign-off run (threshold_mc)

@@ -165,7 +165,15 @@ Without mismatch the threshold lies between 97.9 mV (ss_m40) and 143.3 mV (ff_85
 b9e9e0a, before the resistor change, put the mean plus three sigma of 300 samples at 192.6 mV at
 tt_27 and 223.8 mV at ff_85, where 8 samples in 300 lie over 200 mV, and one sample at tt_27 woke
 on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
-most of that spread, and the DCD under mismatch follows the threshold's offset.
+most of that spread, and the DCD under mismatch follows the threshold's offset. A comparator that
+stores its offset at enable halved the threshold's sigma (11.35 mV over signoff's 30 samples) but
+broke dcd_max after extraction (13.06 % UI at ss_m40) and wakes on no carrier about 1 s after
+enable at 85 C unless its store is repeated; it stays on the branch `offset-store`, and
+`doc/threshold.md` records it with the other attempts at dcd_200mv_mc.
+
+`tests/test_at_temperature.py` runs the extracted receiver with every xhigh_po body at its
+corner's temperature: the DCD at ff_85 and 200 mV reads 11.22 % UI there (a listed miss), while
+dcd_max at ss_m40 (9.21 %) and i_active at ff_85 (94.0 uA) hold.
 `signoff/pending` lists all that is open. `doc/budget.md` gives the time of one extracted run, the count of runs, CI by
 stage and `make mc`, and `doc/design_review.rst` says which test or run answers each finding
 of the design reviews.

@@ -87,3 +87,98 @@ An estimate from these figures puts the receiver's margin against waking with no
 2.5 sigma: the detector's summed step at the mean threshold is about 80 mV by the step equation,
 and the threshold's 25 mV of sigma is about 32 mV at the comparator's inputs. The least of
 signoff's 30 samples wakes at 65.3 mV, and one of the 300 of `make mc` at tt_27 under 41 mV.
+
+## An offset store in the comparator
+
+The comparator's own offset, its pairs and mirrors, is three quarters of the threshold's spread.
+We built a comparator that stores it at enable. It is kept on the branch `offset-store`
+(d6f5e85) rather than in the receiver, because after extraction it breaks dcd_max, and it needs
+its store repeated while EN stays high.
+
+### How it works
+
+While EN3B is high after EN rises, the pairs' first inputs take the replica levels instead of
+DETP and DETN, and Z closes through an nMOS follower onto GA2, the gate of the pMOS pair's
+reference side. The follower puts Z's balance a V_GS over GA2, near the first inverter's trip,
+and a switched 250 fF capacitor on Z keeps the loop's dominant pole at Z. When EN3B falls, the
+250 fF MIM between REFP and GA2 holds the offset, the pairs take the detector again, and WAKE is
+released by RUN through a NAND in place of the first inverter. Two series switches with their
+midpoint held at REFP keep the subthreshold current of the hold switch off GA2. The same branch
+feeds VB's resistor string from the reference's enabled top through a resistor instead of a pMOS
+mirror, so v_thr is a ratio of resistors, and draws the replicas as wide as the detector's
+followers. The decode and threshold benches there start from the power-down operating point,
+because ngspice's operating point with EN high never stores the offset.
+
+### What it gave
+
+A sign-off run of the branch at 1a22c5e on eight cores (the store before its hold switch was
+split) passed lock, rebuilt, lef, drc, lvs, pex and all six faults, with these rows against the
+receiver in the CI of f15f55e:
+
+| row | receiver | offset store |
+|---|---|---|
+| threshold_mc (30 samples at tt_27) | 193.6 mV (mean 123.2, sigma 23.4) | 145.2 mV (mean 111.1, sigma 11.35) |
+| dcd_200mv_mc | 19.08 % UI, 4 samples over 10 % | 16.57 % UI, 1 sample over 10 % (sample 24; the others 6.64 % or less) |
+| dcd | 9.12 % UI (ff_85) | 7.00 % UI (ss_m40) |
+| dcd_max | 7.03 % UI (ss_m40) | 13.06 % UI (ss_m40), over 10 % also at sf_m40, ss_85 and tt_m40 |
+| startup | 814.6 ns (ss_m40) | 824.2 ns (ss_85) |
+| i_active | 82.6 uA (ff_85) | 96.2 uA (ff_85) |
+| area | 12,636 um2 | 14,738 um2 |
+
+On the schematic with the sizing's wiring, 16 own decode runs at tt_27 and 200 mV with seeds 1
+to 16 gave a rise-minus-fall spread of 3.0 % UI (sigma) and a worst DCD of 7.36 % for the
+receiver, and 1.35 % and 4.15 % for the final branch. Operating points of 100 mismatch samples
+put the sigma of (REFP − DETP) + (DETN − REFN), the part that no comparator store can reach, at
+9.59 mV with VB's string fed by the mirror, 8.07 mV fed by the resistor, and 6.61 mV with the
+replicas at full size.
+
+The store cancels the comparator's systematic offset as well, some 10 mV at the pMOS pair's input
+at every corner (the stored GA2 − REFP without mismatch), which in the receiver raises the
+threshold. With it gone, WAKE's fall after a 550 mV burst is slow at the cold slow corners: the
+detector drops below its replica within 8 ns, but Z falls from 3.2 V to the trip on the small
+current that v_thr alone leaves the pairs at rest. On the schematic with the sizing's wiring, the
+store with v_thr raised 1.3 times gives 4.25 % UI at ss_m40 and 550 mV and 5.32 % at ff_85 and
+200 mV, against 5.33 % and 4.18 % for the receiver, so the circuits are alike there. After
+extraction the branch's layout, 46 um wider with 14 more devices, added 9 to 15 fF to Z, CA, CB,
+CB2 and ZB and 20 to 26 fF to DETN, REFN and REFP, and no variant found holds both ends:
+
+| variant (own runs, extracted) | DCD, ss_m40 at 550 mV | DCD, ff_85 at 200 mV |
+|---|---|---|
+| receiver (CI of f15f55e) | 7.03 % UI | 9.12 % UI |
+| store, hold switch split, layout as first drawn | 14.31 % | 4.83 % |
+| the same, v_thr × 1.3 | 9.57 % | 12.85 % |
+| the same, wiring on Z, CA, CA2, CB, CB2 and ZB cut by 40 % in the netlist, v_thr × 1.15 | 9.85 % | 7.29 % |
+| comparator devices re-placed, smaller follower | 12.70 % | 5.62 % |
+| the same, v_thr × 1.1, tails × 1.25 | 10.64 % | 7.69 % |
+| the same, v_thr × 1.15, tails × 1.25, bleeds × 1.15 | 9.14 % | 10.91 % |
+| the same, v_thr × 1.2, bleeds × 1.2 | 8.62 % | 13.62 % |
+| the same with thr_share 0.55 and 70 fF of detector wiring in the sizing | 10.50 % | 8.85 % |
+| the pairs back beside the pMOS mirrors, v_thr × 1.2 | 11.81 % | 11.18 % |
+| a pMOS cascode on Z's pull-up, its gate on VM | 14.68 % | 4.70 % |
+
+The variants with v_thr, tails and bleeds scaled were own runs of the re-placed layout's extracted
+netlist with those devices edited in it. The tails at 1.25 times also lifted i_active at ff_85 to
+101.6 uA. The branch's own tests, with 30 mismatch samples of the schematic for the predicted
+sigmas, took 1540 s on two cores against 607 s, which CI's hour cannot take as they stand. There
+the branch's sigma equation gave 6.25 mV at tt_27 against 8.25 mV over the 30 samples, and the
+signed DCD's sigma 2.10 % UI against 1.65 %.
+
+The review of the change found that the held offset drifts towards waking. The junctions on GA2
+leak it by 1 mV in some 25 ms at 85 C, and with EN held high and no carrier WAKE rises after
+1.04 s at sf_85 and 0.93 s at ff_85 (0.60 s before the hold switch was split). An always-on
+receiver built this way needs its store repeated, for example by a short EN pulse, which runs the
+store again and lands within 0.2 mV of the first one (an own run at ff_85).
+
+### Options weighed
+
+| option | figure that decided |
+|---|---|
+| larger mirrors (the table above) | over the area limit, or dcd over 10 % at ff_85 and ss_m40 |
+| an offset stored over the whole path, followers included | the followers' gates are the plate: a series switch of some 1 kOhm at VB ± 0.55 V is W/L near 40, some 20 fF more on the plate, and its resistance rises several-fold at the carrier's positive peak; a shunt switch to VB only divides the carrier by ω C_C R_on |
+| a current trimmed into Z | Z's offset current is some 4 uA a sigma, so ± 4 sigma costs ± 16 uA |
+| Z fed straight back onto GA2 | the store balances Z at 0.65 V, and the output mirrors' channel-length modulation leaves 14.5 mV at the pMOS pair (DCD 4.15 % at tt_27 on the schematic); the loop rang near 80 MHz, as it did with a follower at 1 uA on 250 fF |
+| the follower at 10 uA during the store, 250 fF on Z | settles without ringing at ff_m40 and sf_m40; the branch's choice |
+
+Larger mirrors (revision 4), the offset store, and the store with its threshold, layout, tail and
+cascode variants are the three recorded attempts at dcd_200mv_mc. None meets it: the store's
+best is 16.57 % UI, and it costs dcd_max. The row stays open with the receiver's 19.08 % UI.
