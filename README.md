@@ -21,7 +21,7 @@ make          # creates .venv, installs cuasize there, builds build/scrfi_rx/ (n
 make test     # the project's own tests (pytest, a worker on each core the process may use)
 make signoff  # signoff run signoff/scrfi_rx.toml on what make built
 make test-signoff  # the tests that compare predictions with the last sign-off run's extracted figures
-make mc       # 300 mismatch samples of the threshold at three corners; writes doc/mc.md (98 min on 6 cores)
+make mc       # 300 mismatch samples of the threshold at three corners; writes doc/mc.md (54 min on 6 cores)
 ```
 
 `make` needs Python 3.11 or later with `venv`; it installs Jinja2, numpy, klayout, matplotlib, pytest and pytest-xdist from PyPI
@@ -131,7 +131,7 @@ resistor scaled to its corner's temperature the DCD at ff_85 and 200 mV was 10.8
 resistors were drawn as single devices, a listed miss (`doc/budget.md`).
 
 `signoff run` in the CI of f15f55e (eight cores) passes lock, rebuilt, lef, drc, lvs, pex and
-faults, and ends SIGNOFF OPEN. The six faults are caught: detector_nmos_tenth and
+faults, and ends SIGNOFF OPEN; the two-core CI of ffe3c03 gave the same table. The six faults are caught: detector_nmos_tenth and
 bias_res_shorted by decode_200mv at tt_27, enable_device_open by startup at tt_27,
 pd_switch_bypassed by i_pd at tt_27 (each a locked row restated at one corner), and
 guard_ring_missing and shield_missing by `make layout-rules`. Every binding row but two is met:
@@ -162,9 +162,9 @@ the symbol, the layout and a decode run. It also states the behavioural model's 
 sizing's predicted latency and start-up) beside the run's figures.
 
 Without mismatch the threshold lies between 97.9 mV (ss_m40) and 143.3 mV (ff_85). `make mc` of
-b9e9e0a, before the resistor change, put the mean plus three sigma of 300 samples at 192.6 mV at
-tt_27 and 223.8 mV at ff_85, where 8 samples in 300 lie over 200 mV, and one sample at tt_27 woke
-on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
+703be5d put the mean plus three sigma of 300 samples at 187.5 mV at tt_27, 221.1 mV at ff_85 and
+206.4 mV at fs_85 (yield 98.3 % at each); five of the 900 samples have WAKE high with no carrier,
+and five more wake on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
 most of that spread, and the DCD under mismatch follows the threshold's offset. A comparator that
 stores its offset at enable halved the threshold's sigma (11.35 mV over signoff's 30 samples) but
 broke dcd_max after extraction (13.06 % UI at ss_m40) and wakes on no carrier about 1 s after

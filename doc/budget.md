@@ -189,6 +189,12 @@ run of tt_27 at 150 mV on the extracted netlist took 188 s on one core (83,222 t
 against some 17,000 without noise), and `signoff sim` of the three corners took 361 s with
 `-j 2`, so decode_noise_150mv costs some 9 CPU-minutes.
 
+Since ffe3c03, `tests/test_at_temperature.py` repeats three of these checks in CI on the extracted
+netlist of the single-device resistors, each bounded by its row: the decode at ff_85 and 200 mV
+gives 11.22 % UI (a listed miss against dcd's 10 %; 9.12 % as simulated), the decode at ss_m40
+and 550 mV 9.21 % (dcd_max; 7.03 % as simulated), and the supply bench's i_active at ff_85
+94.0 uA (82.6 uA as simulated). The three runs took 73 s on two cores.
+
 ## `.ci/run` by stage
 
 A clean clone beside a copy of shared/, empty HOME, `CI=true bash .ci/run`. Since bfdb7f0 the
@@ -196,17 +202,20 @@ tests run on a pytest worker a core that the process may use, and the tests that
 prediction with an extracted figure read signoff's run in a stage after it (`make
 test-signoff`) instead of repeating the run. The two-core runs went under `taskset -c 0,1`; that
 of bfdb7f0 beside other simulations on the other six cores, that of f15f55e alone on the machine,
-as was the eight-core run of f15f55e. Both runs of f15f55e gave the same spec table.
+as was the eight-core run of f15f55e. Both runs of f15f55e gave the same spec table. The run of
+ffe3c03 (no `CI=true`) shared the machine with `make mc` on the other six cores, which slowed its
+spec check by some 14 % against f15f55e alone; it gave the same spec table again, and its test
+stage holds the three extracted runs with the resistors at temperature.
 
-| stage | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
-|---|---|---|---|---|---|
-| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 68 s | 68 s | 45 s | | 31 s |
-| test (`make test`) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
-| signoff spec | 2032 s | 738 s | 1281 s | | 3896 s |
-| signoff faults | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
-| signoff (`signoff run`, SIGNOFF OPEN) | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
-| test-signoff | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
-| total | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
+| stage | 2 cores, ffe3c03 | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
+|---|---|---|---|---|---|---|
+| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 63 s | 68 s | 68 s | 45 s | | 31 s |
+| test (`make test`) | 660 s (542 passed, 10 expected misses) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
+| signoff spec | 2317 s | 2032 s | 738 s | 1281 s | | 3896 s |
+| signoff faults | 99 s (6 faults) | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
+| signoff (`signoff run`, SIGNOFF OPEN) | 2418 s | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
+| test-signoff | 14 s (14 passed, 1 expected miss) | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
+| total | 3155 s (53 min) | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
 
 The 4f312d2 column is the figure of the lock's open list; its other stages were not recorded.
 The saving came from the single-device resistors (each extracted run takes less than half the
@@ -219,6 +228,11 @@ On eight cores the test stage waits on its longest single tests: the fine-step d
 the extracted transient with noise.
 
 ## `make mc`
+
+`make mc` in the working tree of 703be5d, `taskset -c 2-7` with `MC_JOBS=6`, beside the two-core
+CI of ffe3c03 on cores 0 and 1: 3191 s (53 min) from its record to `doc/mc.md`, for the 11 corner
+runs, the extractions and the 900 sample runs. It ended with signoff sim's exit 1, since ten
+samples gave no threshold. The single-device resistors halved each run against b9e9e0a below.
 
 `make mc` on a clean clone of b9e9e0a, `taskset -c 2-7` with `MC_JOBS=6`, beside the two-core CI
 above: 5885 s (98 min) for the 11 corner runs, the two extractions and the 903 sample runs. The

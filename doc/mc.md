@@ -9,30 +9,39 @@ counts as a failure. Sigma is the sample standard deviation.
 
 | corner | no mismatch | samples | measured | mean | sigma | least | greatest | mean + 3 sigma | yield |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 119.4 mV | 300 | 299 | 119.9 mV | 24.23 mV | 50.6 mV | 199.3 mV | 192.6 mV | 99.7 % |
-| ff_85 | 142.4 mV | 300 | 300 | 143.4 mV | 26.79 mV | 65.4 mV | 233.4 mV | 223.8 mV | 97.3 % |
-| fs_85 | 132.6 mV | 300 | 300 | 133.5 mV | 25.62 mV | 56.4 mV | 218.8 mV | 210.4 mV | 99.7 % |
+| tt_27 | 119.4 mV | 300 | 295 | 118.4 mV | 23.04 mV | 47.3 mV | 186.8 mV | 187.5 mV | 98.3 % |
+| ff_85 | 143.3 mV | 300 | 298 | 141.5 mV | 26.53 mV | 49.1 mV | 228.3 mV | 221.1 mV | 98.3 % |
+| fs_85 | 133.4 mV | 300 | 297 | 131.9 mV | 24.84 mV | 43.2 mV | 210.6 mV | 206.4 mV | 98.3 % |
 
 Samples without a threshold:
 
-- tt_27, sample 42: WAKE rises on a carrier of 40.66 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- tt_27, sample 86: WAKE rises on a carrier of 40.58 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- tt_27, sample 92: WAKE rises on a carrier of 40.78 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- tt_27, sample 106: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
+- tt_27, sample 228: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
+- tt_27, sample 255: WAKE rises on a carrier of 40.49 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- ff_85, sample 106: WAKE rises on a carrier of 40.95 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- ff_85, sample 228: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
+- fs_85, sample 106: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
+- fs_85, sample 228: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
+- fs_85, sample 255: WAKE rises on a carrier of 40.69 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
 
 The threshold without mismatch at every corner:
 
 | corner | threshold |
 |---|---|
-| ff_85 | 142.4 mV |
-| fs_85 | 132.6 mV |
-| sf_85 | 132.5 mV |
-| tt_85 | 132.5 mV |
-| ss_85 | 125.2 mV |
+| ff_85 | 143.3 mV |
+| fs_85 | 133.4 mV |
+| tt_85 | 133.4 mV |
+| sf_85 | 133.4 mV |
+| ss_85 | 126.0 mV |
 | tt_27 | 119.4 mV |
-| ff_m40 | 113.6 mV |
-| sf_m40 | 104.6 mV |
-| tt_m40 | 103.7 mV |
-| fs_m40 | 103.7 mV |
-| ss_m40 | 97.1 mV |
+| ff_m40 | 113.7 mV |
+| sf_m40 | 105.3 mV |
+| tt_m40 | 104.5 mV |
+| fs_m40 | 104.5 mV |
+| ss_m40 | 97.9 mV |
 
 ![histogram of the samples](mc.png)
 
-Run of commit b9e9e0a, started 2026-12-20 13:26 UTC, signoff 1.6c.
+Run of commit 703be5d, started 2026-12-21 05:20 UTC, signoff 1.6c.

@@ -76,15 +76,19 @@ no room for that. The mirrors therefore stay as they are, and threshold_mc is me
 offset needs more current or a topology that cancels its offset, and the supply's 100 uA limit
 bounds the former.
 
-`make mc` of b9e9e0a (`doc/mc.md`) puts the mean plus three sigma of 300 samples at 192.6 mV at
-tt_27, 223.8 mV at ff_85 and 210.4 mV at fs_85; 8 of the 300 samples at ff_85 lie over 200 mV.
-Sample 42 at tt_27 rises on the search's lowest step, 40.8 mV. An own decode run with its seed
+`make mc` of 703be5d (`doc/mc.md`) puts the mean plus three sigma of 300 samples at 187.5 mV at
+tt_27, 221.1 mV at ff_85 and 206.4 mV at fs_85, with a yield of 98.3 % at each. Ten of the 900
+samples give no threshold: five rise on the search's lowest step, near 40.5 mV, and five have
+WAKE high before any carrier, sample 228 at all three corners and sample 106 at tt_27 and fs_85.
+Those parts would wake with no carrier at all. `make mc` of b9e9e0a, before the resistors were
+drawn as single devices, had given 192.6, 223.8 and 210.4 mV, and one sample at the lowest step.
+Sample 42 at tt_27 rose on the search's lowest step there, 40.8 mV. An own decode run with its seed
 (`python -m cuasize.benchrun decode tt_27 ... --seed 42`, which draws as signoff's sample 42 does:
 seed 7 reads 105.432 mV in both) receives all 64 bits at 200 mV, but its mean fall delay exceeds
 its mean rise delay by 34.1 % UI.
 
 An estimate from these figures puts the receiver's margin against waking with no carrier at some
-2.5 sigma: the detector's summed step at the mean threshold is about 80 mV by the step equation,
+2.5 sigma, which the five stuck samples of 900 bear out: the detector's summed step at the mean threshold is about 80 mV by the step equation,
 and the threshold's 25 mV of sigma is about 32 mV at the comparator's inputs. The least of
 signoff's 30 samples wakes at 65.3 mV, and one of the 300 of `make mc` at tt_27 under 41 mV.
 
