@@ -80,7 +80,8 @@ bounds the former.
 tt_27, 221.1 mV at ff_85 and 206.4 mV at fs_85, with a yield of 98.3 % at each. Ten of the 900
 samples give no threshold: five rise on the search's lowest step, near 40.5 mV, and five have
 WAKE high before any carrier, sample 228 at all three corners and sample 106 at tt_27 and fs_85.
-Those parts would wake with no carrier at all. `make mc` of b9e9e0a, before the resistors were
+Those parts would wake with no carrier at all; `tests/test_stuck_sample.py` keeps sample 228 at
+tt_27 as a listed miss, where WAKE stays at VDD through a 200 mV decode (33 wrong bits). `make mc` of b9e9e0a, before the resistors were
 drawn as single devices, had given 192.6, 223.8 and 210.4 mV, and one sample at the lowest step.
 Sample 42 at tt_27 rose on the search's lowest step there, 40.8 mV. An own decode run with its seed
 (`python -m cuasize.benchrun decode tt_27 ... --seed 42`, which draws as signoff's sample 42 does:
