@@ -404,9 +404,13 @@ def trnoise(vn_in: float, fcar: float) -> tuple[float, float]:
 
 # -- worst cases --------------------------------------------------------------------------------
 def worst(values: dict[str, float], *, largest: bool = True) -> tuple[str, float]:
-    """The corner and value of the largest (or smallest) figure; ties go to the first corner."""
+    """The corner and value of the largest (or smallest) figure; ties go to the first corner. A NaN
+    raises, since max and min would pass over it anywhere but first."""
     if not values:
         raise ValueError("no corners to choose from")
+    garbled = [c for c, v in values.items() if math.isnan(v)]
+    if garbled:
+        raise ValueError(f"no figure at {', '.join(garbled)} (NaN)")
     pick = max if largest else min
     name = pick(values, key=lambda c: values[c])
     return name, values[name]

@@ -945,7 +945,10 @@ def checks(pred: dict, cond: dict, limits: dict, pred_hot: dict | None = None) -
                 p = figures[nominal]
                 corner, value = nominal, p["thr_v"] + 3 * p["thr_sigma_v"]
             else:
-                corner, value = eq.worst({c: get(p) for c, p in figures.items()}, largest=pick == "max")
+                try:
+                    corner, value = eq.worst({c: get(p) for c, p in figures.items()}, largest=pick == "max")
+                except ValueError as e:
+                    raise SizingError(f"{label} ({resistors}): {e}") from None
             ok = limit is None or (value <= limit if pick == "max" else value > limit)
             out.append({"label": label, "corner": corner, "value": value * scale, "unit": unit,
                         "bound": None if limit is None else limit * scale, "sense": pick, "serves": serves,

@@ -163,6 +163,14 @@ def test_worst_picks_in_both_orders():
         eq.worst({})
 
 
+@pytest.mark.parametrize("largest", [True, False])
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": math.nan, "c": 2.0}, {"a": math.nan, "b": 1.0},
+                                    {"a": 1.0, "b": math.nan}])
+def test_worst_refuses_a_nan_at_any_corner(values, largest):
+    with pytest.raises(ValueError, match="no figure at"):
+        eq.worst(values, largest=largest)
+
+
 def test_missing_limits_file_fails():
     with pytest.raises(DesignError, match="no such file"):
         load_limits(ROOT / "tests/cases/nosuch.limits.toml")

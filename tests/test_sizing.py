@@ -409,3 +409,11 @@ def test_dcd_rows_hold_their_own_bounds(base, tight):
     got = {c["serves"]: c for c in sizing.checks(pred, base["conditions"], limits) if c["serves"] in ("dcd", "dcd_max")}
     assert {name: (c["bound"], c["ok"]) for name, c in got.items()} == \
         {name: (10, False) if name == tight else (12, True) for name in ("dcd", "dcd_max")}
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ff_85"])
+def test_a_nan_prediction_at_any_corner_stops_the_sizing(base, corner):
+    pred = copy.deepcopy(base["predictions"])
+    pred[corner]["dcd_vpk"] = math.nan
+    with pytest.raises(sizing.SizingError, match=f"duty-cycle distortion at vpk.*no figure at {corner}"):
+        sizing.checks(pred, base["conditions"], LIMITS)
