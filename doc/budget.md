@@ -205,17 +205,19 @@ of bfdb7f0 beside other simulations on the other six cores, that of f15f55e alon
 as was the eight-core run of f15f55e. Both runs of f15f55e gave the same spec table. The run of
 ffe3c03 (no `CI=true`) shared the machine with `make mc` on the other six cores, which slowed its
 spec check by some 14 % against f15f55e alone; it gave the same spec table again, and its test
-stage holds the three extracted runs with the resistors at temperature.
+stage holds the three extracted runs with the resistors at temperature. The run of 3453b8a had
+the machine to itself; its test stage also holds the two extracted runs of the stuck mismatch
+sample, and its spec check took 2215 s against 2032 s for f15f55e, with the same table.
 
-| stage | 2 cores, ffe3c03 | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
-|---|---|---|---|---|---|---|
-| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 63 s | 68 s | 68 s | 45 s | | 31 s |
-| test (`make test`) | 660 s (542 passed, 10 expected misses) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
-| signoff spec | 2317 s | 2032 s | 738 s | 1281 s | | 3896 s |
-| signoff faults | 99 s (6 faults) | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
-| signoff (`signoff run`, SIGNOFF OPEN) | 2418 s | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
-| test-signoff | 14 s (14 passed, 1 expected miss) | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
-| total | 3155 s (53 min) | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
+| stage | 2 cores, 3453b8a | 2 cores, ffe3c03 | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
+|---|---|---|---|---|---|---|---|
+| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 75 s | 63 s | 68 s | 68 s | 45 s | | 31 s |
+| test (`make test`) | 773 s (550 passed, 12 expected misses) | 660 s (542 passed, 10 expected misses) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
+| signoff spec | 2215 s | 2317 s | 2032 s | 738 s | 1281 s | | 3896 s |
+| signoff faults | 110 s (6 faults) | 99 s (6 faults) | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
+| signoff (`signoff run`, SIGNOFF OPEN) | 2327 s | 2418 s | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
+| test-signoff | 25 s (14 passed, 1 expected miss) | 14 s (14 passed, 1 expected miss) | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
+| total | 3200 s (53 min) | 3155 s (53 min) | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
 
 The 4f312d2 column is the figure of the lock's open list; its other stages were not recorded.
 The saving came from the single-device resistors (each extracted run takes less than half the
