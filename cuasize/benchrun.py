@@ -96,6 +96,11 @@ def resistors_at_temperature(text: str, temp: float, res: str = "typ", where: st
     return "\n".join(lines)
 
 
+def corner_params(corner: dict, at: dict | None = None) -> dict:
+    """What a bench receives at the corner: its supply and parameters, and a row's own (at)."""
+    return {"vdd": corner["vdd"], **corner.get("params", {}), **(at or {})}
+
+
 def header(corner: dict, params: dict, netlist: Path | None, scaled: bool = False, seed: int | None = None) -> str:
     """The deck's head; with netlist None the caller appends the cell's netlist itself. A seed turns
     on the kit's device mismatch (MC_MM_SWITCH) and draws it with that seed."""
@@ -181,7 +186,7 @@ def main(argv=None):
     corner = next((c for c in limits["corner"] if c["name"] == args.corner), None)
     if corner is None:
         p.error(f"no corner {args.corner} in {args.limits}")
-    params = {"vdd": corner["vdd"], **corner.get("params", {})}
+    params = corner_params(corner)
     for item in args.at:
         name, _, value = item.partition("=")
         params[name] = float(value)

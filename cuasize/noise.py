@@ -235,7 +235,7 @@ def digest(path: Path) -> str:
 def run_corner(corner: dict, out_dir: Path, netlist: Path, runs: Path, info: dict) -> dict:
     from cuasize import benchrun, spice
 
-    params = {"vdd": corner["vdd"], **corner.get("params", {})}
+    params = benchrun.corner_params(corner)
     deck = benchrun.header(corner, params, netlist) + (out_dir / "benches" / "noise.sp").read_text()
     folder = runs / corner["name"]
     try:

@@ -26,22 +26,12 @@ CASES = [
 ]
 
 
-def row_params(row: dict, corner: dict) -> dict:
-    return {"vdd": corner["vdd"], **corner.get("params", {}), **(row.get("at") or {})}
-
-
 @pytest.mark.parametrize("row_name, bench, corner_name, figure", CASES)
 def test_row_holds_with_resistors_at_temperature(built, extracted, tmp_path, row_name, bench, corner_name, figure):
     row, corner = ROWS[row_name], CORNERS[corner_name]
-    got = benchrun.run(bench, built, corner, row_params(row, corner), tmp_path / "run", extracted,
+    got = benchrun.run(bench, built, corner, benchrun.corner_params(corner, row.get("at")), tmp_path / "run", extracted,
                        resistor_temperature=True)
     print(f"{row_name} at {corner_name}, resistors at {corner['temp']} C: {figure} = {got[figure]:g}")
     if bench == "decode":
         assert got["errors"] == 0, f"{got['errors']:g} wrong bits"
     assert got[figure] <= row["max"], f"{figure} {got[figure]:g} over {row_name}'s {row['max']:g} {row['unit']}"
-
-
-def test_a_run_takes_its_rows_amplitude():
-    assert row_params(ROWS["dcd"], CORNERS["ff_85"])["vpk"] == ROWS["dcd"]["at"]["vpk"]
-    assert row_params(ROWS["dcd_max"], CORNERS["ss_m40"])["vpk"] == ROWS["dcd_max"]["at"]["vpk"]
-    assert row_params(ROWS["dcd_max"], CORNERS["ss_m40"])["vpk"] != row_params(ROWS["dcd"], CORNERS["ss_m40"])["vpk"]

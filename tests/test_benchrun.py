@@ -111,3 +111,12 @@ def test_seeded_runs_repeat_and_differ(tmp_path):
     assert current["first"] == current["again"]
     assert current["first"] != pytest.approx(current["other"], rel=0.01)
     assert current["first"] != pytest.approx(current["nominal"], rel=0.01)
+
+
+def test_corner_params_take_the_rows_own_over_the_corners():
+    corner = {"name": "tt_27", "vdd": 3.3, "params": {"fcar": 2e8, "rate": 1e7}}
+    assert benchrun.corner_params(corner) == {"vdd": 3.3, "fcar": 2e8, "rate": 1e7}
+    assert benchrun.corner_params(corner, {"vpk": 0.2, "rate": 1e6}) == {"vdd": 3.3, "fcar": 2e8, "rate": 1e6,
+                                                                        "vpk": 0.2}
+    assert benchrun.corner_params({"name": "x", "vdd": 1.8}, None) == {"vdd": 1.8}
+

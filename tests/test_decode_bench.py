@@ -208,7 +208,7 @@ def corner(limits):
 
 def decode_run(out_dir, corner, vpk, folder):
     """The bench's figures of one run, with what the second reading needs."""
-    params = {"vdd": corner["vdd"], **corner["params"], "vpk": vpk, "noise": 0}
+    params = benchrun.corner_params(corner, {"vpk": vpk, "noise": 0})
     figures = benchrun.run("decode", out_dir, corner, params, folder)
     return {"figures": figures, "params": params, "out_dir": Path(out_dir), "folder": Path(folder),
             "ui": 1 / params["rate"]}
@@ -232,7 +232,7 @@ def calibration_run(built, corner, vpk, aim, passes, folder):
     c.update(passes=passes, aims=[[vpk, aim]], t_stop=c["t_lead"])
     deck = render.environment().get_template("benches/decode.sp.j2").render(
         c=c, generated=f"Rendered by {__name__} from {built / 'sizing.json'}.")
-    params = {"vdd": corner["vdd"], **corner["params"], "vpk": vpk, "noise": 0}
+    params = benchrun.corner_params(corner, {"vpk": vpk, "noise": 0})
     log = spice.batch(benchrun.header(corner, params, built / "scrfi_rx.spice") + deck, folder, name="run.sp")
     names = ["drive_v", "cal_plate_mv"]
     found = spice.figures(log, str(folder), names)

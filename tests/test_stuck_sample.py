@@ -15,15 +15,11 @@ TT = next(c for c in LIMITS["corner"] if c["name"] == "tt_27")
 STUCK_SEED = 228
 
 
-def params(row: dict) -> dict:
-    return {"vdd": TT["vdd"], **TT.get("params", {}), **(row.get("at") or {})}
-
-
 @pytest.mark.xfail(strict=True, raises=benchrun.BenchError, reason=(
     "sample 228 at tt_27 (extracted): the threshold bench finds WAKE high at 0 s, before any carrier, as "
     "make mc did at tt_27, ff_85 and fs_85; its offset exceeds v_thr"))
 def test_stuck_sample_has_a_threshold(built, extracted, tmp_path):
-    got = benchrun.run("threshold", built, TT, params({}), tmp_path / "run", extracted, seed=STUCK_SEED)
+    got = benchrun.run("threshold", built, TT, benchrun.corner_params(TT), tmp_path / "run", extracted, seed=STUCK_SEED)
     print(f"sample {STUCK_SEED}: threshold {got['thr_mv']:.2f} mV")
     assert got["thr_mv"] <= ROWS["threshold_mc"]["max"]
 
@@ -33,6 +29,6 @@ def test_stuck_sample_has_a_threshold(built, extracted, tmp_path):
     "run, zeros included"))
 def test_stuck_sample_decodes_200_mv(built, extracted, tmp_path):
     row = ROWS["decode_200mv"]
-    got = benchrun.run("decode", built, TT, params(row), tmp_path / "run", extracted, seed=STUCK_SEED)
+    got = benchrun.run("decode", built, TT, benchrun.corner_params(TT, row["at"]), tmp_path / "run", extracted, seed=STUCK_SEED)
     print(f"sample {STUCK_SEED} at 200 mV: {got['errors']:g} wrong bits")
     assert got["errors"] <= row["max"]
