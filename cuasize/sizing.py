@@ -38,8 +38,9 @@ L_PAIR = 1.0       # the comparator pairs' length, um: long enough that their un
 L_COMP_MIRROR = 1.0
 # the drain clamp followers' own bleed, as a share of I_b
 CLAMP_BLEED = 0.25
-# the replicas' width and bleed, as a share of the detector's: only their rest level matters
-REPLICA_SHARE = 0.5
+# the replicas' width and bleed, as a share of the detector's: as large as the followers, which
+# then meet the same offset with less gate on the plate
+REPLICA_SHARE = 1.0
 # the share of C_ox W L that a gate in weak to moderate inversion, in saturation, presents
 C_GATE_SHARE = 0.5
 # A gate's overlap to its source and to its drain, each, F per um of width: cgso = cgdo of

@@ -456,3 +456,88 @@ asks for a store repeated while EN is high. The findings stand for the next atte
        which took the uncancelled sigma from 9.59 to 6.61 mV at the comparator's input. The
        threshold's sigma over 30 samples was 11.35 mV.
      - own operating points of 100 samples; the branch's sign-off run (threshold_mc)
+
+Review of the plate load
+------------------------
+
+A fresh reviewer read the change that lowers the receiver's load on the plate
+(``doc/plate_load.md``) against the specification, after its first sign-off run, in the form
+that also re-ordered the guarded row so that RX's track ended at the followers. P1 removed that
+re-ordering from the change; every other finding stands for the change as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 30 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - threshold_mc at tt_27 over signoff's 30 samples reads 204.89 mV with the re-ordered row,
+       over 200 mV; over 90 samples the extracted threshold's sigma is 28.5 mV against 22.3 mV
+       over 60 before, while the schematic, which draws the same devices in both, shows no
+       growth.
+     - serious
+     - The row keeps its order. Own extracted runs separate the two parts of the change: the
+       old sizes in the new order give a sigma of 28.1 mV (30 samples), the new sizes in the old
+       order 21.9 mV (60 samples, 180.8 mV over seeds 1 to 30). Why the order spreads the
+       threshold was not found.
+     - signoff ``spec`` threshold_mc; own threshold runs with seeds 1 to 60 on both variants
+       (``doc/plate_load.md``)
+   * - P2
+     - dcd_200mv_mc: 8 of 30 samples over 10 % UI, 22.11 % at worst, with the re-ordered row.
+     - minor
+     - Follows P1: the worst samples are the highest thresholds. Without the re-ordering the row
+       reads as in the sign-off run below.
+     - signoff ``spec`` dcd_200mv_mc, pending ``scrfi_rx:spec:dcd_200mv_mc``
+   * - P3
+     - dcd_max at ss_m40 and 550 mV with every xhigh_po at −40 °C: 9.91 % UI (9.21 % before),
+       0.09 % UI under the limit.
+     - minor
+     - None: the smaller followers attack faster, which widens the gap to the fall from the
+       clamp. Without the re-ordering it reads 9.78 %. A temperature-stable bias would take it
+       back.
+     - ``tests/test_at_temperature.py`` (dcd_max-ss_m40)
+   * - P4
+     - i_active at ff_85 with every xhigh_po at 85 °C: 96.70 µA (94.00 µA before).
+     - minor
+     - None: the replica bleeds at I_b add some 2.7 µA.
+     - ``tests/test_at_temperature.py`` (i_active-ff_85)
+   * - P5
+     - targets.follower_ic is checked at the typical corner only; XMDP works at IC 0.166 to
+       0.187 at the −40 °C tt, sf and ff corners, over the 0.16 target.
+     - minor
+     - The design file now says the target is the typical corner's and gives the ff_m40
+       figure. The attack equation's listed miss stands.
+     - ``tests/test_proof.py`` (test_attack_time_constant, a listed miss)
+   * - P6
+     - The re-ordered row put the followers next to the n-well island's edge and their
+       replicas further in; well proximity is not in the kit's models.
+     - minor
+     - Gone with P1's fix: the followers and replicas keep their places.
+     - reading of the layout only
+   * - P7
+     - The start-up bench at ss_m40 gives one 12 ns WAKE pulse at the tail of a one-bit, a
+       truncated correct one, with t_start unchanged (814.30 ns).
+     - none to minor
+     - None.
+     - the start-up bench's glitch count in signoff's run folder, which no row bounds
+   * - P8
+     - The reasons of two listed misses quoted the old at-temperature figures.
+     - none
+     - The decode at ff_85 with the resistors at 85 °C now holds dcd (9.998 % UI); its
+       listed miss is gone, and the equations' listed miss quotes 14.76 %.
+     - ``tests/test_at_temperature.py`` (dcd-ff_85), ``tests/test_sizing.py``
+   * - P9
+     - The 0.14 µm RX track: via landings, the shield's windows, the LEF pin, the gate bars.
+     - none
+     - None: Magic's full DRC is clean, the shield covers RX outside 0.225 µm windows, and a
+       via2 landing on the pin keeps 0.215 µm from the VSS tracks.
+     - signoff ``drc``, ``lef``; ``make layout-rules``
+   * - P10
+     - The high-pass corner, power-down, start-up, noise, the detector step and the drive.
+     - none
+     - None: f_hp rises from 5.02 to 6.06 MHz at ff_m40, against 20 MHz.
+     - signoff ``spec``

@@ -14,11 +14,7 @@ CORNERS = {c["name"]: c for c in LIMITS["corner"]}
 # row, bench, corner, the figure that the row bounds; each run on its own worker
 CASES = [
     pytest.param("dcd", "decode", "ff_85", "dcd_pct", id="dcd-ff_85",
-                 marks=[pytest.mark.xdist_group("at_temperature_dcd"),
-                        pytest.mark.xfail(strict=True, reason=(
-                            "the bias follows 1/R of xhigh_po: with every body at 85 C the extracted decode at "
-                            "ff_85 and 200 mV gives 11.22 % UI (rise 20.86 ns, fall 9.64 ns), against 9.12 % as "
-                            "ngspice simulates the resistors"))]),
+                 marks=pytest.mark.xdist_group("at_temperature_dcd")),
     pytest.param("dcd_max", "decode", "ss_m40", "dcd_pct", id="dcd_max-ss_m40",
                  marks=pytest.mark.xdist_group("at_temperature_dcd_max")),
     pytest.param("i_active", "supply", "ff_85", "i_active_ua", id="i_active-ff_85",

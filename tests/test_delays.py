@@ -22,7 +22,8 @@ DCD_TOL = 5.0
 # Where the prediction and the simulation each put one edge more than this (% UI) behind the
 # other, it must be the same edge. A swap of rise and fall shows only where both differ so much.
 SIGN_MIN = 1.0
-C_IN_TOL = 0.15
+# the sizing's plate load and drive against the calibration of signoff's decode run at tt_27
+LOAD_TOL = 0.05
 
 
 def edge_delays(wave, info, vdd, rate):
@@ -149,19 +150,70 @@ def test_a_factor_of_two_or_a_swap_fails(runs):
     assert swap_caught, "rise and fall swapped pass at every case"
 
 
+class LoadMiss(AssertionError):
+    """A predicted plate load or drive outside LOAD_TOL of the calibration's."""
+
+
+def calibrated_load(drive, vpk, c_c, c_p):
+    """The receiver's capacitance on RX that a calibrated drive implies: drive_v is the carrier peak
+    behind C_C for exactly vpk at the plate, and vpk / drive = C_C / (C_C + C_P + C_in)."""
+    if not all(math.isfinite(v) for v in (drive, vpk)) or drive <= vpk or vpk <= 0:
+        raise LoadMiss(f"no plate load from a drive of {drive:g} V for {vpk:g} V at the plate")
+    return c_c * (drive / vpk - 1) - c_p
+
+
+def check_load(predicted, simulated, what):
+    """predicted within LOAD_TOL of simulated, both finite and positive."""
+    if not (math.isfinite(predicted) and math.isfinite(simulated) and simulated > 0):
+        raise LoadMiss(f"{what}: {predicted:g} against {simulated:g}")
+    error = predicted / simulated - 1
+    if abs(error) > LOAD_TOL:
+        raise LoadMiss(f"{what}: {predicted:.4g} predicted, {simulated:.4g} from the calibration "
+                       f"({100 * error:+.1f} %, over {100 * LOAD_TOL:g} %)")
+
+
+@pytest.mark.parametrize("drive, load_ff", [(1.3, 52.5), (1.622, 76.65), (2.2, 105.0)])
+def test_calibrated_load_by_hand(drive, load_ff):
+    """C_C (drive / vpk - 1) - C_P at 200 mV, C_C 15 fF and C_P 30 fF: 15 x 5.5 - 30 = 52.5 fF."""
+    assert calibrated_load(drive, 0.2, 15e-15, 30e-15) == pytest.approx(load_ff * 1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("drive", [float("nan"), 0.2, 0.1, -1.0])
+def test_calibrated_load_refuses_a_garbled_drive(drive):
+    with pytest.raises(LoadMiss):
+        calibrated_load(drive, 0.2, 15e-15, 30e-15)
+
+
+@pytest.mark.parametrize("predicted, missed", [(1.049, False), (1.051, True), (0.951, False), (0.949, True),
+                                               (float("nan"), True)])
+def test_load_band(predicted, missed):
+    """Just inside and just past 5 % on either side, and a missing prediction."""
+    if missed:
+        with pytest.raises(LoadMiss):
+            check_load(predicted, 1.0, "a case")
+    else:
+        check_load(predicted, 1.0, "a case")
+
+
 @pytest.mark.after_signoff
 @pytest.mark.parametrize("vpk", [0.2, 0.55], ids=["200mv", "550mv"])
 def test_plate_load_against_calibration(built, runs, vpk):
-    """The receiver's capacitance on RX against the plate gain that the calibration finds at tt_27:
-    gain = plate / drive = C_C / (C_C + C_P + C_in)."""
+    """The receiver's capacitance on RX and the drive for vpk against signoff's calibration at
+    tt_27; the same figures predicted with the load halved or doubled must miss."""
     sizing = json.loads((built / "sizing.json").read_text())
-    figures = runs[("tt_27", vpk)]["figures"]
-    gain = figures["plate_mv"] / 1000 / figures["drive_v"]
+    conditions = sizing["conditions"]
+    drive = runs[("tt_27", vpk)]["figures"]["drive_v"]
     c_c, c_p = sizing["inputs"]["c_c_fF"] * 1e-15, sizing["inputs"]["c_p_fF"] * 1e-15
-    simulated = c_c / gain - c_c - c_p
-    predicted = sizing["conditions"]["c_in"]
-    print(f"{vpk * 1e3:.0f} mV: plate gain {gain:.4f}, C_in {simulated * 1e15:.1f} fF; predicted "
-          f"{predicted * 1e15:.1f} fF ({100 * (predicted / simulated - 1):+.1f} %)")
-    assert math.isfinite(simulated) and simulated > 0
-    assert abs(predicted / simulated - 1) <= C_IN_TOL, \
-        f"C_in {predicted * 1e15:.1f} fF predicted, {simulated * 1e15:.1f} fF from the calibration"
+    simulated = calibrated_load(drive, vpk, c_c, c_p)
+    predicted = conditions["c_in"]
+    predicted_drive = conditions["a_tx" if vpk == conditions["vpk"] else "a_tx_max"]
+    assert predicted_drive == pytest.approx(vpk * (c_c + c_p + predicted) / c_c, rel=1e-9)
+    print(f"{vpk * 1e3:.0f} mV: drive {drive:.4f} V, C_in {simulated * 1e15:.1f} fF; predicted "
+          f"{predicted_drive:.4f} V and {predicted * 1e15:.1f} fF")
+    check_load(predicted, simulated, "C_in")
+    check_load(predicted_drive, drive, "the drive")
+    for scale in (0.5, 2.0):
+        with pytest.raises(LoadMiss):
+            check_load(predicted * scale, simulated, f"C_in x {scale}")
+        with pytest.raises(LoadMiss):
+            check_load(vpk * (c_c + c_p + scale * predicted) / c_c, drive, f"the drive for C_in x {scale}")

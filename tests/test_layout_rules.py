@@ -147,7 +147,7 @@ def test_a_one_grid_gap_in_the_built_shield_fails(tmp_path):
     result = judged(path)["shield"]
     assert not result.met
     assert result.line().startswith("shield missing:")
-    assert "within x 10.000 to 10.005 um, y 2.715 to 3.285 um" in result.text
+    assert "within x 10.000 to 10.005 um, y 2.845 to 3.155 um" in result.text
 
 
 # the small case

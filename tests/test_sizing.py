@@ -75,7 +75,7 @@ def test_startup_just_past_is_refused(tmp_path):
 
 def test_supply_past_is_refused(tmp_path):
     r = refused(tmp_path, "--design", "tests/cases/design_supply_past.toml")
-    assert "supply current I_VDD 144.2 uA at ff_85, bound <= 100 uA (i_active)" in r.stderr
+    assert "supply current I_VDD 147.1 uA at ff_85, bound <= 100 uA (i_active)" in r.stderr
     assert "inputs.i_ref_uA" in r.stderr
 
 
@@ -94,15 +94,16 @@ def test_rate_over_comparator_refused(tmp_path):
     assert "lower targets.t_comp_ns or params.rate" in r.stderr
 
 
-def test_carrier_over_followers_refused(tmp_path):
-    case = "tests/cases/limits_carrier_over_followers.toml"
-    r = refused(tmp_path, "--limits", case)
+def test_followers_under_carrier_refused(tmp_path):
+    case = "tests/cases/design_followers_under_carrier.toml"
+    r = refused(tmp_path, "--design", case)
     line = next(l for l in r.stdout.splitlines() if l.startswith("followers' transit frequency"))
-    assert "MISS" in line and "> 600" in line
+    assert "MISS" in line and "> 200" in line
+    assert "followers' transit frequency 199.5 MHz at ss_85, bound > 200 MHz" in r.stderr
     assert "lower params.fcar" in r.stderr
 
     # the figure refused is the least hand value over the corners
-    sized = size(DESIGN, load_limits(ROOT / case))
+    sized = size(load_design(ROOT / case), LIMITS)
     hand = {n: hand_transit(sized, n) for n in sized["predictions"]}
     corner = min(hand, key=hand.get)
     m = re.match(r"followers' transit frequency\s+(\S+) (\S+) ", line)
@@ -265,9 +266,9 @@ def test_every_binding_check_passes_on_the_design(base):
 
 
 AT_TEMPERATURE_MISS = pytest.mark.xfail(strict=True, reason=(
-    "with every xhigh_po at its corner's temperature the equations give 14.2 % UI of DCD at ff_85 and "
-    "200 mV (8.0 % with the resistors ngspice simulates); an own run of the extracted netlist with the "
-    "resistors scaled gives 10.85 % against the 10 % of dcd"))
+    "with every xhigh_po at its corner's temperature the equations give 14.76 % UI of DCD at ff_85 and "
+    "200 mV (8.32 % with the resistors ngspice simulates); the extracted decode with the resistors "
+    "scaled gives 9.998 % (tests/test_at_temperature.py) against the 10 % of dcd"))
 
 
 @AT_TEMPERATURE_MISS
@@ -326,13 +327,13 @@ def test_stretch_rows_the_limits_lack_leave_their_checks_out():
 def test_plate_load_hand_point(base):
     """C_in from the followers' areas and widths by hand: cin_follower_f_um2 W L m and both overlaps
     2 C_ov W m for XMDN and XMDP, a third of XRB's poly (1.06e-4 F/m2 over 0.294 um, its length and
-    2.08 um of heads) and RX's 28 fF of wiring; the plate gain is C_C / (C_C + C_P + C_in)."""
+    2.08 um of heads) and RX's 23 fF of wiring; the plate gain is C_C / (C_C + C_P + C_in)."""
     d = json.loads((ROOT / "cuasize/data/devices.json").read_text())["corners"]["tt_27"]
     dev = base["devices"]
     gates = sum(d[dev[n]["kind"]]["cin_follower_f_um2"] * dev[n]["w"] * dev[n]["l"] * dev[n]["m"]
                 + 2 * GATE_OVERLAP[dev[n]["kind"]] * dev[n]["w"] * dev[n]["m"] for n in ("XMDN", "XMDP"))
     rb = 1.06e-16 * 0.294 * (dev["XRB"]["l"] + 2.08) / 3
-    c_in = gates + rb + 28e-15
+    c_in = gates + rb + 23e-15
     cond = base["conditions"]
     assert cond["c_plate_in"] == pytest.approx(gates, rel=1e-12)
     assert cond["c_in"] == pytest.approx(c_in, rel=1e-12)

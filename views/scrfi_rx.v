@@ -7,7 +7,7 @@ module scrfi_rx #(
     // the sizing's mean of WAKE's rise and fall delays at 200 mV, tt_27
     parameter real LATENCY_NS = 14.8,
     // the sizing's longest start-up over the corners
-    parameter real T_START_NS = 927.0,
+    parameter real T_START_NS = 946.0,
     // RX still for 2 carrier periods ends a burst
     parameter real GAP_NS = 10.0
 ) (

@@ -81,6 +81,7 @@ PORTS = ["RX", "EN", "WAKE", "VDD", "VSS"]
 
 TRACK_PITCH = 0.6
 TRACK_H = 0.4
+RX_H = 0.14         # RX's own track at the met2 minimum width, for the least load on the plate
 COL_W = 0.3         # m3 column width
 Y_CH = 2.4          # first track's centre
 GATE_COL = 0.79     # the gate column's distance beyond the outer strip
@@ -186,9 +187,10 @@ class Plan:
         # gate: one m1 bar over the contacts, out to the gate column
         pad_y0 = f.pad_bottom - f.strip_top
         pads = [cx + sx * f.pad_x(j) for j in range(f.nf)]
-        lo = min(pads + [gx]) - f.pad_halfwidth
-        hi = max(pads + [gx]) + f.pad_halfwidth
-        lo, hi = min(lo, gx - 0.18), max(hi, gx + 0.18)
+        # the bar ends 0.18 um past the gate column: a long gate's pad width there would reach
+        # the gate bar of a mirrored neighbour
+        lo = min([x - f.pad_halfwidth for x in pads] + [gx - 0.18])
+        hi = max([x + f.pad_halfwidth for x in pads] + [gx + 0.18])
         t.paint("m1", lo, pad_y0, hi, pad_y0 + 0.23)
         self.stack(gx, pad_y0 + 0.115)
         self.column(g, gx, pad_y0 + 0.115)
@@ -382,7 +384,8 @@ def build(sizing: dict) -> tuple[str, dict]:
         x0 = 0.0 if min(xs) <= 0.0 else min(xs) - 0.3
         x1 = width if max(xs) >= width else max(xs) + 0.3
         y = ty[net]
-        t.paint("m2", x0, y - TRACK_H / 2, x1, y + TRACK_H / 2)
+        h = RX_H if net == "RX" else TRACK_H
+        t.paint("m2", x0, y - h / 2, x1, y + h / 2)
     # the shield: VSS m1 under RX and its two VSS neighbours, tied down at every 8 um
     sh1 = spans["VSS_S"][1]
     t.paint("m1", 0.0, ty["VSS"] - TRACK_H / 2, sh1, ty["VSS_S"] + TRACK_H / 2)
@@ -395,7 +398,8 @@ def build(sizing: dict) -> tuple[str, dict]:
     for i, net in enumerate(PORTS):
         y = ty[net]
         x0, x1 = (width - 1.0, width) if net == "WAKE" else (0.0, 1.0)
-        t.label(net, "metal2", x0, y - TRACK_H / 2, x1, y + TRACK_H / 2)
+        h = RX_H if net == "RX" else TRACK_H
+        t.label(net, "metal2", x0, y - h / 2, x1, y + h / 2)
         t.emit(f"port make {i + 1}")
         t.emit(f"port use {'power' if net == 'VDD' else 'ground' if net == 'VSS' else 'signal'}")
         t.emit(f"port class {'output' if net == 'WAKE' else 'inout' if net in ('VDD', 'VSS') else 'input'}")

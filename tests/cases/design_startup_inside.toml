@@ -1,4 +1,4 @@
-# Test case: designs/scrfi_rx.toml with targets.delay_margin = 3.12: the predicted start-up at ss_m40 is 999.7 ns, just inside 1000 ns.
+# Test case: designs/scrfi_rx.toml with targets.delay_margin = 3.029: the predicted start-up at ss_m40 is 999.7 ns, just inside 1000 ns.
 # Design inputs of the SCRFI wake receiver scrfi_rx, with their reasons.
 # The limits are the specification's (signoff/scrfi_rx.limits.toml); nothing here restates one,
 # and both plate amplitudes, 200 mV and 550 mV, are read from its decode rows.
@@ -38,9 +38,10 @@ f_hp_margin = 1.25
 t_comp_ns = 1.8
 # Z's capacitance: its devices' drains, the inverter's gates and some 18 fF of wiring (extracted)
 c_z_fF = 35.0
-# RX's wiring: its track over the VSS shield between VSS tracks (28 fF in signoff's extraction
-# of the layout at 0.6 um track pitch); the drive that the benches need counts it
-c_rx_wire_fF = 28.0
+# RX's wiring: its track at the least met2 width over the VSS shield between VSS tracks, and the
+# followers' own strips beside their gates (23.0 fF in signoff's extraction, 17.4 fF of it to
+# VSS); the drive that the benches need counts it
+c_rx_wire_fF = 23.0
 # what WAKE drives in the benches, for the supply's switching term
 c_load_fF = 50.0
 # mirror devices at this inversion coefficient and length: moderate inversion keeps the gates
@@ -49,18 +50,21 @@ c_load_fF = 50.0
 # carried twice its diode's current at 0.8 V (an op run at tt_27)
 mirror_ic = 0.4
 l_mirror_um = 1.0
-# the followers stay in weak inversion, where the step is n_s U_T ln I0(A / (n U_T))
-follower_ic = 0.12
+# the followers stay near weak inversion, where the step is n_s U_T ln I0(A / (n U_T)); checked at
+# the typical corner (XMDP at 0.143 there, 0.187 at ff_m40, where I_b is largest)
+follower_ic = 0.16
 l_follower_um = 0.5
-# each follower's sigma(V_T): the four followers put some sqrt(4) x this into the threshold
-sigma_vt_mv = 3.0
+# each follower's sigma(V_T), the replicas' too, since they are as large as the followers: a half's
+# offset is sqrt(2) x this, 5.2 mV, as with 3 mV followers and replicas at half their width, at
+# two thirds of the followers' gate area on the plate
+sigma_vt_mv = 3.67
 # the comparator pairs' inversion coefficient: moderate inversion, so that their gates, which the
 # hold capacitors see, stay small (at 0.15 the pMOS pair was 59 um wide and halved the slew)
 pair_ic = 1.0
 # VB from this multiple of the reference, so it recovers from its clamp in tens of ns (R4)
 vb_ratio = 2.0
 # EN2 comes this many times later than VB and RX settle at the slowest corner
-delay_margin = 3.12
+delay_margin = 3.029
 i_delay_uA = 1.0
 
 [benches]

@@ -118,7 +118,7 @@ prediction at its worst corner beside the bound it is held to, once with the res
 simulates them and once at each corner's temperature, and refuses (exit 2, nothing written) when
 a binding one misses. It predicts WAKE's rise and fall delays and the DCD at 200 mV and 550 mV,
 and the receiver's load on the plate. The receiver is drawn: 71 devices (30 nMOS, 27 pMOS,
-7 resistors, 7 MIM capacitors) in 313.3 by 40.2 um, 12,636 um2 by signoff's figure. Each
+7 resistors, 7 MIM capacitors) in 310.6 by 40.2 um, 12,529 um2 by signoff's figure. Each
 resistor is one kit device: a straight xhigh_po up to 5.5 um, else a serpentine of the kit's
 generator (`snake 1`) with an even number of legs, whose turns Magic extracts as body. The
 extracted netlist has 7 resistors where it had 52 segments, and an extracted decode run takes
@@ -130,39 +130,39 @@ half, the same at every corner; the comparator sums both branches of both pairs 
 resistor scaled to its corner's temperature the DCD at ff_85 and 200 mV was 10.85 % before the
 resistors were drawn as single devices, a listed miss (`doc/budget.md`).
 
-`signoff run` in the CI of f15f55e (eight cores) passes lock, rebuilt, lef, drc, lvs, pex and
-faults, and ends SIGNOFF OPEN; the two-core CI of ffe3c03 gave the same table. The six faults are caught: detector_nmos_tenth and
+`signoff run` of the lighter plate load (eight cores) passes lock, rebuilt, lef, drc, lvs, pex and
+faults, and ends SIGNOFF OPEN. The six faults are caught: detector_nmos_tenth and
 bias_res_shorted by decode_200mv at tt_27, enable_device_open by startup at tt_27,
 pd_switch_bypassed by i_pd at tt_27 (each a locked row restated at one corner), and
-guard_ring_missing and shield_missing by `make layout-rules`. Every binding row but two is met:
+guard_ring_missing and shield_missing by `make layout-rules`. Every binding row but one is met:
 
 | row | figure after extraction | worst corner |
 |---|---|---|
 | decode_200mv, decode_max, decode_200mv_mc | 0 wrong bits | |
-| plate_200mv | 198.02 to 198.09 mV | ff_m40 |
-| plate_max | 555.57 to 555.69 mV | ss_m40 |
-| dcd | 0.12 to 9.12 % UI | ff_85 |
-| dcd_max | 1.13 to 7.03 % UI | ss_m40 |
-| threshold_mc | 193.6 mV (mean 123.2 mV, sigma 23.4 mV, 30 samples at tt_27) | |
-| startup | 430.6 to 814.6 ns | ss_m40 |
-| i_active | 51.9 to 82.6 uA | ff_85 |
-| i_pd | 16.3 to 45.1 nA | sf_85 |
-| area | 12,636 um2 | |
-| dcd_200mv_mc | 0.15 to 19.08 % UI, 4 of 30 samples over 10 % (missed) | sample 30 |
-| drive_200mv | 1.613 to 1.622 V against 1.375 V (missed) | ff_m40 |
+| plate_200mv | 198.02 to 198.10 mV | ff_m40 |
+| plate_max | 555.59 to 555.66 mV | ss_m40 |
+| dcd | 0.80 to 8.04 % UI | ff_85 |
+| dcd_max | 2.26 to 7.61 % UI | ss_m40 |
+| threshold_mc | 180.8 mV (mean 120.5 mV, sigma 20.1 mV, 30 samples at tt_27) | |
+| startup | 431.9 to 814.2 ns | ss_m40 |
+| i_active | 53.9 to 84.7 uA | ff_85 |
+| i_pd | 18.0 to 44.1 nA | sf_85 |
+| area | 12,529 um2 | |
+| drive_200mv | 1.344 to 1.350 V | ff_85 |
+| dcd_200mv_mc | 0.57 to 32.47 % UI, 3 of 30 samples over 10 % (missed) | sample 17 |
 
 i_pd is read 0.7 to 1 us after EN falls, while the comparator's mirror nodes still settle, so it
 lies far above the leakage (0.33 nA at the schematic's operating point with EN low) and bounds
 it from above. The decode with the trnoise source at 150 mV gives 0 wrong bits at tt_27, ss_m40
-and ff_85; noise_det is 260.7 to 336.6 uV.
+and ff_85; noise_det is 268.7 to 348.7 uV.
 
 The datasheet `doc/scrfi_rx.md`, written by `cuasize datasheet` from a signoff run folder, gives
 the pins, the conditions and every row by corner with the worst corner marked, and pictures of
 the symbol, the layout and a decode run. It also states the behavioural model's defaults (the
 sizing's predicted latency and start-up) beside the run's figures.
 
-Without mismatch the threshold lies between 97.9 mV (ss_m40) and 143.3 mV (ff_85). `make mc` of
-703be5d put the mean plus three sigma of 300 samples at 187.5 mV at tt_27, 221.1 mV at ff_85 and
+Without mismatch the threshold lies between 97.9 mV (ss_m40) and 140.1 mV (ff_85). `make mc` of
+703be5d, before the lighter plate load, put the mean plus three sigma of 300 samples at 187.5 mV at tt_27, 221.1 mV at ff_85 and
 206.4 mV at fs_85 (yield 98.3 % at each); five of the 900 samples have WAKE high with no carrier,
 and five more wake on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
 most of that spread, and the DCD under mismatch follows the threshold's offset. A comparator that
@@ -171,9 +171,16 @@ broke dcd_max after extraction (13.06 % UI at ss_m40) and wakes on no carrier ab
 enable at 85 C unless its store is repeated; it stays on the branch `offset-store`, and
 `doc/threshold.md` records it with the other attempts at dcd_200mv_mc.
 
+The receiver's load on the plate is 55.6 fF by the sizing and 56.0 fF by the calibration at
+tt_27: the followers are sized at two thirds of their former gate area, with replicas as large
+as they are, so each half keeps its 5.2 mV of offset, and RX's track is drawn at the least met2
+width (`doc/plate_load.md`). A rail-to-rail transmitter then reaches the plate with 1.22 times
+the 200 mV row at the worst corner.
+
 `tests/test_at_temperature.py` runs the extracted receiver with every xhigh_po body at its
-corner's temperature: the DCD at ff_85 and 200 mV reads 11.22 % UI there (a listed miss), while
-dcd_max at ss_m40 (9.21 %) and i_active at ff_85 (94.0 uA) hold.
+corner's temperature: the DCD at ff_85 and 200 mV reads 9.998 % UI there, dcd_max at ss_m40
+9.78 %, and i_active at ff_85 stays under 100 uA; all three hold, with little margin, since the
+bias still follows 1/R of xhigh_po.
 `signoff/pending` lists all that is open. `doc/budget.md` gives the time of one extracted run, the count of runs, CI by
 stage and `make mc`, and `doc/design_review.rst` says which test or run answers each finding
 of the design reviews.

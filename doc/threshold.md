@@ -80,8 +80,10 @@ bounds the former.
 tt_27, 221.1 mV at ff_85 and 206.4 mV at fs_85, with a yield of 98.3 % at each. Ten of the 900
 samples give no threshold: five rise on the search's lowest step, near 40.5 mV, and five have
 WAKE high before any carrier, sample 228 at all three corners and sample 106 at tt_27 and fs_85.
-Those parts would wake with no carrier at all; `tests/test_stuck_sample.py` keeps sample 228 at
-tt_27 as a listed miss, where WAKE stays at VDD through a 200 mV decode (33 wrong bits). `make mc` of b9e9e0a, before the resistors were
+Those parts would wake with no carrier at all. On that netlist sample 228 at tt_27 kept WAKE at
+VDD through a 200 mV decode (33 wrong bits). Since the followers were resized
+(`doc/plate_load.md`) the extracted netlist has other fingers, so the same seed draws other
+devices' mismatch: `tests/test_stuck_sample.py` now reads 129.3 mV and a clean decode for it. `make mc` of b9e9e0a, before the resistors were
 drawn as single devices, had given 192.6, 223.8 and 210.4 mV, and one sample at the lowest step.
 Sample 42 at tt_27 rose on the search's lowest step there, 40.8 mV. An own decode run with its seed
 (`python -m cuasize.benchrun decode tt_27 ... --seed 42`, which draws as signoff's sample 42 does:
@@ -187,3 +189,27 @@ store again and lands within 0.2 mV of the first one (an own run at ff_85).
 Larger mirrors (revision 4), the offset store, and the store with its threshold, layout, tail and
 cascode variants are the three recorded attempts at dcd_200mv_mc. None meets it: the store's
 best is 16.57 % UI, and it costs dcd_max. The row stays open with the receiver's 19.08 % UI.
+
+## Degenerated mirrors
+
+A resistor in the source of each of the comparator's eight mirror devices divides their V_T
+mismatch by 1 + g_m R, at the cost of the resistor's own mismatch times its drop. This was tried
+on the schematic with the sizing's wiring only (the followers and replicas of `doc/plate_load.md`),
+with the threshold bench at tt_27 and seeds 1 to 40, which draw the same devices in every variant.
+XMCN2 and XMCP2 carry twice the current and took two resistors in parallel.
+
+| mirror sources | sigma | mean | mean + 3 sigma |
+|---|---|---|---|
+| on the rails (the design) | 22.87 mV | 117.96 mV | 186.6 mV |
+| xhigh_po 0.35 um wide, 2.12 um (about 0.15 V at the diodes) | 28.05 mV | 115.22 mV | 199.4 mV |
+| xhigh_po 0.35 um wide, 3.53 um (about 0.25 V) | 28.22 mV | 115.67 mV | 200.3 mV |
+| xhigh_po 2.85 um wide, 20 um (about 0.15 V) | 17.70 mV | 114.65 mV | 167.7 mV |
+| xhigh_po 2.85 um wide, 40 um (about 0.3 V) | 18.65 mV | 115.56 mV | 171.5 mV |
+
+The kit gives the xhigh_po body a mismatch of 0.0347 / sqrt(W L) (W, L in um), 4 % for a 0.35 by
+2.12 um resistor, which at 0.15 V is worse than the device it degenerates. A 2.85 um wide body
+of 20 um is 0.46 %, and the threshold's sigma then falls by a quarter. The DCD hardly moved on
+the same schematic: 3.86 % UI at ff_85 and 200 mV (4.00 % on the rails) and 6.35 % at ss_m40 and
+550 mV (5.48 %). It has not been drawn. Eight source nets in the channel add some 1,500 um2 at
+today's width, and the wide resistors their own row, against the 2,364 um2 left under the area
+limit, so the layout needs the sources joined to their resistors beside the devices, not by tracks.
