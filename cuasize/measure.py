@@ -8,7 +8,8 @@ plate amplitude is half the peak-to-peak of RX over a carrier cycle, each peak r
 sinusoid of the carrier's frequency through it and its two neighbours: averaged over the settled
 one-bits for the decode, and taken over the cycle in which WAKE first rises on the last run of the
 threshold's search. The start-up reads the same pairing of bits and edges after EN rises, and the
-supply averages VDD's current over the windows that the renderer names.
+supply averages VDD's current over the windows that the renderer names, and the quiet bench
+gives how long WAKE stays over VDD / 2 while EN is high and no carrier is sent.
 """
 
 import argparse
@@ -24,6 +25,7 @@ THRESHOLD_INFO = "build/scrfi_rx/benches/threshold.json"
 COLUMNS = ("time", "v(rx)", "v(wake)")
 STARTUP_INFO = "build/scrfi_rx/benches/startup.json"
 SUPPLY_INFO = "build/scrfi_rx/benches/supply.json"
+QUIET_INFO = "build/scrfi_rx/benches/quiet.json"
 STARTUP_COLUMNS = ("time", "v(en)", "v(wake)")
 SUPPLY_COLUMNS = ("time", "v(en)", "i(vdd)")
 
@@ -553,6 +555,60 @@ def measure_startup(args):
     return lines + [("glitches", str(figures["glitches"]))]
 
 
+def read_quiet(path):
+    """(t0, run) from the renderer's quiet.json: EN crosses VDD / 2 near t0, and the run lasts run
+    seconds after it."""
+    info = read_timing(path, ("t0_s", "run_s"))
+    values = []
+    for key in ("t0_s", "run_s"):
+        value = info[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}: {key} must be a finite number, not negative, got {value!r}")
+        values.append(float(value))
+    if values[1] == 0:
+        raise MeasureError(f"{path}: run_s must be positive")
+    return tuple(values)
+
+
+def quiet(time, en, wake, run, vdd):
+    """{wake_high_ns, wake_max_v}: the time that WAKE spends over VDD / 2 and its largest value,
+    from EN's rise through VDD / 2 to run seconds after it, the crossings interpolated."""
+    t_en = enable_edge(time, en, vdd)
+    end = t_en + run
+    if time[-1] < end:
+        raise MeasureError(f"truncated: the waveform ends at {time[-1]:.9g} s, before {end:.9g} s "
+                           f"({run * 1e9:g} ns after EN's edge at {t_en:.9g} s)")
+    level = vdd / 2
+    high, peak = 0.0, None
+    for i in range(1, len(time)):
+        t0, t1 = max(time[i - 1], t_en), min(time[i], end)
+        if t1 <= t0:
+            continue
+        v0, v1 = wake[i - 1], wake[i]
+        slope = (v1 - v0) / (time[i] - time[i - 1])
+        a, b = v0 + slope * (t0 - time[i - 1]), v0 + slope * (t1 - time[i - 1])
+        peak = max(a, b) if peak is None else max(peak, a, b)
+        if a > level and b > level:
+            high += t1 - t0
+        elif a > level or b > level:
+            cross = t0 + (level - a) * (t1 - t0) / (b - a)
+            high += (cross - t0) if a > level else (t1 - cross)
+    return {"wake_high_ns": high * 1e9, "wake_max_v": peak}
+
+
+def measure_quiet(args):
+    """The quiet bench's figures as (name, text)."""
+    vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
+    args.wave = wave_path(args)
+    _, run = read_quiet(args.info or QUIET_INFO)
+    time, en, wake = read_wave(args.wave, STARTUP_COLUMNS)
+    try:
+        figures = quiet(time, en, wake, run, vdd)
+    except MeasureError as e:
+        raise MeasureError(f"{args.wave}: {e}") from None
+    return [("wake_high_ns", f"{figures['wake_high_ns']:.4f}"), ("wake_max_v", f"{figures['wake_max_v']:.4f}")]
+
+
 def measure_supply(args):
     """The supply figures as (name, text)."""
     vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
@@ -568,7 +624,7 @@ def measure_supply(args):
 
 
 MEASURES = {"decode": measure_decode, "threshold": measure_threshold, "startup": measure_startup,
-            "supply": measure_supply}
+            "supply": measure_supply, "quiet": measure_quiet}
 
 
 def parser():
@@ -577,7 +633,7 @@ def parser():
     p.add_argument("--wave", metavar="FILE", help="the waveform (default: $SIGNOFF_DIR/BENCH.txt)")
     p.add_argument("--info", metavar="FILE",
                    help=f"the bench's timing from the renderer (default: {INFO}, {THRESHOLD_INFO}, "
-                        f"{STARTUP_INFO} or {SUPPLY_INFO})")
+                        f"{STARTUP_INFO}, {SUPPLY_INFO} or {QUIET_INFO})")
     p.add_argument("--vdd", metavar="V", help="supply, V (default: $SIGNOFF_VDD)")
     p.add_argument("--rate", metavar="R", help="bit rate, bit/s, for the decode (default: $SIGNOFF_RATE)")
     p.add_argument("--fcar", metavar="F", help="carrier, Hz (default: $SIGNOFF_FCAR)")

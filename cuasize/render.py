@@ -128,6 +128,7 @@ SUPPLY_PATTERN_S = 1e-6   # 1010 from EN's edge
 SUPPLY_IDLE_S = 0.5e-6    # enabled without carrier
 SUPPLY_SETTLE_S = 1e-6    # after EN falls; the last SUPPLY_PD_S of it is averaged
 SUPPLY_PD_S = 300e-9
+QUIET_RUN_S = 2e-6        # enabled without carrier, from EN's edge
 
 
 def alternating(n: int) -> str:
@@ -150,8 +151,22 @@ def startup_context(sizing):
     ui = 1 / sizing["conditions"]["rate"]
     bits = alternating(round(STARTUP_RUN_S / ui) - TAIL_BITS)
     c, tb = enable_context(sizing, STARTUP_LOW_S, bits)
-    c.update({"t_low_ns": f"{tb * 1e9:g}", "t_stop": f"{tb + STARTUP_RUN_S:.6g}"})
+    c.update({"t_stop": f"{tb + STARTUP_RUN_S:.6g}", "wave": "startup.txt",
+              "title": f"scrfi_rx start-up testbench: EN low for {tb * 1e9:g} ns, then high, with {bits} on "
+                       f"the carrier from EN's edge"})
     return c, {"bits": bits, "t0_s": tb}
+
+
+def quiet_context(sizing):
+    """The start-up bench with no carrier after the calibration: EN rises from power-down and WAKE
+    must stay low."""
+    ui = 1 / sizing["conditions"]["rate"]
+    c, tb = enable_context(sizing, STARTUP_LOW_S, "0" * round(QUIET_RUN_S / ui))
+    # a nanosecond past the run, so the run's end lies inside the waveform
+    c.update({"t_stop": f"{tb + QUIET_RUN_S + EN_EDGE_S:.6g}", "wave": "quiet.txt",
+              "title": f"scrfi_rx quiet testbench: EN low for {tb * 1e9:g} ns, then high for "
+                       f"{QUIET_RUN_S * 1e9:g} ns with no carrier"})
+    return c, {"t0_s": tb, "run_s": QUIET_RUN_S}
 
 
 def supply_context(sizing):
@@ -193,7 +208,7 @@ def noise_context(sizing):
 
 
 BENCHES = {"decode": decode_context, "threshold": threshold_context, "startup": startup_context,
-           "supply": supply_context, "noise": noise_context}
+           "supply": supply_context, "noise": noise_context, "quiet": quiet_context}
 
 
 def render_benches(out_dir):

@@ -1,4 +1,4 @@
-* scrfi_rx start-up testbench: EN low for {{ c.t_low_ns }} ns, then high, with {{ c.bits }} on the carrier from EN's edge
+* {{ c.title }}
 * {{ generated }}
 * The calibration's lead-ins run with EN high; the transient then starts from the power-down
 * operating point, and EN crosses half the supply at tb, where bit 0 starts.
@@ -25,7 +25,7 @@ op
 tran {{ c.tstep }} {{ c.t_stop }} 0 {{ c.tmax }}
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(en) v(wake)
+wrdata {{ c.wave }} v(en) v(wake)
 let drive = $lastdrv * $vpk / $lastplate
 echo "drive_v = $&drive"
 let cal = $lastplate * 1000

@@ -1,0 +1,1 @@
+{% include "benches/startup.sp.j2" %}
