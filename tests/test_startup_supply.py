@@ -155,11 +155,12 @@ def test_active_current_against_the_equation(signoff_figures):
 
 
 @pytest.mark.after_signoff
-@pytest.mark.xfail(strict=True, reason="signoff's i_pd at tt_27 (extracted) is 28.87 nA against a hand sum of "
+@pytest.mark.xfail(strict=True, reason="signoff's i_pd at tt_27 (extracted) is 28.28 nA against a hand sum of "
                    "0.313 nA at the operating point with EN low (0.331 nA in ngspice): 1 us after EN falls the "
                    "comparator's pMOS mirror nodes CB and CB2 still rise toward their rest (CB from 2.39 to 2.54 V "
                    "over the last 0.95 us in the schematic), so the current still falls, 31.2 nA over the window's "
-                   "first half and 26.5 nA over its second")
+                   "first half and 26.5 nA over its second on the layout before the followers were resized "
+                   "(28.87 nA in all)")
 def test_bench_power_down_current_against_the_hand_sum(signoff_figures, power_down):
     got, _ = signoff_figures
     assert abs(got["i_pd_na"] / (power_down["hand"] * 1e9) - 1) < LEAK_TOL, (got, power_down)

@@ -167,9 +167,10 @@ the symbol, the layout and a decode run. It also states the behavioural model's 
 sizing's predicted latency and start-up) beside the run's figures.
 
 Without mismatch the threshold lies between 97.9 mV (ss_m40) and 140.1 mV (ff_85). `make mc` of
-703be5d, before the lighter plate load, put the mean plus three sigma of 300 samples at 187.5 mV at tt_27, 221.1 mV at ff_85 and
-206.4 mV at fs_85 (yield 98.3 % at each); five of the 900 samples have WAKE high with no carrier,
-and five more wake on the search's lowest step (`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
+b9e7de5 puts the mean plus three sigma of 300 samples at 190.2 mV at tt_27, 222.3 mV at ff_85 and
+208.8 mV at sf_85 (yields 99.3, 97.3 and 98.3 %). One sample (238) has WAKE high with no carrier
+at all three corners, and one (200) wakes on the search's lowest step at tt_27 and sf_85
+(`doc/mc.md`, `doc/threshold.md`). The comparator's mirrors carry
 most of that spread, and the DCD under mismatch follows the threshold's offset. A comparator that
 stores its offset at enable halved the threshold's sigma (11.35 mV over signoff's 30 samples) but
 broke dcd_max after extraction (13.06 % UI at ss_m40) and wakes on no carrier about 1 s after

@@ -9,39 +9,34 @@ counts as a failure. Sigma is the sample standard deviation.
 
 | corner | no mismatch | samples | measured | mean | sigma | least | greatest | mean + 3 sigma | yield |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 119.4 mV | 300 | 295 | 118.4 mV | 23.04 mV | 47.3 mV | 186.8 mV | 187.5 mV | 98.3 % |
-| ff_85 | 143.3 mV | 300 | 298 | 141.5 mV | 26.53 mV | 49.1 mV | 228.3 mV | 221.1 mV | 98.3 % |
-| fs_85 | 133.4 mV | 300 | 297 | 131.9 mV | 24.84 mV | 43.2 mV | 210.6 mV | 206.4 mV | 98.3 % |
+| tt_27 | 117.8 mV | 300 | 298 | 120.4 mV | 23.28 mV | 49.8 mV | 190.0 mV | 190.2 mV | 99.3 % |
+| ff_85 | 140.1 mV | 300 | 299 | 143.4 mV | 26.29 mV | 45.0 mV | 220.2 mV | 222.3 mV | 97.3 % |
+| sf_85 | 133.4 mV | 300 | 298 | 136.2 mV | 24.21 mV | 67.0 mV | 207.3 mV | 208.8 mV | 98.3 % |
 
 Samples without a threshold:
 
-- tt_27, sample 86: WAKE rises on a carrier of 40.58 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
-- tt_27, sample 92: WAKE rises on a carrier of 40.78 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
-- tt_27, sample 106: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
-- tt_27, sample 228: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
-- tt_27, sample 255: WAKE rises on a carrier of 40.49 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
-- ff_85, sample 106: WAKE rises on a carrier of 40.95 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
-- ff_85, sample 228: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
-- fs_85, sample 106: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
-- fs_85, sample 228: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
-- fs_85, sample 255: WAKE rises on a carrier of 40.69 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- tt_27, sample 200: WAKE rises on a carrier of 40.59 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- tt_27, sample 238: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
+- ff_85, sample 238: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
+- sf_85, sample 200: WAKE rises on a carrier of 41.62 mV, at the search's lower end (41.64 mV or less): the threshold may lie under it and cannot be read
+- sf_85, sample 238: WAKE is high at 0 s, before the carrier starts at 2e-08 s: the receiver is stuck high and has no threshold
 
 The threshold without mismatch at every corner:
 
 | corner | threshold |
 |---|---|
-| ff_85 | 143.3 mV |
-| fs_85 | 133.4 mV |
-| tt_85 | 133.4 mV |
+| ff_85 | 140.1 mV |
 | sf_85 | 133.4 mV |
-| ss_85 | 126.0 mV |
-| tt_27 | 119.4 mV |
-| ff_m40 | 113.7 mV |
-| sf_m40 | 105.3 mV |
-| tt_m40 | 104.5 mV |
-| fs_m40 | 104.5 mV |
+| tt_85 | 130.9 mV |
+| fs_85 | 128.5 mV |
+| ss_85 | 124.3 mV |
+| tt_27 | 117.8 mV |
+| ff_m40 | 111.3 mV |
+| sf_m40 | 106.2 mV |
+| tt_m40 | 103.8 mV |
+| fs_m40 | 101.4 mV |
 | ss_m40 | 97.9 mV |
 
 ![histogram of the samples](mc.png)
 
-Run of commit 703be5d, started 2026-12-21 05:20 UTC, signoff 1.6c.
+Run of commit b9e7de5, started 2026-12-21 10:39 UTC, signoff 1.6c.

@@ -76,14 +76,18 @@ no room for that. The mirrors therefore stay as they are, and threshold_mc is me
 offset needs more current or a topology that cancels its offset, and the supply's 100 uA limit
 bounds the former.
 
-`make mc` of 703be5d (`doc/mc.md`) puts the mean plus three sigma of 300 samples at 187.5 mV at
-tt_27, 221.1 mV at ff_85 and 206.4 mV at fs_85, with a yield of 98.3 % at each. Ten of the 900
-samples give no threshold: five rise on the search's lowest step, near 40.5 mV, and five have
-WAKE high before any carrier, sample 228 at all three corners and sample 106 at tt_27 and fs_85.
-Those parts would wake with no carrier at all. On that netlist sample 228 at tt_27 kept WAKE at
-VDD through a 200 mV decode (33 wrong bits). Since the followers were resized
-(`doc/plate_load.md`) the extracted netlist has other fingers, so the same seed draws other
-devices' mismatch: `tests/test_stuck_sample.py` now reads 129.3 mV and a clean decode for it. `make mc` of b9e9e0a, before the resistors were
+`make mc` of b9e7de5 (`doc/mc.md`), with the followers resized for the plate load
+(`doc/plate_load.md`), puts the mean plus three sigma of 300 samples at 190.2 mV at tt_27,
+222.3 mV at ff_85 and 208.8 mV at sf_85, with yields of 99.3, 97.3 and 98.3 %. Five of the 900
+samples give no threshold. Sample 238 has WAKE high before any carrier at all three corners, so
+that part would wake with no carrier at all. Sample 200 rises on the search's lowest step, under
+41.64 mV, at tt_27 and sf_85. `tests/test_lowest_sample.py` runs both at tt_27 on the extracted
+netlist. Sample 200 receives all 64 bits at 200 mV, though with a DCD of 65.5 % UI (rise 5.6 ns,
+fall 71.1 ns), and stays low for 2 us with EN high and no carrier. Sample 238 gives 33 wrong bits,
+and with no carrier WAKE is high for 1397.7 of those 2000 ns. Both of its cases are listed misses.
+`make mc` of 703be5d, before the followers were resized, had given 187.5, 221.1 and 206.4 mV
+(fs_85 then), with ten samples without a threshold. The extracted netlists of the two have other
+fingers, so a seed draws its mismatch onto other devices in each. `make mc` of b9e9e0a, before the resistors were
 drawn as single devices, had given 192.6, 223.8 and 210.4 mV, and one sample at the lowest step.
 Sample 42 at tt_27 rose on the search's lowest step there, 40.8 mV. An own decode run with its seed
 (`python -m cuasize.benchrun decode tt_27 ... --seed 42`, which draws as signoff's sample 42 does:
@@ -91,9 +95,10 @@ seed 7 reads 105.432 mV in both) receives all 64 bits at 200 mV, but its mean fa
 its mean rise delay by 34.1 % UI.
 
 An estimate from these figures puts the receiver's margin against waking with no carrier at some
-2.5 sigma, which the five stuck samples of 900 bear out: the detector's summed step at the mean threshold is about 80 mV by the step equation,
+2.5 sigma, which the stuck samples of `make mc` bear out (five of 900 for 703be5d, three for
+b9e7de5): the detector's summed step at the mean threshold is about 80 mV by the step equation,
 and the threshold's 25 mV of sigma is about 32 mV at the comparator's inputs. The least of
-signoff's 30 samples wakes at 65.3 mV, and one of the 300 of `make mc` at tt_27 under 41 mV.
+signoff's 30 samples wakes at 86.6 mV, and one of the 300 of `make mc` at tt_27 under 41.64 mV.
 
 ## An offset store in the comparator
 
