@@ -522,7 +522,8 @@ re-ordering from the change; every other finding stands for the change as it is.
      - The start-up bench at ss_m40 gives one 12 ns WAKE pulse at the tail of a one-bit, a
        truncated correct one, with t_start unchanged (814.30 ns).
      - none to minor
-     - None.
+     - None. The pulse stands without the re-ordering too: the sign-off run of 11a58c3 counts one
+       glitch at ss_m40 and none at the other corners.
      - the start-up bench's glitch count in signoff's run folder, which no row bounds
    * - P8
      - The reasons of two listed misses quoted the old at-temperature figures.

@@ -207,17 +207,23 @@ ffe3c03 (no `CI=true`) shared the machine with `make mc` on the other six cores,
 spec check by some 14 % against f15f55e alone; it gave the same spec table again, and its test
 stage holds the three extracted runs with the resistors at temperature. The run of 3453b8a had
 the machine to itself; its test stage also holds the two extracted runs of the stuck mismatch
-sample, and its spec check took 2215 s against 2032 s for f15f55e, with the same table.
+sample, and its spec check took 2215 s against 2032 s for f15f55e, with the same table. The run
+of 107d7ec, after the followers were resized, had the machine to itself; its test stage holds
+the lowest and the stuck sample of `make mc` (four extracted runs), the quiet bench's tests and
+the reference current's op runs, and its spec check took 1944 s. The run of 11a58c3, the same
+circuit, shared the machine with a sign-off run and then `make mc` on the other six cores, which
+slowed every stage by some 25 % and took it to 67 min: a two-core time is only read with the
+machine otherwise idle.
 
-| stage | 2 cores, 3453b8a | 2 cores, ffe3c03 | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
-|---|---|---|---|---|---|---|---|
-| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 75 s | 63 s | 68 s | 68 s | 45 s | | 31 s |
-| test (`make test`) | 773 s (550 passed, 12 expected misses) | 660 s (542 passed, 10 expected misses) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
-| signoff spec | 2215 s | 2317 s | 2032 s | 738 s | 1281 s | | 3896 s |
-| signoff faults | 110 s (6 faults) | 99 s (6 faults) | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
-| signoff (`signoff run`, SIGNOFF OPEN) | 2327 s | 2418 s | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
-| test-signoff | 25 s (14 passed, 1 expected miss) | 14 s (14 passed, 1 expected miss) | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
-| total | 3200 s (53 min) | 3155 s (53 min) | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
+| stage | 2 cores, 107d7ec | 2 cores, 11a58c3 (shared) | 2 cores, 3453b8a | 2 cores, ffe3c03 | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
+|---|---|---|---|---|---|---|---|---|---|
+| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 66 s | 96 s | 75 s | 63 s | 68 s | 68 s | 45 s | | 31 s |
+| test (`make test`) | 677 s (584 passed, 11 expected misses) | 947 s (565 passed, 9 expected misses) | 773 s (550 passed, 12 expected misses) | 660 s (542 passed, 10 expected misses) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
+| signoff spec | 1944 s | 2787 s | 2215 s | 2317 s | 2032 s | 738 s | 1281 s | | 3896 s |
+| signoff faults | 79 s (6 faults) | 171 s (6 faults) | 110 s (6 faults) | 99 s (6 faults) | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
+| signoff (`signoff run`, SIGNOFF OPEN) | 2025 s | 2960 s | 2327 s | 2418 s | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
+| test-signoff | 14 s (14 passed, 1 expected miss) | 22 s (14 passed, 1 expected miss) | 25 s (14 passed, 1 expected miss) | 14 s (14 passed, 1 expected miss) | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
+| total | 2782 s (46 min) | 4025 s (67 min) | 3200 s (53 min) | 3155 s (53 min) | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
 
 The 4f312d2 column is the figure of the lock's open list; its other stages were not recorded.
 The saving came from the single-device resistors (each extracted run takes less than half the
@@ -230,6 +236,10 @@ On eight cores the test stage waits on its longest single tests: the fine-step d
 the extracted transient with noise.
 
 ## `make mc`
+
+`make mc` in the working tree of b9e7de5, `taskset -c 2-7` with `MC_JOBS=6`, beside the shared
+two-core CI of 11a58c3 on cores 0 and 1 for its first 36 minutes: 3703 s (62 min). It ended with
+signoff sim's exit 1, since five samples gave no threshold.
 
 `make mc` in the working tree of 703be5d, `taskset -c 2-7` with `MC_JOBS=6`, beside the two-core
 CI of ffe3c03 on cores 0 and 1: 3191 s (53 min) from its record to `doc/mc.md`, for the 11 corner

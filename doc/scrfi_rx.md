@@ -8,12 +8,12 @@ biased through a resistor, a complementary peak detector follows its positive an
 and a comparator raises WAKE when the detector's outputs move past those of a replica at rest by a
 designed offset, a 30 mV resistor drop on each half. With EN low every current path is cut and WAKE
 is held low. The block holds 71 devices (30 nMOS, 27 pMOS, 7 resistors and 7 MIM capacitors), every
-one a SKY130 3.3 V thick-oxide device, in 313.28 by 40.21 um.
+one a SKY130 3.3 V thick-oxide device, in 310.62 by 40.21 um.
 
-Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c. The run's verdict was
-OPEN. It was the CI of that commit on a clean clone, on eight cores. Every figure below is from that
-run, measured on the extracted layout, unless its own line names another run or its cell names the
-schematic.
+Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c. The run's verdict was
+OPEN. It was the CI of that commit on a clean clone, on two cores (taskset -c 0,1), alone on the
+machine. Every figure below is from that run, measured on the extracted layout, unless its own line
+names another run or its cell names the schematic.
 
 ## Pins
 
@@ -63,31 +63,31 @@ signoff's status. A row without a figure is not measured.
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | decode_200mv | ≤ 0 bits | 0 bits | tt_27 noise=0 vpk=0.2 | met |
-| plate_200mv | ≤ 200 mV | 198.09 mV | ff_m40 noise=0 vpk=0.2 | met |
-| dcd | ≤ 10 % UI | 9.1238 % UI | ff_85 noise=0 vpk=0.2 | met |
+| plate_200mv | ≤ 200 mV | 198.1 mV | ff_m40 noise=0 vpk=0.2 | met |
+| dcd | ≤ 10 % UI | 8.0383 % UI | ff_85 noise=0 vpk=0.2 | met |
 | decode_200mv_mc | ≤ 0 bits | 0 bits | tt_27 noise=0 vpk=0.2 sample 1 | met |
-| threshold_mc | ≤ 200 mV | 193.56 mV | tt_27, 3sigma of 30 samples | met |
-| startup | ≤ 1000 ns | 814.59 ns | ss_m40 vpk=0.2 | met |
-| i_active | ≤ 100 uA | 82.587 uA | ff_85 | met |
-| i_pd | ≤ 100 nA | 45.136 nA | sf_85 | met |
+| threshold_mc | ≤ 200 mV | 180.76 mV | tt_27, 3sigma of 30 samples | met |
+| startup | ≤ 1000 ns | 814.23 ns | ss_m40 vpk=0.2 | met |
+| i_active | ≤ 100 uA | 84.709 uA | ff_85 | met |
+| i_pd | ≤ 100 nA | 44.082 nA | sf_85 | met |
 | decode_max | ≤ 0 bits | 0 bits | tt_27 noise=0 vpk=0.55 | met |
-| plate_max | ≥ 550 mV | 555.57 mV | ss_m40 noise=0 vpk=0.55 | met |
-| dcd_max | ≤ 10 % UI | 7.0289 % UI | ss_m40 noise=0 vpk=0.55 | met |
-| dcd_200mv_mc | ≤ 10 % UI | 19.078 % UI | tt_27 noise=0 vpk=0.2 sample 30 | missed |
-| drive_200mv | ≤ 1.375 V | 1.6216 V | ff_m40 noise=0 vpk=0.2 | missed |
-| area | ≤ 15000 um2 | 12636 um2 | the bounding box of scrfi_rx | met |
+| plate_max | ≥ 550 mV | 555.59 mV | ss_m40 noise=0 vpk=0.55 | met |
+| dcd_max | ≤ 10 % UI | 7.6125 % UI | ss_m40 noise=0 vpk=0.55 | met |
+| dcd_200mv_mc | ≤ 10 % UI | 32.469 % UI | tt_27 noise=0 vpk=0.2 sample 17 | missed |
+| drive_200mv | ≤ 1.375 V | 1.3503 V | ff_85 noise=0 vpk=0.2 | met |
+| area | ≤ 15000 um2 | 12529 um2 | the bounding box of scrfi_rx | met |
 | decode_100mv | ≤ 0 bits | 31 bits | tt_27 noise=0 vpk=0.1 | missed (stretch) |
-| startup_300ns | ≤ 300 ns | 814.59 ns | ss_m40 vpk=0.2 | missed (stretch) |
-| i_active_50ua | ≤ 50 uA | 82.587 uA | ff_85 | missed (stretch) |
+| startup_300ns | ≤ 300 ns | 814.23 ns | ss_m40 vpk=0.2 | missed (stretch) |
+| i_active_50ua | ≤ 50 uA | 84.709 uA | ff_85 | missed (stretch) |
 | decode_noise_150mv | ≤ 0 bits | 0 bits | tt_27 noise=1 vpk=0.15 | met (stretch) |
-| threshold_corners | ≤ 200 mV | 143.27 mV | ff_85 | met (stretch) |
-| noise_det | measured | 302.68 uV | tt_27 | measured (stretch) |
-| drive_200mv_1p5x | ≤ 1.1 V | 1.6216 V | ff_m40 noise=0 vpk=0.2 | missed (stretch) |
+| threshold_corners | ≤ 200 mV | 140.09 mV | ff_85 | met (stretch) |
+| noise_det | measured | 312.67 uV | tt_27 | measured (stretch) |
+| drive_200mv_1p5x | ≤ 1.1 V | 1.3503 V | ff_85 noise=0 vpk=0.2 | missed (stretch) |
 | decode_200mv_at_tt_27 | ≤ 0 bits | 0 bits | tt_27 noise=0 vpk=0.2 | met |
-| startup_at_tt_27 | ≤ 1000 ns | 617.07 ns | tt_27 vpk=0.2 | met |
-| i_pd_at_tt_27 | ≤ 100 nA | 28.872 nA | tt_27 | met |
+| startup_at_tt_27 | ≤ 1000 ns | 616.45 ns | tt_27 vpk=0.2 | met |
+| i_pd_at_tt_27 | ≤ 100 nA | 28.28 nA | tt_27 | met |
 
-Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
+Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
 
 ### By corner
 
@@ -97,27 +97,27 @@ mismatch samples appear only in the table above.
 | row | limit | tt_27 | tt_m40 | tt_85 | ss_m40 | ss_85 | ff_m40 | ff_85 | sf_m40 | sf_85 | fs_m40 | fs_85 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | decode_200mv | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| plate_200mv | ≤ 200 mV | 198.06 | 198.07 | 198.05 | 198.04 | 198.02 | **198.09** | 198.06 | 198.06 | 198.04 | 198.07 | 198.04 |
-| dcd | ≤ 10 % UI | 2.4473 | 1.0699 | 6.3952 | 3.3782 | 4.3691 | 1.3363 | **9.1238** | 1.7205 | 5.2994 | 0.1193 | 7.6436 |
-| startup | ≤ 1000 ns | 617.07 | 613.88 | 620.6 | **814.59** | 657.96 | 448.8 | 430.64 | 613.34 | 619.6 | 614.6 | 621.71 |
-| i_active | ≤ 100 uA | 64.471 | 60.554 | 67.855 | 51.908 | 58.18 | 72.253 | **82.587** | 62.362 | 69.828 | 58.787 | 65.961 |
-| i_pd | ≤ 100 nA | 28.872 | 18.351 | 38.628 | 16.274 | 35.212 | 17.369 | 42.59 | 20.983 | **45.136** | 17.564 | 37.504 |
+| plate_200mv | ≤ 200 mV | 198.06 | 198.08 | 198.05 | 198.05 | 198.02 | **198.1** | 198.07 | 198.07 | 198.04 | 198.08 | 198.05 |
+| dcd | ≤ 10 % UI | 2.0752 | 1.1768 | 5.7168 | 3.182 | 3.9114 | 0.8321 | **8.0383** | 1.4507 | 5.3741 | 0.7957 | 6.2129 |
+| startup | ≤ 1000 ns | 616.45 | 613.4 | 619.67 | **814.23** | 662.33 | 452.62 | 431.9 | 613.06 | 619.19 | 613.81 | 620.21 |
+| i_active | ≤ 100 uA | 66.922 | 62.853 | 70.426 | 53.91 | 60.451 | 74.961 | **84.709** | 64.466 | 72.255 | 61.278 | 68.671 |
+| i_pd | ≤ 100 nA | 28.28 | 18.814 | 37.666 | 18.643 | 34.841 | 21.197 | 39.607 | 19.256 | **44.082** | 17.989 | 34.872 |
 | decode_max | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| plate_max | ≥ 550 mV | 555.61 | 555.61 | 555.63 | **555.57** | 555.57 | 555.69 | 555.64 | 555.59 | 555.6 | 555.6 | 555.58 |
-| dcd_max | ≤ 10 % UI | 4.0242 | 4.6328 | 3.4055 | **7.0289** | 5.7198 | 2.3819 | 1.1334 | 5.2976 | 4.0922 | 3.8881 | 2.5243 |
-| drive_200mv | ≤ 1.375 V | 1.6176 | 1.6177 | 1.6166 | 1.6141 | 1.613 | **1.6216** | 1.6203 | 1.6189 | 1.6176 | 1.6166 | 1.6155 |
+| plate_max | ≥ 550 mV | 555.6 | 555.65 | 555.63 | **555.59** | 555.59 | 555.64 | 555.62 | 555.63 | 555.64 | 555.66 | 555.62 |
+| dcd_max | ≤ 10 % UI | 4.9464 | 5.3839 | 4.4485 | **7.6125** | 6.7068 | 3.3356 | 2.2577 | 5.6987 | 4.7452 | 4.9782 | 4.0407 |
+| drive_200mv | ≤ 1.375 V | 1.3472 | 1.3465 | 1.3472 | 1.3435 | 1.3442 | 1.3499 | **1.3503** | 1.3471 | 1.3476 | 1.346 | 1.3467 |
 | decode_100mv (stretch) | ≤ 0 bits | **31** |  |  | 0 |  |  | **31** |  |  |  |  |
-| startup_300ns (stretch) | ≤ 300 ns | 617.07 | 613.88 | 620.6 | **814.59** | 657.96 | 448.8 | 430.64 | 613.34 | 619.6 | 614.6 | 621.71 |
-| i_active_50ua (stretch) | ≤ 50 uA | 64.471 | 60.554 | 67.855 | 51.908 | 58.18 | 72.253 | **82.587** | 62.362 | 69.828 | 58.787 | 65.961 |
+| startup_300ns (stretch) | ≤ 300 ns | 616.45 | 613.4 | 619.67 | **814.23** | 662.33 | 452.62 | 431.9 | 613.06 | 619.19 | 613.81 | 620.21 |
+| i_active_50ua (stretch) | ≤ 50 uA | 66.922 | 62.853 | 70.426 | 53.91 | 60.451 | 74.961 | **84.709** | 64.466 | 72.255 | 61.278 | 68.671 |
 | decode_noise_150mv (stretch) | ≤ 0 bits | 0 |  |  | 0 |  |  | 0 |  |  |  |  |
-| threshold_corners (stretch) | ≤ 200 mV | 119.4 |  |  | 97.86 |  |  | **143.27** |  |  |  |  |
-| noise_det (stretch) | measured | 302.68 | 265.39 | 331.85 | 260.68 | 326.25 | 269.19 | 336.55 | 264.56 | 330.94 | 266.24 | 332.79 |
-| drive_200mv_1p5x (stretch) | ≤ 1.1 V | 1.6176 | 1.6177 | 1.6166 | 1.6141 | 1.613 | **1.6216** | 1.6203 | 1.6189 | 1.6176 | 1.6166 | 1.6155 |
+| threshold_corners (stretch) | ≤ 200 mV | 117.8 |  |  | 97.936 |  |  | **140.09** |  |  |  |  |
+| noise_det (stretch) | measured | 312.67 | 274.44 | 342.54 | 268.68 | 335.65 | 279.39 | 348.7 | 273.89 | 341.92 | 275.01 | 343.2 |
+| drive_200mv_1p5x (stretch) | ≤ 1.1 V | 1.3472 | 1.3465 | 1.3472 | 1.3435 | 1.3442 | 1.3499 | **1.3503** | 1.3471 | 1.3476 | 1.346 | 1.3467 |
 | decode_200mv_at_tt_27 | ≤ 0 bits | 0 |  |  |  |  |  |  |  |  |  |  |
-| startup_at_tt_27 | ≤ 1000 ns | 617.07 |  |  |  |  |  |  |  |  |  |  |
-| i_pd_at_tt_27 | ≤ 100 nA | 28.872 |  |  |  |  |  |  |  |  |  |  |
+| startup_at_tt_27 | ≤ 1000 ns | 616.45 |  |  |  |  |  |  |  |  |  |  |
+| i_pd_at_tt_27 | ≤ 100 nA | 28.28 |  |  |  |  |  |  |  |  |  |  |
 
-Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
+Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
 
 ### Latency
 
@@ -126,19 +126,19 @@ itself a mean over the pattern.
 
 | corner | latency at 200 mV | rise at 200 mV | fall at 200 mV | latency at 550 mV | rise at 550 mV | fall at 550 mV |
 |---|---|---|---|---|---|---|
-| tt_27 | 15.74 ns | 16.96 ns | 14.51 ns | 14.23 ns | 12.22 ns | 16.25 ns |
-| tt_m40 | 14.40 ns | 13.86 ns | 14.93 ns | 13.66 ns | 11.34 ns | 15.98 ns |
-| tt_85 | 17.14 ns | 20.33 ns | 13.94 ns | 14.69 ns | 12.99 ns | 16.39 ns |
-| ss_m40 | 16.26 ns | 14.57 ns | 17.95 ns | 15.61 ns | 12.09 ns | 19.12 ns |
-| ss_85 | 18.99 ns | 21.18 ns | 16.81 ns | 16.79 ns | 13.93 ns | 19.65 ns |
-| ff_m40 | 12.80 ns | 13.47 ns | 12.14 ns | 11.90 ns | 10.71 ns | 13.09 ns |
-| ff_85 | 15.72 ns | 20.28 ns | 11.16 ns | 12.79 ns | 12.23 ns | 13.36 ns |
-| sf_m40 | 14.20 ns | 13.34 ns | 15.06 ns | 13.55 ns | 10.90 ns | 16.20 ns |
-| sf_85 | 16.74 ns | 19.39 ns | 14.09 ns | 14.51 ns | 12.47 ns | 16.56 ns |
-| fs_m40 | 14.63 ns | 14.57 ns | 14.69 ns | 13.78 ns | 11.84 ns | 15.72 ns |
-| fs_85 | 17.54 ns | 21.36 ns | 13.72 ns | 14.89 ns | 13.62 ns | 16.15 ns |
+| tt_27 | 15.31 ns | 16.35 ns | 14.28 ns | 13.77 ns | 11.30 ns | 16.25 ns |
+| tt_m40 | 13.97 ns | 13.38 ns | 14.56 ns | 13.17 ns | 10.47 ns | 15.86 ns |
+| tt_85 | 16.64 ns | 19.49 ns | 13.78 ns | 14.21 ns | 11.99 ns | 16.43 ns |
+| ss_m40 | 15.78 ns | 14.19 ns | 17.38 ns | 15.06 ns | 11.26 ns | 18.87 ns |
+| ss_85 | 18.50 ns | 20.46 ns | 16.55 ns | 16.27 ns | 12.91 ns | 19.62 ns |
+| ff_m40 | 12.39 ns | 12.81 ns | 11.98 ns | 11.43 ns | 9.77 ns | 13.10 ns |
+| ff_85 | 15.13 ns | 19.15 ns | 11.11 ns | 12.35 ns | 11.22 ns | 13.48 ns |
+| sf_m40 | 13.76 ns | 13.04 ns | 14.49 ns | 12.98 ns | 10.13 ns | 15.83 ns |
+| sf_85 | 16.37 ns | 19.05 ns | 13.68 ns | 14.00 ns | 11.63 ns | 16.37 ns |
+| fs_m40 | 14.20 ns | 13.80 ns | 14.60 ns | 13.33 ns | 10.84 ns | 15.82 ns |
+| fs_85 | 16.91 ns | 20.02 ns | 13.80 ns | 14.40 ns | 12.38 ns | 16.42 ns |
 
-Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
+Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
 
 ### Threshold under mismatch
 
@@ -147,27 +147,27 @@ samples of make mc (doc/mc.md).
 
 | corner | no mismatch | samples | measured | mean | sigma | least | greatest | mean + 3 sigma | yield |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 119.4 mV | 300 | 299 | 119.9 mV | 24.23 mV | 50.6 mV | 199.3 mV | 192.6 mV | 99.7 % |
-| ff_85 | 142.4 mV | 300 | 300 | 143.4 mV | 26.79 mV | 65.4 mV | 233.4 mV | 223.8 mV | 97.3 % |
-| fs_85 | 132.6 mV | 300 | 300 | 133.5 mV | 25.62 mV | 56.4 mV | 218.8 mV | 210.4 mV | 99.7 % |
+| tt_27 | 117.8 mV | 300 | 298 | 120.4 mV | 23.28 mV | 49.8 mV | 190.0 mV | 190.2 mV | 99.3 % |
+| ff_85 | 140.1 mV | 300 | 299 | 143.4 mV | 26.29 mV | 45.0 mV | 220.2 mV | 222.3 mV | 97.3 % |
+| sf_85 | 133.4 mV | 300 | 298 | 136.2 mV | 24.21 mV | 67.0 mV | 207.3 mV | 208.8 mV | 98.3 % |
 
-Run of commit b9e9e0a, started 2026-12-20 13:26 UTC, signoff 1.6c.
+Run of commit b9e7de5, started 2026-12-21 10:39 UTC, signoff 1.6c.
 
 ## Decode
 
 ![RX and WAKE of the decode run at tt_27 and 200 mV](scrfi_rx_decode.png)
 
 The picture shows the decode run at tt_27 with 200 mV at the plate, the carrier at RX above and WAKE
-below, against the bits sent drawn after the measured latency of 15.74 ns. Signoff run of commit
-f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
+below, against the bits sent drawn after the measured latency of 15.31 ns. Signoff run of commit
+107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
 
 ## Layout
 
 ![the layout of scrfi_rx](scrfi_rx_layout.png)
 
-The cell is 313.28 by 40.21 um (views/scrfi_rx.lef). The picture shows the layout that the run
-judged, rendered by KLayout with the kit's layer colours. Signoff run of commit f15f55e, started
-2026-12-21 00:33 UTC, signoff 1.6c.
+The cell is 310.62 by 40.21 um (views/scrfi_rx.lef). The picture shows the layout that the run
+judged, rendered by KLayout with the kit's layer colours. Signoff run of commit 107d7ec, started
+2026-12-21 11:50 UTC, signoff 1.6c.
 
 ## Behavioural model
 
@@ -179,12 +179,12 @@ after EN rises and while EN or the supply is unknown.
 | parameter | default | from |
 |---|---|---|
 | LATENCY_NS | 14.8 ns | the sizing's mean of WAKE's rise and fall delays at 200 mV, tt_27 |
-| T_START_NS | 927 ns | the sizing's longest start-up over the corners |
+| T_START_NS | 946 ns | the sizing's longest start-up over the corners |
 | GAP_NS | 10 ns | two carrier periods |
 
-LATENCY_NS lies within the latency that the decode bench measured at 200 mV, 12.80 to 18.99 ns over
+LATENCY_NS lies within the latency that the decode bench measured at 200 mV, 12.39 to 18.50 ns over
 the corners. T_START_NS is no shorter than the longest start-up that the start-up bench measured,
-814.6 ns. The views are built before any sign-off run, so the defaults are predictions, and they are
+814.2 ns. The views are built before any sign-off run, so the defaults are predictions, and they are
 checked here against the run.
 
 ## Sign-off checks
@@ -196,9 +196,9 @@ checked here against the run.
 | lvs | pass | 2 of 2 |
 | pex | pass | 1 of 1 |
 | lef | pass | 3 of 3 |
-| spec | open | 16 of 18 |
+| spec | open | 17 of 18 |
 | rebuilt | pass | 3 of 3 |
 | goals | n/a | 0 of 0 |
 | faults | pass | 6 of 6 |
 
-Signoff run of commit f15f55e, started 2026-12-21 00:33 UTC, signoff 1.6c.
+Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
