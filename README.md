@@ -135,8 +135,8 @@ half, the same at every corner; the comparator sums both branches of both pairs 
 resistor scaled to its corner's temperature the DCD at ff_85 and 200 mV was 10.85 % before the
 resistors were drawn as single devices, a listed miss (`doc/budget.md`).
 
-`signoff run` of the lighter plate load (eight cores) passes lock, rebuilt, lef, drc, lvs, pex and
-faults, and ends SIGNOFF OPEN. The six faults are caught: detector_nmos_tenth and
+`signoff run` in the two-core CI of 107d7ec passes lock, rebuilt, lef, drc, lvs, pex and faults,
+and ends SIGNOFF OPEN. The six faults are caught: detector_nmos_tenth and
 bias_res_shorted by decode_200mv at tt_27, enable_device_open by startup at tt_27,
 pd_switch_bypassed by i_pd at tt_27 (each a locked row restated at one corner), and
 guard_ring_missing and shield_missing by `make layout-rules`. Every binding row but one is met:
