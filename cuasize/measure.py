@@ -111,11 +111,8 @@ def read_info(path):
     return bits, float(t0)
 
 
-def read_search(path):
-    """(t0, t_hold, lowest) from the renderer's threshold.json: the carrier starts at t0 and is held
-    for t_hold, and a threshold at or under lowest (the search's lower end and two of its steps)
-    cannot be told from one under the search's range."""
-    keys = ("t0_s", "t_hold_s", "from_v", "resolution_v")
+def read_numbers(path, keys):
+    """{key: value} of the renderer's JSON at path, each value a finite number, not negative."""
     info = read_timing(path, keys)
     values = {}
     for key in keys:
@@ -123,6 +120,14 @@ def read_search(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise MeasureError(f"{path}: {key} must be a finite number, not negative, got {value!r}")
         values[key] = float(value)
+    return values
+
+
+def read_search(path):
+    """(t0, t_hold, lowest) from the renderer's threshold.json: the carrier starts at t0 and is held
+    for t_hold, and a threshold at or under lowest (the search's lower end and two of its steps)
+    cannot be told from one under the search's range."""
+    values = read_numbers(path, ("t0_s", "t_hold_s", "from_v", "resolution_v"))
     for key in ("t_hold_s", "resolution_v"):
         if values[key] == 0:
             raise MeasureError(f"{path}: {key} must be positive")
@@ -556,18 +561,12 @@ def measure_startup(args):
 
 
 def read_quiet(path):
-    """(t0, run) from the renderer's quiet.json: EN crosses VDD / 2 near t0, and the run lasts run
-    seconds after it."""
-    info = read_timing(path, ("t0_s", "run_s"))
-    values = []
-    for key in ("t0_s", "run_s"):
-        value = info[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise MeasureError(f"{path}: {key} must be a finite number, not negative, got {value!r}")
-        values.append(float(value))
-    if values[1] == 0:
+    """The run's length from the renderer's quiet.json: the run lasts run_s seconds after EN's
+    crossing of VDD / 2, near t0_s."""
+    run = read_numbers(path, ("t0_s", "run_s"))["run_s"]
+    if run == 0:
         raise MeasureError(f"{path}: run_s must be positive")
-    return tuple(values)
+    return run
 
 
 def quiet(time, en, wake, run, vdd):
@@ -600,7 +599,7 @@ def measure_quiet(args):
     """The quiet bench's figures as (name, text)."""
     vdd = condition(args.vdd, "SIGNOFF_VDD", "--vdd")
     args.wave = wave_path(args)
-    _, run = read_quiet(args.info or QUIET_INFO)
+    run = read_quiet(args.info or QUIET_INFO)
     time, en, wake = read_wave(args.wave, STARTUP_COLUMNS)
     try:
         figures = quiet(time, en, wake, run, vdd)

@@ -81,7 +81,8 @@ PORTS = ["RX", "EN", "WAKE", "VDD", "VSS"]
 
 TRACK_PITCH = 0.6
 TRACK_H = 0.4
-RX_H = 0.14         # RX's own track at the met2 minimum width, for the least load on the plate
+# RX's own track at the met2 minimum width, for the least load on the plate
+TRACK_HEIGHTS = {"RX": 0.14}
 COL_W = 0.3         # m3 column width
 Y_CH = 2.4          # first track's centre
 GATE_COL = 0.79     # the gate column's distance beyond the outer strip
@@ -384,7 +385,7 @@ def build(sizing: dict) -> tuple[str, dict]:
         x0 = 0.0 if min(xs) <= 0.0 else min(xs) - 0.3
         x1 = width if max(xs) >= width else max(xs) + 0.3
         y = ty[net]
-        h = RX_H if net == "RX" else TRACK_H
+        h = TRACK_HEIGHTS.get(net, TRACK_H)
         t.paint("m2", x0, y - h / 2, x1, y + h / 2)
     # the shield: VSS m1 under RX and its two VSS neighbours, tied down at every 8 um
     sh1 = spans["VSS_S"][1]
@@ -398,7 +399,7 @@ def build(sizing: dict) -> tuple[str, dict]:
     for i, net in enumerate(PORTS):
         y = ty[net]
         x0, x1 = (width - 1.0, width) if net == "WAKE" else (0.0, 1.0)
-        h = RX_H if net == "RX" else TRACK_H
+        h = TRACK_HEIGHTS.get(net, TRACK_H)
         t.label(net, "metal2", x0, y - h / 2, x1, y + h / 2)
         t.emit(f"port make {i + 1}")
         t.emit(f"port use {'power' if net == 'VDD' else 'ground' if net == 'VSS' else 'signal'}")
