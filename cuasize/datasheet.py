@@ -435,12 +435,18 @@ def document(ctx):
         "| condition | value |",
         "|---|---|",
         f"| supply VDD | {typical['vdd']:g} V |",
-        f"| carrier | {cond['fcar'] / 1e6:g} MHz, on-off keyed |",
+        f"| carrier | {cond['fcar'] / 1e6:g} MHz sine, on-off keyed, with its mean at the transmit plate the "
+        f"same between bursts as within them |",
         f"| bit rate | {cond['rate'] / 1e6:g} Mb/s |",
         f"| carrier peak at RX | {cond['vpk'] * 1e3:g} to {cond['vpk_max'] * 1e3:g} mV |",
         f"| coupling capacitor C_C, plate parasitic C_P | {sizing['inputs']['c_c_fF']:g} fF, "
         f"{sizing['inputs']['c_p_fF']:g} fF |",
         f"| pattern | the first {sizing['inputs']['bits']} bits of {sizing['inputs']['pattern'].upper()} |",
+        "",
+        *textwrap.wrap(f"A transmitter that rests at a rail between bursts steps the plate's mean at each burst, "
+                       f"which delays WAKE's fall, and at ss_m40 such a carrier breaks the DCD limit "
+                       f"over the upper part of the {cond['vpk'] * 1e3:g} to {cond['vpk_max'] * 1e3:g} mV "
+                       f"range.", 100),
         "",
         "| corner | process | temperature | resistors and capacitors |",
         "|---|---|---|---|",

@@ -542,3 +542,22 @@ re-ordering from the change; every other finding stands for the change as it is.
      - none
      - None: f_hp rises from 5.02 to 6.06 MHz at ff_m40, against 20 MHz.
      - signoff ``spec``
+
+Other findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 30 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A transmitter resting at a rail between bursts steps RX's mean and delays WAKE's fall,
+       past the DCD limit at ss_m40 over the upper carrier range.
+     - serious
+     - The datasheet names the carrier its figures hold for.
+     - pending ``unbuilt:scrfi_link``
