@@ -213,17 +213,19 @@ the lowest and the stuck sample of `make mc` (four extracted runs), the quiet be
 the reference current's op runs, and its spec check took 1944 s. The run of 11a58c3, the same
 circuit, shared the machine with a sign-off run and then `make mc` on the other six cores, which
 slowed every stage by some 25 % and took it to 67 min: a two-core time is only read with the
-machine otherwise idle.
+machine otherwise idle. The run of 95f3bb9 has the circuit, benches and tests of 107d7ec and had
+the machine to itself, on a fresh start of the machine. Every stage took some 40 % less, with the
+same spec table, so the difference lies in the host and not in the project.
 
-| stage | 2 cores, 107d7ec | 2 cores, 11a58c3 (shared) | 2 cores, 3453b8a | 2 cores, ffe3c03 | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
-|---|---|---|---|---|---|---|---|---|---|
-| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 66 s | 96 s | 75 s | 63 s | 68 s | 68 s | 45 s | | 31 s |
-| test (`make test`) | 677 s (584 passed, 11 expected misses) | 947 s (565 passed, 9 expected misses) | 773 s (550 passed, 12 expected misses) | 660 s (542 passed, 10 expected misses) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
-| signoff spec | 1944 s | 2787 s | 2215 s | 2317 s | 2032 s | 738 s | 1281 s | | 3896 s |
-| signoff faults | 79 s (6 faults) | 171 s (6 faults) | 110 s (6 faults) | 99 s (6 faults) | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
-| signoff (`signoff run`, SIGNOFF OPEN) | 2025 s | 2960 s | 2327 s | 2418 s | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
-| test-signoff | 14 s (14 passed, 1 expected miss) | 22 s (14 passed, 1 expected miss) | 25 s (14 passed, 1 expected miss) | 14 s (14 passed, 1 expected miss) | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
-| total | 2782 s (46 min) | 4025 s (67 min) | 3200 s (53 min) | 3155 s (53 min) | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
+| stage | 2 cores, 95f3bb9 | 2 cores, 107d7ec | 2 cores, 11a58c3 (shared) | 2 cores, 3453b8a | 2 cores, ffe3c03 | 2 cores, f15f55e | 8 cores, f15f55e | 2 cores, bfdb7f0 | 2 cores, 4f312d2 | 2 cores, b9e9e0a |
+|---|---|---|---|---|---|---|---|---|---|---|
+| setup (`make`: venv, size, netlist and benches, layout, layout rules, noise step, views) | 42 s | 66 s | 96 s | 75 s | 63 s | 68 s | 68 s | 45 s | | 31 s |
+| test (`make test`) | 450 s (584 passed, 11 expected misses) | 677 s (584 passed, 11 expected misses) | 947 s (565 passed, 9 expected misses) | 773 s (550 passed, 12 expected misses) | 660 s (542 passed, 10 expected misses) | 620 s (539 passed, 9 expected misses) | 394 s (539, 9) | 500 s (407, 8) | 1182 s | 903 s (330, 12) |
+| signoff spec | 1114 s | 1944 s | 2787 s | 2215 s | 2317 s | 2032 s | 738 s | 1281 s | | 3896 s |
+| signoff faults | 54 s (6 faults) | 79 s (6 faults) | 171 s (6 faults) | 110 s (6 faults) | 99 s (6 faults) | 94 s (6 faults) | 69 s | 44 s (2 faults) | | 1172 s (2 faults) |
+| signoff (`signoff run`, SIGNOFF OPEN) | 1169 s | 2025 s | 2960 s | 2327 s | 2418 s | 2127 s | 809 s | 1327 s | 6676 s | 5069 s |
+| test-signoff | 8 s (14 passed, 1 expected miss) | 14 s (14 passed, 1 expected miss) | 22 s (14 passed, 1 expected miss) | 25 s (14 passed, 1 expected miss) | 14 s (14 passed, 1 expected miss) | 17 s (14 passed, 1 expected miss) | 19 s | 6 s (11 passed) | | |
+| total | 1669 s (28 min) | 2782 s (46 min) | 4025 s (67 min) | 3200 s (53 min) | 3155 s (53 min) | 2832 s (47 min) | 1290 s (22 min) | 1878 s (31 min) | 132 min | 6003 s (100 min) |
 
 The 4f312d2 column is the figure of the lock's open list; its other stages were not recorded.
 The saving came from the single-device resistors (each extracted run takes less than half the

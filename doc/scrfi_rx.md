@@ -10,7 +10,7 @@ designed offset, a 30 mV resistor drop on each half. With EN low every current p
 is held low. The block holds 71 devices (30 nMOS, 27 pMOS, 7 resistors and 7 MIM capacitors), every
 one a SKY130 3.3 V thick-oxide device, in 310.62 by 40.21 um.
 
-Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c. The run's verdict was
+Signoff run of commit 95f3bb9, started 2026-12-21 20:49 UTC, signoff 1.6c. The run's verdict was
 OPEN. It was the CI of that commit on a clean clone, on two cores (taskset -c 0,1), alone on the
 machine. Every figure below is from that run, measured on the extracted layout, unless its own line
 names another run or its cell names the schematic.
@@ -35,11 +35,15 @@ netlist, so that the netlist's .subckt is the only one.
 | condition | value |
 |---|---|
 | supply VDD | 3.3 V |
-| carrier | 200 MHz, on-off keyed |
+| carrier | 200 MHz sine, on-off keyed, with its mean at the transmit plate the same between bursts as within them |
 | bit rate | 10 Mb/s |
 | carrier peak at RX | 200 to 550 mV |
 | coupling capacitor C_C, plate parasitic C_P | 15 fF, 30 fF |
 | pattern | the first 64 bits of PRBS7 |
+
+A transmitter that rests at a rail between bursts steps the plate's mean at each burst, which delays
+WAKE's fall, and at ss_m40 such a carrier breaks the DCD limit over the upper part of the 200 to 550
+mV range.
 
 | corner | process | temperature | resistors and capacitors |
 |---|---|---|---|
@@ -87,7 +91,7 @@ signoff's status. A row without a figure is not measured.
 | startup_at_tt_27 | ≤ 1000 ns | 616.45 ns | tt_27 vpk=0.2 | met |
 | i_pd_at_tt_27 | ≤ 100 nA | 28.28 nA | tt_27 | met |
 
-Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
+Signoff run of commit 95f3bb9, started 2026-12-21 20:49 UTC, signoff 1.6c.
 
 ### By corner
 
@@ -117,7 +121,7 @@ mismatch samples appear only in the table above.
 | startup_at_tt_27 | ≤ 1000 ns | 616.45 |  |  |  |  |  |  |  |  |  |  |
 | i_pd_at_tt_27 | ≤ 100 nA | 28.28 |  |  |  |  |  |  |  |  |  |  |
 
-Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
+Signoff run of commit 95f3bb9, started 2026-12-21 20:49 UTC, signoff 1.6c.
 
 ### Latency
 
@@ -138,7 +142,7 @@ itself a mean over the pattern.
 | fs_m40 | 14.20 ns | 13.80 ns | 14.60 ns | 13.33 ns | 10.84 ns | 15.82 ns |
 | fs_85 | 16.91 ns | 20.02 ns | 13.80 ns | 14.40 ns | 12.38 ns | 16.42 ns |
 
-Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
+Signoff run of commit 95f3bb9, started 2026-12-21 20:49 UTC, signoff 1.6c.
 
 ### Threshold under mismatch
 
@@ -159,15 +163,15 @@ Run of commit b9e7de5, started 2026-12-21 10:39 UTC, signoff 1.6c.
 
 The picture shows the decode run at tt_27 with 200 mV at the plate, the carrier at RX above and WAKE
 below, against the bits sent drawn after the measured latency of 15.31 ns. Signoff run of commit
-107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
+95f3bb9, started 2026-12-21 20:49 UTC, signoff 1.6c.
 
 ## Layout
 
 ![the layout of scrfi_rx](scrfi_rx_layout.png)
 
 The cell is 310.62 by 40.21 um (views/scrfi_rx.lef). The picture shows the layout that the run
-judged, rendered by KLayout with the kit's layer colours. Signoff run of commit 107d7ec, started
-2026-12-21 11:50 UTC, signoff 1.6c.
+judged, rendered by KLayout with the kit's layer colours. Signoff run of commit 95f3bb9, started
+2026-12-21 20:49 UTC, signoff 1.6c.
 
 ## Behavioural model
 
@@ -201,4 +205,4 @@ checked here against the run.
 | goals | n/a | 0 of 0 |
 | faults | pass | 6 of 6 |
 
-Signoff run of commit 107d7ec, started 2026-12-21 11:50 UTC, signoff 1.6c.
+Signoff run of commit 95f3bb9, started 2026-12-21 20:49 UTC, signoff 1.6c.
